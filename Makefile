@@ -1,0 +1,50 @@
+# Fanref build and sweeps
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/fanref.toml
+CTRL_SO := build/ctrl/fanref_ctrl_cosim.so
+JOBS ?= 2
+
+.PHONY: all ctrl tables lock typical corners mc test signoff clean
+
+all: ctrl
+
+ctrl: $(CTRL_SO)
+
+# vlnggen names the library after the first .v file, so the wrapper goes first
+$(CTRL_SO): rtl/fanref_ctrl_cosim.v rtl/fanref_ctrl.sv
+	rm -rf build/ctrl && mkdir -p build/ctrl
+	cd build/ctrl && ngspice vlnggen ../../rtl/fanref_ctrl_cosim.v ../../rtl/fanref_ctrl.sv </dev/null >vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	@test -s $@ || (cat build/ctrl/vlnggen.log; echo "vlnggen built no $@"; false)
+
+tables:
+	$(PYTHON) -m fanref.tables -j $(JOBS)
+
+# copy of the locked limits, for a developer with the shared folder beside the project
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	$(SIGNOFF) lock
+
+typical: ctrl
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --out build/signoff/typical -j $(JOBS)
+	$(PYTHON) -m fanref.lock_plot build/signoff/typical/spec/lock doc/lock_transient.png
+
+corners: ctrl
+	for corner in tt ss_cold ff_hot; do \
+	  for bench in lock psrr iv_loop buf_loop bg_loop bg_startup; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/signoff/corners -j $(JOBS) || exit 1; \
+	  done; \
+	done
+
+mc: ctrl
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 50 --out build/signoff/mc -j $(JOBS)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: ctrl
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+Fanref lock on a clean supply, 32-clock window
+.include ../cells/fanref.spice
+.param vdd=1.8 wide=1
+.param period=3.5714u
+
+* supply ramp through the package
+vsupply supply 0 pwl 0 0 20u {vdd}
+rsupply supply vdd 0.5
+
+* 280 kHz clock from the system, 2 ns edges
+vclock clock_source 0 pulse 0 {vdd} 30u 2n 2n {period/2-2n} {period}
+rclock clock_source clk 200
+
+* reset released once the supply has settled
+vreset reset_source 0 pwl 0 0 100u 0 100.01u {vdd}
+rreset reset_source rst_n 1k
+
+* range pin, short window
+vwide wide_source 0 {wide*vdd}
+rwide wide_source wide 1k
+vlong long_source 0 0
+rlong long_source long_win 1k
+
+xfanref vdd 0 clk rst_n wide long_win vref done clip code7 code6 code5 code4 code3 code2 code1 code0 fanref
+
+* Class-D driver input
+cload vref 0 100p
+
+.control
+save v(vdd) v(vref) v(rst_n) v(done) v(clip) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsupply)
+tran 20n 1.45m
+write lock.raw
+.endc
+.end

@@ -1,0 +1,53 @@
+"""Figures of a lock transient (post script of the lock and psrr benches)."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, rawfile
+
+# Vref and the supply current are averaged over this window after done, once
+# the half leg has left the summing node and the I/V amplifier has settled.
+SETTLE_AFTER_DONE = 40e-6
+WINDOW = 50e-6
+
+
+def code_at(plot, time):
+    level = np.interp(time, np.real(plot["time"]), np.real(plot["v(vdd)"])) / 2
+    bits = [np.interp(time, np.real(plot["time"]), np.real(plot[f"v(code{bit})"])) > level for bit in range(8)]
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+def figures(path, supply_source="vsupply"):
+    plot = rawfile.read_plot(path, "Transient")
+    time = np.real(plot["time"])
+    vdd = np.real(plot["v(vdd)"])
+    half = vdd[-1] / 2
+    lock = measure.lock_time(time, np.real(plot["v(rst_n)"]), np.real(plot["v(done)"]), half)
+    release = measure.crossing(time, np.real(plot["v(rst_n)"]), half)
+    start = release + lock + SETTLE_AFTER_DONE
+    stop = start + WINDOW
+    vref = measure.average(time, np.real(plot["v(vref)"]), start, stop)
+    half_supply = measure.average(time, vdd, start, stop) / 2
+    current = -measure.average(time, np.real(plot[f"i({supply_source})"]), start, stop)
+    return {
+        "time_ms": lock * 1e3,
+        "error_mv": (vref - half_supply) * 1e3,
+        "idd_ua": current * 1e6,
+        "code": code_at(plot, stop),
+        "vref_v": vref,
+        "clip": int(np.interp(stop, time, np.real(plot["v(clip)"])) > half),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"]) / "lock.raw"
+    for name, value in figures(path).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
