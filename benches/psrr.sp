@@ -20,7 +20,9 @@ cload vref 0 100p
 * frozen copy on the rippled supply
 * The code found by the transient is set on these sources before the AC run.
 * They drive the DAC core's own drivers, which sit on the rippled supply.
-vripple vdd_ripple 0 dc {vdd} ac 1
+* The copy's supply and range pin are 0 V through the transient and take their
+* DC values only in op and ac, so the copy costs nothing while the lock runs.
+vripple vdd_ripple 0 dc {vdd} ac 1 pwl(0 0 1m 0)
 vfrozen7 frozen7 0 0
 vfrozen6 frozen6 0 0
 vfrozen5 frozen5 0 0
@@ -30,7 +32,7 @@ vfrozen2 frozen2 0 0
 vfrozen1 frozen1 0 0
 vfrozen0 frozen0 0 0
 vfrozen_search frozen_search 0 0
-vfrozen_wide frozen_wide 0 {wide*vdd}
+vfrozen_wide frozen_wide 0 dc {wide*vdd} pwl(0 0 1m 0)
 xbandgap_frozen vdd_ripple 0 frozen_wide vp_tap_frozen ibias_buf_frozen ibias_iv_frozen ibias_cmp_frozen fanref_bandgap
 xbuffer_frozen vdd_ripple 0 vp_tap_frozen ibias_buf_frozen vp_frozen fanref_vp_buffer
 xdac_frozen vdd_ripple 0 vp_frozen ibias_iv_frozen frozen7 frozen6 frozen5 frozen4 frozen3 frozen2 frozen1 frozen0
@@ -49,7 +51,7 @@ cplain plain 0 100p
 save v(vdd) v(vref) v(rst_n) v(done) v(clip) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsupply)
 save v(frozen7) v(frozen6) v(frozen5) v(frozen4) v(frozen3) v(frozen2) v(frozen1) v(frozen0)
 save v(vdd_ripple) v(vref_frozen) v(vp_tap_frozen) v(vp_frozen) v(plain)
-tran 20n 1.45m
+tran 200n 1.45m
 write lock.raw
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let level7 = (v(code7)[length(v(vdd)) - 1] gt half) * 2 * half

@@ -14,6 +14,9 @@ from . import measure, rawfile
 SETTLE_AFTER_DONE = 40e-6
 WINDOW = 50e-6
 
+# LSB of each range, keyed by wide: vp * k / 256
+LSB = {1: 0.600 * 5 / 6 / 256, 0: 0.760 * 3 / 8 / 256}
+
 
 def code_at(plot, time):
     level = np.interp(time, np.real(plot["time"]), np.real(plot["v(vdd)"])) / 2
@@ -21,7 +24,7 @@ def code_at(plot, time):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
-def figures(path, supply_source="vsupply"):
+def figures(path, supply_source="vsupply", wide=None):
     plot = rawfile.read_plot(path, "Transient")
     time = np.real(plot["time"])
     vdd = np.real(plot["v(vdd)"])
@@ -40,7 +43,7 @@ def figures(path, supply_source="vsupply"):
     vref = measure.average(time, np.real(plot["v(vref)"]), start, stop)
     half_supply = measure.average(time, vdd, start, stop) / 2
     current = -measure.average(time, np.real(plot[f"i({supply_source})"]), start, stop)
-    return {
+    results = {
         "locked": 1,
         "time_ms": lock * 1e3,
         "error_mv": (vref - half_supply) * 1e3,
@@ -49,12 +52,21 @@ def figures(path, supply_source="vsupply"):
         "vref_v": vref,
         "clip": int(np.interp(stop, time, np.real(plot["v(clip)"])) > half),
     }
+    if wide is not None:
+        # Vref after done, against half an LSB of its final value
+        done = release + lock
+        settle = measure.settling_time(time, np.real(plot["v(vref)"]), done, vref, LSB[wide] / 2)
+        results["settle_us"] = settle * 1e6
+        after = time >= done
+        results["done_dip_mv"] = (float(np.min(np.real(plot["v(vref)"])[after])) - vref) * 1e3
+    return results
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"]) / "lock.raw"
-    for name, value in figures(path).items():
+    wide = int(round(float(os.environ["SIGNOFF_WIDE"]))) if "SIGNOFF_WIDE" in os.environ else None
+    for name, value in figures(path, wide=wide).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 

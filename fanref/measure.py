@@ -37,6 +37,26 @@ def lock_time(time, reset, done, level):
     return crossing(time, done, level, after=release) - release
 
 
+def settling_time(time, signal, start, final, band):
+    """Time after start until the signal last leaves final +- band; 0 when it never leaves."""
+    time, signal = _checked(np.real(time), np.real(signal))
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"settling starts at {start:g}, outside the run ({time[0]:g} to {time[-1]:g})")
+    if not band > 0:
+        raise MeasureError("the settling band must be positive")
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(signal - final) > band))
+    if not len(outside):
+        return 0.0
+    index = outside[-1]
+    if index == len(time) - 1:
+        raise MeasureError("the signal has not settled by the end of the run")
+    # the crossing back into the band, linearly interpolated
+    level = final + band if signal[index] > final else final - band
+    t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0) - start)
+
+
 def average(time, signal, start, stop):
     """Time-weighted mean over [start, stop], on the simulator's uneven steps."""
     time, signal = _checked(np.real(time), np.real(signal))

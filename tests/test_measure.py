@@ -111,3 +111,43 @@ def test_phase_margin_of_two_pole_loop():
     assert measure.phase_margin(frequency, loop) == pytest.approx(51.8, abs=1.0)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(frequency, -loop)
+
+
+def decay(start, step, tau, stop=100e-6, points=20001):
+    time = np.linspace(0, stop, points)
+    signal = np.where(time < start, step, step * np.exp(-(time - start) / tau))
+    return time, signal
+
+
+@pytest.mark.parametrize("step", [5e-3, -5e-3])
+def test_settling_of_an_exponential(step):
+    # |step| e^(-t/tau) falls inside the band at tau ln(|step|/band)
+    time, signal = decay(10e-6, step, 2e-6)
+    settle = measure.settling_time(time, 0.9 + signal, 10e-6, 0.9, 0.5e-3)
+    assert settle == pytest.approx(2e-6 * np.log(10), rel=1e-3)
+
+
+def test_settling_twice_the_band_is_faster():
+    time, signal = decay(10e-6, 5e-3, 2e-6)
+    narrow = measure.settling_time(time, signal, 10e-6, 0.0, 0.5e-3)
+    wide = measure.settling_time(time, signal, 10e-6, 0.0, 1e-3)
+    assert narrow - wide == pytest.approx(2e-6 * np.log(2), rel=1e-3)
+
+
+def test_settling_inside_the_band_from_the_start():
+    time, signal = decay(10e-6, 0.1e-3, 2e-6)
+    assert measure.settling_time(time, signal, 10e-6, 0.0, 0.5e-3) == 0.0
+
+
+def test_settling_that_never_ends_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, 1e-3 * np.sin(time * 1e6), 10e-6, 0.0, 0.5e-3)
+
+
+def test_settling_outside_the_run_fails():
+    time, signal = decay(10e-6, 5e-3, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, signal, 200e-6, 0.0, 0.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time[:1], signal[:1], 0.0, 0.0, 0.5e-3)
