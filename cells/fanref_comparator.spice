@@ -22,6 +22,13 @@ XM11 ibias search_bar bias bias sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58
 XM12 bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA diode, low Vt to leave the sink headroom
 XM13 bias search_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate pull-up when off
 
+* bias dump when off
+* The bandgap's sink keeps its current and its drain voltage when the comparator powers
+* down. Cut off, the sink fell into triode, and its gate-drain charge kicked the bandgap's
+* shared sink gate, which pulled vp 44 mV low for about 6 us after done.
+XM55 ibias search_on bias_dump bias_dump sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closes when off, as XM11
+XM56 bias_dump bias_dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the XM12 diode
+
 * first stage, 4 uA
 XM14 tail1 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
 XM15 tail1 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
