@@ -1,6 +1,7 @@
 Fanref I/V amplifier loop gain into 100 pF by Tian's probe
+.include ../cells/fanref_bandgap.spice
+.include ../cells/fanref_vp_buffer.spice
 .param wide=1 code=0
-.param vp_level={wide ? 0.600 : 0.760}
 
 * code bits
 .param bit7={floor(code/128)}
@@ -14,10 +15,13 @@ Fanref I/V amplifier loop gain into 100 pF by Tian's probe
 
 vsupply vdd 0 {vdd}
 
-* stand-ins for the vp buffer and the bandgap's 2 uA sink
-vvp vp_source 0 {vp_level}
-rvp vp_source vp 5
-ibias ibias 0 2u
+* vp and the bias from the bandgap and buffer, so that the loop sees the
+* buffer's output impedance
+xbandgap vdd 0 wide_q vp_tap ibias_buf ibias ibias_cmp fanref_bandgap
+xbuffer vdd 0 vp_tap ibias_buf vp fanref_vp_buffer
+xmcmp ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cwire_tap vp_tap 0 20f
+cwire_vp vp 0 50f
 
 * controller outputs through their output resistance
 vcode7 code7_source 0 {bit7*vdd}
@@ -58,6 +62,7 @@ op
 let gate_ohm = -1/i(vcopy)
 let offset_mv = (v(xdac.sum) - v(vp))*1000
 echo vref_dc = $&v(vref)
+echo vp_dc = $&v(vp)
 echo summing_offset_mv = $&offset_mv
 
 * voltage injection
