@@ -24,6 +24,10 @@ STAIR_STEPS = 32
 STAIR_STEP = 0.05e-3
 SETTLE_CLOCKS = 3
 
+# The staircase's decisions came out the same at 10 ns and 100 ns steps (tt, one sample),
+# and the longer step roughly halves the transient.
+MAX_STEP = 100e-9
+
 # codes taken either side of the predicted lock code
 WINDOW = 2
 
@@ -32,6 +36,12 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdg
 FIGURE = re.compile(r"^fig (\w+) = (\S+)$", re.M)
 LEVEL = re.compile(r"^level (\S+) (\S+)$", re.M)
 LOW = re.compile(r"^low (\S+) (\S+)$", re.M)
+REFERENCE = re.compile(r"^reference (\S+) (\S+)$", re.M)
+
+# A DC solve of the reference path can settle in a false state (vp near 1.21 V), so every
+# operating point of the DAC run must hold vp at its tap and the tap near its nominal value.
+BUFFER_LIMIT = 10e-3
+TAP_LIMIT = 0.1
 
 
 class MismatchError(Exception):
@@ -133,7 +143,7 @@ def _stair_source():
 
 def _staircase(prefix):
     stop = (SETTLE_CLOCKS + STAIR_STEPS + 0.5) * PERIOD
-    lines = [f"tran 10n {stop:.6e}"]
+    lines = [f"tran 10n {stop:.6e} 0 {MAX_STEP:.0e}"]
     for index in range(STAIR_STEPS):
         time = (SETTLE_CLOCKS + index + 1) * PERIOD - 20e-9
         lines.append(f"meas tran {prefix}below{index} find v(below) at={time:.6e}")
@@ -253,6 +263,7 @@ set supply = {vdd}
 set code = {code}
 {_set_code()}
 op
+echo "reference $&v(vp) $&v(vp_tap)"
 {CHECK}
 let value = v(vref)
 set level_one = $&value
@@ -261,6 +272,7 @@ set level_one = $&value
 set code = {other}
 {_set_code()}
 op
+echo "reference $&v(vp) $&v(vp_tap)"
 let value = v(vref)
 set level_two = $&value
 let first = {code} + ceil(({target:.9f} - $level_one)*({other} - {code})/($level_two - $level_one)) - {WINDOW}
@@ -277,6 +289,7 @@ set lock = -1
 repeat {2 * WINDOW + 1}
 {_set_code()}
   op
+  echo "reference $&v(vp) $&v(vp_tap)"
   let value = v(vref)
   echo "level $code $&value"
   if ($lock < 0) & (value > {target:.9f})
@@ -295,6 +308,7 @@ set code = $lock
 {_set_code()}
 alter vsearch_dac dc = 0
 op
+echo "reference $&v(vp) $&v(vp_tap)"
 let value = v(vref)
 echo "low $code $&value"
 .endc
@@ -348,8 +362,24 @@ def comparator_figures(output, vdd):
     }
 
 
-def dac_levels(output, comparator):
+def check_reference(output, nominal, runs):
+    """Every operating point of the DAC run holds vp at its tap and the tap near its nominal value."""
+    points = REFERENCE.findall(output)
+    if len(points) != runs:
+        raise MismatchError(f"{len(points)} operating points printed vp, not {runs}")
+    for vp, tap in points:
+        try:
+            vp, tap = float(vp), float(tap)
+        except ValueError:
+            raise MismatchError("vp was not measured at an operating point") from None
+        if abs(vp - tap) > BUFFER_LIMIT or abs(tap / nominal - 1) > TAP_LIMIT:
+            raise MismatchError(f"an operating point settled with vp at {vp:.4f} V and the tap at {tap:.4f} V, a false state")
+
+
+def dac_levels(output, comparator, nominal=None):
     """Codes and Vref with search high, and Vref with search low at the lock code, after checking that the search path drew as before."""
+    if nominal is not None:
+        check_reference(output, nominal, 2 * WINDOW + 4)
     values = _values(output, ["vdiv", "check_first"])
     for name in ("vdiv", "check_first"):
         if abs(values[name] - comparator[name]) > 1e-5:
@@ -391,7 +421,8 @@ def main():
     try:
         comparator = comparator_figures(run(directory, "comparator", comparator_deck(header, netlist)), vdd)
         target = comparator["vdiv"] + comparator["trip"]
-        levels = dac_levels(run(directory, "dac", dac_deck(header, netlist, vdd, wide, target)), comparator)
+        output = run(directory, "dac", dac_deck(header, netlist, vdd, wide, target))
+        levels = dac_levels(output, comparator, RANGES[wide][0])
         results = figures(comparator, levels, vdd)
     except MismatchError as error:
         print(f"mismatch: {error}", file=sys.stderr)

@@ -207,3 +207,26 @@ def test_decks_share_the_search_path():
     shared = comparator[: comparator.index(".control")]
     assert dac.startswith(shared)
     assert "Xbandgap" in dac and "Xbandgap" not in comparator
+
+
+def reference_lines(points):
+    return "\n".join(f"reference {vp} {tap}" for vp, tap in points) + "\n"
+
+
+def test_reference_check_passes_a_good_run():
+    mismatch.check_reference(reference_lines([(0.6001, 0.6003)] * 8), 0.600, 8)
+
+
+@pytest.mark.parametrize("bad", [(1.21, 0.600), (1.21, 1.21), (0.600, 0.690)])
+def test_reference_check_fails_a_false_state(bad):
+    points = [(0.6001, 0.6003)] * 8
+    points[3] = bad
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.check_reference(reference_lines(points), 0.600, 8)
+
+
+def test_reference_check_fails_missing_or_garbled_points():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.check_reference(reference_lines([(0.6, 0.6)] * 7), 0.600, 8)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.check_reference(reference_lines([(0.6, 0.6)] * 7 + [("nan0", 0.6)]), 0.600, 8)
