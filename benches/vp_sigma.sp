@@ -36,6 +36,15 @@ cload vref 0 100p
 .control
 save vp vp_tap nominal vref xbandgap.xcore.tap_a xbandgap.xcore.tap_b
 op
+
+* A DC solve of this path once settled with vp near 1.21 V. Such a point voids the run.
+let buffer_error = abs(v(vp) - v(vp_tap))
+let tap_error = abs(v(vp_tap)/v(nominal) - 1)
+if (buffer_error > 0.01) | (tap_error > 0.1)
+  echo "error: vp settled at $&v(vp) V with the tap at $&v(vp_tap) V, a false operating point"
+  quit 1
+end
+
 let error = (v(vp) - v(nominal))/v(nominal)*100
 let tap_error = (v(vp_tap) - v(nominal))/v(nominal)*100
 let buffer_offset = (v(vp) - v(vp_tap))*1000
