@@ -6,7 +6,7 @@ CONFIG := signoff/fanref.toml
 CTRL_SO := build/ctrl/fanref_ctrl_cosim.so
 JOBS ?= 2
 
-.PHONY: all ctrl tables lock typical corners mc test signoff clean
+.PHONY: all ctrl tables lock typical corners mc dac test signoff clean
 
 all: ctrl
 
@@ -41,6 +41,12 @@ mc: ctrl
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 50 --out build/signoff/mc -j $(JOBS)
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) vp_sigma --corner $$corner --samples 50 --out build/signoff/mc -j $(JOBS) || exit 1; \
+	done
+
+# DAC levels of every code with search high and low, INL and DNL, at every corner (outside CI)
+dac:
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) dac_transfer --corner $$corner --at wide=0,1 --out build/signoff/dac -j $(JOBS) || exit 1; \
 	done
 
 test:

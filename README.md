@@ -26,7 +26,7 @@ rejects supply ripple (57 to 68 dB at 217 Hz over the corners, where a plain 2 x
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `clk` | in | 280 kHz search clock |
-| `rst_n` | in | low resets the search, released once the supply has settled |
+| `rst_n` | in | low resets the search; release it on a settled supply (1.62 to 1.98 V), or on one that keeps rising at least 19.5 mV/ms (narrow) or 34 mV/ms (wide) until it settles |
 | `wide` | in | 1 selects 0.60 to 1.10 V (vp 0.600 V), 0 selects 0.76 to 1.04 V (vp 0.760 V) |
 | `long_win` | in | 1 selects the 2048-clock quiet window, 0 the 32-clock one |
 | `vref` | out | the reference, into the driver's 100 pF |

@@ -20,6 +20,14 @@ short window now starts only after the first step, and before it the count runs 
 that never steps still finishes (at code 0, after 7.4 ms) and powers the comparator and divider
 down. The `lock_early` row runs this case on the transistors.
 
+**The short window ends a search on a slowly rising supply.** Once the first step has come, 32 quiet
+clocks (114 µs) end the search, so the supply must raise VDD/2 by one LSB in that time or the code
+freezes. Narrow, tt, released at 1.50 V on a supply that rises at 15 mV/ms: the second step would need
+41.6 clocks, and `done` rises at code 1, 138 mV low once the supply has reached 1.8 V. The hold before
+the first step only covers a supply that is still below the code-0 level. The reset contract is
+therefore: release `rst_n` on a settled supply inside 1.62 to 1.98 V, or on one that keeps rising at
+least 19.5 mV/ms (narrow) or 34 mV/ms (wide) until it settles. The README's pin table states it.
+
 **The search stepped on a silent comparator while the supply was still low.** With the reset
 released at 1.40 V on the slow ramp of the `lock_early` bench, the code climbed to 3 at 1.44 V
 although Vref stood 80 mV above `vdiv`, and the search ended 136 mV low (tt). The bandgap drops out
@@ -28,6 +36,30 @@ saturates, so both inputs of the StrongARM latch sit at vss and the latch decide
 mismatch. The latch's "above" input device is now 10 % wider, so a silent preamplifier reads not
 below. Referred through the preamplifier the imbalance moves the trip point by 0.08 mV (tt), and the
 same run then locks at code 124 with 0.35 mV error.
+
+**The wider latch device was not enough under mismatch.** The 10 % skew of the latch's "above" device
+is small against the latch's own mismatch. A run of the comparator with the real bandgap, buffer, DAC
+core (code 0, narrow) and divider at 1.40 V, where the preamplifier is silent, read "below" on at
+least one of 20 strobes in 29 of 50 mismatch samples (tt, `silent_start` bench). In that state the
+bandgap's bias currents are about five times too high, both first-stage outputs ride up to about
+1.24 V next to the tail, and the second stage is cut off. A ready signal now marks it: two stacked
+NMOS on the first-stage outputs pull a sense node down against a fixed 1 µA pull-up only when both
+outputs sit high, and ready then holds the SR latch at not below and blocks its set input. During a
+decision at least one first-stage output lies at or below its balance level of about 0.5 V, so ready
+stays high. The same 50 samples now read not below on every strobe, and `silent_below` keeps that
+count as a row. The first version took its pull-up from the comparator's bias, which rises in the
+same state, and still failed 21 samples.
+
+**Vref fell 60 mV when the search finished.** In the tt lock runs Vref dropped from 0.900 to 0.840 V
+3.3 µs after `done` and took 12 µs to settle within half an LSB, where the half leg leaving the
+summing node should move it by 1 mV. The comparator's power-down cut its bias input off, so the
+bandgap's `ibias_cmp` sink fell from 1.25 V into triode within 0.2 µs. Its gate-drain charge pulled
+the shared sink gate `drive` down 5 mV, and the weak-inversion sinks turned that into a 7 % drop of
+the core current for a few microseconds, so `vp_tap` fell 44 mV. When powered down, the comparator
+now steers the sink's current into a copy of its bias diode, so the sink keeps its drain voltage. Vref
+now moves by the expected 1.0 mV, its largest dip below the final value after `done` is under 0.01 mV,
+and the `lock` bench prints the settling time to half an LSB (`settle_us`) and that dip (`done_dip_mv`).
+The dump adds 2 µA to the locked supply current (78.1 to 80.2 µA at tt, wide).
 
 ## Bandgap and vp buffer
 
@@ -101,6 +133,22 @@ it unless its model check is turned off). The rail now charges through 600 kΩ o
 about 15 µs, which varies little over corners.
 
 **A DC run of the reference path can settle in a false state.** A separate operating point of the
-bandgap, buffer and DAC core (code 44, search high, wide, tt) settled once with `vp` at 1.21 V. Any
-DC bench on this path must check `vp` before it trusts its figures. The DC transfer bench of the DAC
-was dropped for now because of this, so no DNL figure is given yet.
+bandgap, buffer and DAC core (code 44, search high, wide, tt) settled once with `vp` at 1.21 V. We
+could not make it again. Plain operating points, source stepping, gmin stepping, supply sweeps up and
+down, and a homotopy that releases `vp` and `vp_tap` from 1.21 V through resistors rising from 1 Ω to
+100 GΩ all return to 0.600 V at tt. So do transients from 59 random sets of initial voltages on every
+bandgap, buffer and amplifier node (39 at tt, 10 each at ss_cold and ff_hot, supply at full value),
+except one at ss_cold whose start failed to converge. The point was therefore either an unstable
+equilibrium that a DC solver can land on or a solve that did not converge cleanly, and we found no
+loop that holds it in a transient. The start-up is unchanged. The reference path now has its own
+start-up row (`refpath_start`): the bandgap, buffer and DAC core (no resistor standing in) start from
+10 µs and 1 ms ramps, and from the tap and `vp` held at 1.21 V until 20 µs after the ramp, and `vp`
+must end within 5 % of 0.600 V at every corner. During a normal ramp `vp` overshoots to 1.0 to 1.34 V
+before the buffer's bias arrives, long before the reset is released. Every DC deck now voids a point
+whose `vp` lies more than 10 mV from its tap or whose tap lies more than 10 % from its nominal value
+(`vp_sigma`, the mismatch bench and the DAC transfer bench).
+
+**The DAC transfer bench needs gmin stepping at almost every code.** A `dc` sweep of a code value
+that drives the bits through behavioural sources takes about 0.6 s a code at tt, because Newton from
+the previous code's solution fails nearly every time and ngspice falls back to gmin stepping. The
+bench takes about 5 CPU-minutes a range and corner, so it runs from `make dac`, outside CI, for now.
