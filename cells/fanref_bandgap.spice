@@ -71,8 +71,12 @@ XM14 gate drive vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 p
 * While core_a is below an NMOS threshold the weak pull-up holds start high and
 * the kick device charges the amplifier output. Once the diodes conduct, the sense device
 * takes start low and the kick device is off for good.
-XM15 start vss pull_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked pair, under 0.2 uA at ff, 85 C, 1.98 V
-XM38 pull_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked pair
+* The pull-up is four l=15 devices in series, because the kit's model of a
+* w=0.42 l=20 PMOS fails its parameter check at the ss corner.
+XM15 start vss pull_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four, about 0.25 uA at 1.98 V
+XM38 pull_up vss pull_up2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four
+XM48 pull_up2 vss pull_up3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four
+XM49 pull_up3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four
 XM16 start core_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense, on at 0.45 V
 XM17 start_bar start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
 XM18 start_bar start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
