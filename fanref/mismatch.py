@@ -14,8 +14,8 @@ PERIOD = 3.571e-6
 RANGES = {1: (0.600, 5 / 6), 0: (0.760, 3 / 8)}
 
 # comparator DC sweep around vdiv
-SWEEP = 10e-3
-SWEEP_STEP = 0.25e-3
+SWEEP = 8e-3
+SWEEP_STEP = 0.5e-3
 
 # latch staircase around the DC balance, one step a clock
 # Kickback and the latch move the trip point up to about 0.5 mV from the DC balance at ff_hot,
