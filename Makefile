@@ -6,7 +6,7 @@ CONFIG := signoff/fanref.toml
 CTRL_SO := build/ctrl/fanref_ctrl_cosim.so
 JOBS ?= 2
 
-.PHONY: all ctrl tables lock typical corners mc test signoff clean
+.PHONY: all ctrl tables lock typical corners crossings devices mc test signoff clean
 
 all: ctrl
 
@@ -36,6 +36,10 @@ corners: ctrl
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/signoff/corners -j $(JOBS) || exit 1; \
 	  done; \
 	done
+
+# every cell at every process corner of the kit, with the model check on
+devices:
+	$(PYTHON) -m fanref.device_check -j $(JOBS)
 
 mc: ctrl
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 50 --out build/signoff/mc -j $(JOBS)
