@@ -5,6 +5,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/fanref.toml
 CTRL_SO := build/ctrl/fanref_ctrl_cosim.so
 JOBS ?= 2
+CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
+CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
+CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
 .PHONY: all ctrl tables lock typical corners crossings devices mc test signoff clean
 
@@ -36,6 +39,20 @@ corners: ctrl
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/signoff/corners -j $(JOBS) || exit 1; \
 	  done; \
 	done
+
+# Each bench runs at each crossing even when one fails, and the collector judges them all.
+# GNU time keeps each run's CPU time and exit status beside its folder.
+crossings:
+	rm -rf build/signoff/crossings
+	for corner in $(CROSSINGS); do \
+	  mkdir -p build/signoff/crossings/$$corner; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    /usr/bin/time -f "%U %S %x" -o build/signoff/crossings/$$corner/$$bench.cpu \
+	      $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner -j $(JOBS) \
+	      --out build/signoff/crossings/$$corner/$$bench >build/signoff/crossings/$$corner/$$bench.log 2>&1 || true; \
+	  done; \
+	done
+	$(PYTHON) -m fanref.crossings $(CROSSINGS_CONFIG) build/signoff/crossings doc/crossings.md
 
 # every cell at every process corner of the kit, with the model check on
 devices:

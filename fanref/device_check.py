@@ -156,7 +156,7 @@ def judge(log, returncode):
         return False, f"{_short(found['device'])}, model {found['model']}: {found['message']}"
     found = REJECTED_BIN.search(log)
     if found:
-        return False, f"{_short(found['device'])}, w={float(found['w']) * 1e6:g} l={float(found['l']) * 1e6:g}: {found['message']}"
+        return False, f"{_short(found['device'])}, w={float(found['w']):g} l={float(found['l']):g}: {found['message']}"
     found = ERROR.search(log)
     if found:
         return False, found.group(0).strip()
