@@ -172,10 +172,27 @@ def collect(config, root):
     return corners, lines, seconds, failed
 
 
+def reason(corner):
+    """Why a crossing sits where it does, from its process, temperature, supply and passives."""
+    process, cold, low = corner["process"], corner["temp"] < 27, corner["vdd"] < 1.8
+    passives = corner.get("res")
+    if passives and (process, passives) in (("ss", "low"), ("ff", "high")):
+        return "passives against the transistors, at the process's own supply and temperature"
+    if process in ("sf", "fs") and cold and low:
+        return "thresholds highest and supply lowest, so the slow device type has the least headroom and gate drive"
+    if process in ("sf", "fs") and not cold and not low:
+        return "leakage and the start-up path's currents largest, gm lowest and drain voltages highest"
+    if process == "ss" and not low:
+        return "slow and cold at the high supply"
+    if process == "ff" and low:
+        return "fast and hot at the low supply"
+    return ""
+
+
 def _corner_text(corner):
     passives = corner.get("res")
     rc = f"res and cap {passives}" if passives else "res and cap typical"
-    return f"| {corner['name']} | {corner['process']} | {corner['temp']} | {corner['vdd']} | {rc} |"
+    return f"| {corner['name']} | {corner['process']} | {corner['temp']} | {corner['vdd']} | {rc} | {reason(corner)} |"
 
 
 def render(config, corners, lines, seconds):
@@ -189,8 +206,8 @@ def render(config, corners, lines, seconds):
         "temperature from -20 to 85 C, so each block's shortest testbench is also run where those pairings cross. "
         "The limits are those of the specification's rows.",
         "",
-        "| Crossing | Process | Temperature (C) | Supply (V) | Passives |",
-        "|---|---|---|---|---|",
+        "| Crossing | Process | Temperature (C) | Supply (V) | Passives | Why |",
+        "|---|---|---|---|---|---|",
     ]
     text += [_corner_text(corner) for corner in corners]
     text += [
