@@ -138,7 +138,7 @@ def judge_row(root, corner, row):
     others = [f"{other} {number:.4g}" for other, number in zip(BESIDE.get(name, ()), beside) if number is not None]
     if others:
         text += " (" + ", ".join(others) + ")"
-    where = " ".join(f"{name}={value}" for name, value in point) or "-"
+    where = " ".join(f"{key}={setting}" for key, setting in point) or "-"
     return text, where, margin(value, minimum, maximum) >= 0
 
 
@@ -174,14 +174,14 @@ def collect(config, root):
 
 def reason(corner):
     """Why a crossing sits where it does, from its process, temperature, supply and passives."""
-    process, cold, low = corner["process"], corner["temp"] < 27, corner["vdd"] < 1.8
+    process, low = corner["process"], corner["vdd"] < 1.8
     passives = corner.get("res")
     if passives and (process, passives) in (("ss", "low"), ("ff", "high")):
         return "passives against the transistors, at the process's own supply and temperature"
-    if process in ("sf", "fs") and cold and low:
-        return "thresholds highest and supply lowest, so the slow device type has the least headroom and gate drive"
-    if process in ("sf", "fs") and not cold and not low:
-        return "leakage and the start-up path's currents largest, gm lowest and drain voltages highest"
+    if process in ("sf", "fs") and low:
+        return "skewed devices at the low supply, where start-up is slowest and the buffer's and the guard's margins smallest"
+    if process in ("sf", "fs"):
+        return "skewed devices at the high supply"
     if process == "ss" and not low:
         return "slow and cold at the high supply"
     if process == "ff" and low:

@@ -25,8 +25,8 @@ def test_worst_of_a_band(values, index):
 @pytest.mark.parametrize(
     "corner, words",
     [
-        ({"process": "sf", "temp": -20, "vdd": 1.62}, "least headroom"),
-        ({"process": "fs", "temp": 85, "vdd": 1.98}, "leakage"),
+        ({"process": "sf", "temp": -20, "vdd": 1.62}, "start-up is slowest"),
+        ({"process": "fs", "temp": 85, "vdd": 1.98}, "high supply"),
         ({"process": "ss", "temp": -20, "vdd": 1.62, "res": "low"}, "passives against the transistors"),
         ({"process": "ff", "temp": 85, "vdd": 1.62, "res": "low"}, "fast and hot at the low supply"),
     ],

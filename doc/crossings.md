@@ -8,10 +8,10 @@ The three corners of the specification pair slow devices with the low supply and
 |---|---|---|---|---|---|
 | ss_cold_hv | ss | -20 | 1.98 | res and cap high | slow and cold at the high supply |
 | ff_hot_lv | ff | 85 | 1.62 | res and cap low | fast and hot at the low supply |
-| sf_cold | sf | -20 | 1.62 | res and cap typical | thresholds highest and supply lowest, so the slow device type has the least headroom and gate drive |
-| sf_hot | sf | 85 | 1.98 | res and cap typical | leakage and the start-up path's currents largest, gm lowest and drain voltages highest |
-| fs_cold | fs | -20 | 1.62 | res and cap typical | thresholds highest and supply lowest, so the slow device type has the least headroom and gate drive |
-| fs_hot | fs | 85 | 1.98 | res and cap typical | leakage and the start-up path's currents largest, gm lowest and drain voltages highest |
+| sf_cold | sf | -20 | 1.62 | res and cap typical | skewed devices at the low supply, where start-up is slowest and the buffer's and the guard's margins smallest |
+| sf_hot | sf | 85 | 1.62 | res and cap typical | skewed devices at the low supply, where start-up is slowest and the buffer's and the guard's margins smallest |
+| fs_cold | fs | -20 | 1.62 | res and cap typical | skewed devices at the low supply, where start-up is slowest and the buffer's and the guard's margins smallest |
+| fs_hot | fs | 85 | 1.62 | res and cap typical | skewed devices at the low supply, where start-up is slowest and the buffer's and the guard's margins smallest |
 | ff_hot_rc_high | ff | 85 | 1.98 | res and cap high | passives against the transistors, at the process's own supply and temperature |
 | ss_cold_rc_low | ss | -20 | 1.62 | res and cap low | passives against the transistors, at the process's own supply and temperature |
 
@@ -37,24 +37,24 @@ Each figure is the worst over the row's points (codes, ranges or ramps), and the
 | sf_cold | vp buffer | buf_pm | 81.4 | code=255 wide=1 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_cold -j 2` |
 | sf_cold | DAC core and I/V amplifier | iv_pm | 67.19 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner sf_cold -j 2` |
 | sf_cold | comparator and divider | guard_mv | 0.48 (trip_mv -0.00645, guard_trip_mv -0.4864) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_cold -j 2` |
-| sf_hot | bandgap | bg_startup | 15.49 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
-| sf_hot | bandgap | bg_tap | -0.02672 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
-| sf_hot | bandgap | bg_pm | 62.29 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_hot -j 2` |
-| sf_hot | vp buffer | buf_pm | 75.29 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_hot -j 2` |
-| sf_hot | DAC core and I/V amplifier | iv_pm | 66.85 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner sf_hot -j 2` |
-| sf_hot | comparator and divider | guard_mv | 0.5804 (trip_mv -0.1167, guard_trip_mv -0.697) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_hot -j 2` |
+| sf_hot | bandgap | bg_startup | 20.23 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
+| sf_hot | bandgap | bg_tap | -0.04155 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
+| sf_hot | bandgap | bg_pm | 62.8 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_hot -j 2` |
+| sf_hot | vp buffer | buf_pm | 74.24 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_hot -j 2` |
+| sf_hot | DAC core and I/V amplifier | iv_pm | 66.94 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner sf_hot -j 2` |
+| sf_hot | comparator and divider | guard_mv | 0.4799 (trip_mv -0.0543, guard_trip_mv -0.5343) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_hot -j 2` |
 | fs_cold | bandgap | bg_startup | 19.08 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_cold -j 2` |
 | fs_cold | bandgap | bg_tap | -0.3125 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_cold -j 2` |
 | fs_cold | bandgap | bg_pm | 57.23 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_cold -j 2` |
 | fs_cold | vp buffer | buf_pm | 73.37 | code=255 wide=1 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_cold -j 2` |
 | fs_cold | DAC core and I/V amplifier | iv_pm | 68.01 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner fs_cold -j 2` |
 | fs_cold | comparator and divider | guard_mv | 0.4401 (trip_mv -0.06515, guard_trip_mv -0.5053) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_cold -j 2` |
-| fs_hot | bandgap | bg_startup | 15.79 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
-| fs_hot | bandgap | bg_tap | 0.2315 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
-| fs_hot | bandgap | bg_pm | 62.8 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_hot -j 2` |
-| fs_hot | vp buffer | buf_pm | 69.62 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_hot -j 2` |
-| fs_hot | DAC core and I/V amplifier | iv_pm | 67.83 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner fs_hot -j 2` |
-| fs_hot | comparator and divider | guard_mv | 0.5806 (trip_mv -0.1303, guard_trip_mv -0.7109) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_hot -j 2` |
+| fs_hot | bandgap | bg_startup | 18.79 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
+| fs_hot | bandgap | bg_tap | 0.2223 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
+| fs_hot | bandgap | bg_pm | 63.44 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_hot -j 2` |
+| fs_hot | vp buffer | buf_pm | 68.65 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_hot -j 2` |
+| fs_hot | DAC core and I/V amplifier | iv_pm | 67.77 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner fs_hot -j 2` |
+| fs_hot | comparator and divider | guard_mv | 0.5689 (trip_mv -0.0697, guard_trip_mv -0.6387) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_hot -j 2` |
 | ff_hot_rc_high | bandgap | bg_startup | 16.91 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_rc_high -j 2` |
 | ff_hot_rc_high | bandgap | bg_tap | 0.1352 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_rc_high -j 2` |
 | ff_hot_rc_high | bandgap | bg_pm | 61.82 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ff_hot_rc_high -j 2` |
@@ -68,4 +68,4 @@ Each figure is the worst over the row's points (codes, ranges or ramps), and the
 | ss_cold_rc_low | DAC core and I/V amplifier | iv_pm | 64.5 | code=255 wide=0 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_rc_low -j 2` |
 | ss_cold_rc_low | comparator and divider | guard_mv | 0.4849 (trip_mv -0.0465, guard_trip_mv -0.5313) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_rc_low -j 2` |
 
-The runs took 13.3 CPU-minutes in all.
+The runs took 14.1 CPU-minutes in all.
