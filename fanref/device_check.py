@@ -114,6 +114,10 @@ REJECTED_BIN = re.compile(
     r"^\s*(?P<device>m\.\S+) .*?\bl=\s*(?P<l>\S+)\s+w=\s*(?P<w>\S+).*?$\s*^(?P<message>could not find a valid modelname)",
     re.M,
 )
+MOSFET = re.compile(
+    r"^(X\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8(?:_lvt)?)\s+(w=\S+\s+l=\S+\s+nf=\S+)",
+    re.M | re.I,
+)
 ERROR = re.compile(r"^.*\b(error|fatal|aborted|singular|too small)\b.*$", re.M | re.I)
 
 
@@ -149,14 +153,22 @@ def _short(name):
     return f"{path} ({model})" if model else path
 
 
-def judge(log, returncode):
-    """(True, summary) when the run finished cleanly, else (False, the rejected device or the error)."""
+def rejection(log):
+    """(device, what the kit's model said) for the device that the model check rejected, or None."""
     found = REJECTED_BSIM.search(log)
     if found:
-        return False, f"{_short(found['device'])}, model {found['model']}: {found['message']}"
+        return found["device"], f"{found['model'].split(':')[-1]}: {found['message']}"
     found = REJECTED_BIN.search(log)
     if found:
-        return False, f"{_short(found['device'])}, w={float(found['w']):g} l={float(found['l']):g}: {found['message']}"
+        return found["device"], f"w={float(found['w']):g} l={float(found['l']):g}: {found['message']}"
+    return None
+
+
+def judge(log, returncode):
+    """(True, summary) when the run finished cleanly, else (False, the rejected device or the error)."""
+    rejected = rejection(log)
+    if rejected:
+        return False, f"{_short(rejected[0])}, {rejected[1]}"
     found = ERROR.search(log)
     if found:
         return False, found.group(0).strip()
@@ -168,12 +180,64 @@ def judge(log, returncode):
     return True, ", ".join(f"{name} = {float(value):.4g}" for name, value in printed)
 
 
-def run(cell, point, out, pdk_root):
+def sizes(paths):
+    """Every MOSFET size in the files, with the instances that use it."""
+    users = {}
+    for path in paths:
+        for instance, model, size in MOSFET.findall(Path(path).read_text()):
+            users.setdefault((model, " ".join(size.split())), []).append(f"{Path(path).stem} {instance}")
+    return users
+
+
+def size_deck(found, process, temp, vdd, pdk_root):
+    library = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lines = []
+    for index, (model, size) in enumerate(found):
+        body = "vdd" if "pfet" in model else "0"
+        lines.append(f"XS{index} half half {body} {body} {model} {size}")
+    devices = "\n".join(lines)
+    return f"""device sizes at {process}, {temp} C, {vdd} V
+.lib {library} {process}
+.temp {temp}
+Vdd vdd 0 {vdd}
+Vhalf half 0 {vdd / 2}
+{devices}
+
+.control
+op
+echo "{DONE}"
+.endc
+.end
+"""
+
+
+def run_sizes(users, point, out, pdk_root):
+    """Each size alone once, dropping every rejected one in turn, because ngspice stops at the first."""
     process, temp, vdd = point
-    folder = out / f"{cell}_{process}_{temp}_{vdd}".replace("-", "m")
+    remaining, rejected = list(users), []
+    while remaining:
+        log, returncode = _ngspice(out / f"sizes_{process}_{temp}_{vdd}".replace("-", "m"),
+                                   size_deck(remaining, process, temp, vdd, pdk_root))
+        found = rejection(log)
+        if not found:
+            passed, summary = judge(log, returncode)
+            if not passed:
+                rejected.append(("all sizes", summary))
+            break
+        index = re.match(r"m\.xs(\d+)\.", found[0])
+        if not index:
+            rejected.append(("all sizes", f"{found[0]}: {found[1]}"))
+            break
+        model, size = remaining.pop(int(index.group(1)))
+        instances = ", ".join(users[model, size])
+        rejected.append((f"{model[len('sky130_fd_pr__'):]} {size} ({instances})", found[1]))
+    return rejected
+
+
+def _ngspice(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "check.sp").write_text(deck(cell, process, temp, vdd, pdk_root))
+    (folder / "check.sp").write_text(text)
 
     # a private HOME, so that no .spiceinit of the user's can switch the check off
     environment = dict(os.environ, HOME=str(folder))
@@ -186,7 +250,13 @@ def run(cell, point, out, pdk_root):
     except subprocess.TimeoutExpired:
         log, returncode = "error: ngspice timed out\n", -1
     (folder / "check.log").write_text(log)
-    return judge(log, returncode)
+    return log, returncode
+
+
+def run(cell, point, out, pdk_root):
+    process, temp, vdd = point
+    folder = out / f"{cell}_{process}_{temp}_{vdd}".replace("-", "m")
+    return judge(*_ngspice(folder, deck(cell, process, temp, vdd, pdk_root)))
 
 
 def main(argv=None):
@@ -206,12 +276,23 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run(*job, args.out, pdk_root), jobs))
 
+        users = sizes(sorted({CELLS / f"{name}.spice" for cell in cells for name in FIXTURES[cell][0]}))
+        size_results = list(pool.map(lambda point: run_sizes(users, point, args.out, pdk_root), POINTS))
+
     failures = 0
     for (cell, (process, temp, vdd)), (passed, summary) in zip(jobs, results):
         failures += not passed
         verdict = "pass" if passed else "FAIL"
         print(f"{cell:18} {process} {temp:>4} C {vdd:.2f} V  {verdict}  {summary}")
     print(f"{len(jobs) - failures} of {len(jobs)} runs passed")
+
+    # every size alone, so that a rejection hidden behind the first one in a cell shows too
+    for (process, temp, vdd), rejected in zip(POINTS, size_results):
+        failures += len(rejected)
+        if not rejected:
+            print(f"{'sizes':18} {process} {temp:>4} C {vdd:.2f} V  pass  all {len(users)} MOSFET sizes")
+        for what, message in rejected:
+            print(f"{'sizes':18} {process} {temp:>4} C {vdd:.2f} V  FAIL  {what}: {message}")
     return 1 if failures else 0
 
 

@@ -20,7 +20,7 @@ def test_clean_run_passes():
 def test_model_check_names_the_device():
     passed, summary = judged("model_check.log", 1)
     assert not passed
-    assert summary.startswith("xdut.xcore.xm38 (pfet_01v8)")
+    assert summary.startswith("xdut.xcore.xm38 (pfet_01v8), pshort_model.41:")
     assert "Pclm = -0.00102272 is not positive" in summary
 
 
@@ -47,3 +47,18 @@ def test_deck_leaves_the_model_check_on():
     text = device_check.deck("fanref_divider", "ss", -20, 1.62, "/pdk")
     assert ".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice ss" in text
     assert ".temp -20" in text
+
+
+def test_sizes_group_the_instances():
+    users = device_check.sizes([CASES / "cell.spice"])
+    assert users == {
+        ("sky130_fd_pr__pfet_01v8", "w=0.42 l=20 nf=1"): ["cell XM1", "cell XM3"],
+        ("sky130_fd_pr__nfet_01v8_lvt", "w=20 l=0.15 nf=2"): ["cell XM2"],
+    }
+
+
+def test_size_deck_biases_each_size_once():
+    found = [("sky130_fd_pr__pfet_01v8", "w=0.42 l=20 nf=1"), ("sky130_fd_pr__nfet_01v8_lvt", "w=20 l=0.15 nf=2")]
+    text = device_check.size_deck(found, "ss", -20, 1.62, "/pdk")
+    assert "XS0 half half vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1" in text
+    assert "XS1 half half 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2" in text
