@@ -21,6 +21,7 @@ BLOCKS = {
 BESIDE = {"guard_mv": ("trip_mv", "guard_trip_mv")}
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+TROUBLE = re.compile(r"^(fatal|error)\b.*$", re.M | re.I)
 
 
 class CrossingsError(Exception):
@@ -126,9 +127,12 @@ def judge_row(root, corner, row):
         log = Path(root) / corner / bench / "spec" / bench / folder_name(corner, point) / "run.log"
         if not log.exists():
             raise CrossingsError(f"no run log {log}")
-        printed = figures(log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        printed = figures(text)
         if name not in printed:
-            raise CrossingsError(f"{log} prints no {name}")
+            trouble = TROUBLE.search(text)
+            said = f", ngspice says {trouble.group(0).strip()!r}" if trouble else ""
+            raise CrossingsError(f"{log} prints no {name}{said}")
         beside = [printed.get(other) for other in BESIDE.get(name, ())]
         found.append((printed[name], point, beside))
 

@@ -54,7 +54,14 @@ def test_worst_pick_in_both_orders():
     assert seconds == pytest.approx(60.1 + 1.2 + 1.0 + 0.1 + 58.0 + 1.0 + 0.9 + 0.1)
 
 
-@pytest.mark.parametrize("runs, reason", [("garbled", "'6l.2', not as a number"), ("missing", "no run log")])
+@pytest.mark.parametrize(
+    "runs, reason",
+    [
+        ("garbled", "'6l.2', not as a number"),
+        ("missing", "no run log"),
+        ("voided", "ngspice says 'Fatal: Pclm = -0.00102272 is not positive.'"),
+    ],
+)
 def test_bad_input_fails(runs, reason):
     lines, _, failed = lines_by_key(runs)
     line = lines["hot", "loop_pm"]
