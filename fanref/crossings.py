@@ -124,15 +124,16 @@ def judge_row(root, corner, row):
     minimum, maximum = row.get("min"), row.get("max")
     found = []
     for point in points(row):
-        log = Path(root) / corner / bench / "spec" / bench / folder_name(corner, point) / "run.log"
+        run = folder_name(corner, point)
+        log = Path(root) / corner / bench / "spec" / bench / run / "run.log"
         if not log.exists():
-            raise CrossingsError(f"no run log {log}")
+            raise CrossingsError(f"no run log of {bench} {run}")
         text = log.read_text(errors="replace")
         printed = figures(text)
         if name not in printed:
             trouble = TROUBLE.search(text)
             said = f", ngspice says {trouble.group(0).strip()!r}" if trouble else ""
-            raise CrossingsError(f"{log} prints no {name}{said}")
+            raise CrossingsError(f"{bench} {run} printed no {name}{said}")
         beside = [printed.get(other) for other in BESIDE.get(name, ())]
         found.append((printed[name], point, beside))
 

@@ -19,10 +19,10 @@ Each figure is the worst over the row's points (codes, ranges or ramps), and the
 
 | Crossing | Block | Row | Worst | At | Limit | Status | Command |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | bandgap | bg_startup | 19.98 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
-| ss_cold_hv | bandgap | bg_tap | -0.3088 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
-| ss_cold_hv | bandgap | bg_pm | 54.95 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_hv -j 2` |
-| ss_cold_hv | vp buffer | buf_pm | 85.24 | code=255 wide=1 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_hv -j 2` |
+| ss_cold_hv | bandgap | bg_startup | none | - | at most 50 us | no figure: bg_startup ss_cold_hv_ramp_us_10 printed no settle_us, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
+| ss_cold_hv | bandgap | bg_tap | none | - | -5 to 5 % | no figure: bg_startup ss_cold_hv_ramp_us_10 printed no tap_error_pct, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
+| ss_cold_hv | bandgap | bg_pm | none | - | at least 45 deg | no figure: bg_loop ss_cold_hv printed no phase_margin_deg, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_hv -j 2` |
+| ss_cold_hv | vp buffer | buf_pm | none | - | at least 45 deg | no figure: buf_loop ss_cold_hv_code_0_wide_0 printed no phase_margin_deg, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_hv -j 2` |
 | ss_cold_hv | DAC core and I/V amplifier | iv_pm | 68.68 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_hv -j 2` |
 | ss_cold_hv | comparator and divider | guard_mv | 0.5268 (trip_mv -0.0409, guard_trip_mv -0.5677) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_hv -j 2` |
 | ff_hot_lv | bandgap | bg_startup | 17.13 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_lv -j 2` |
@@ -30,7 +30,7 @@ Each figure is the worst over the row's points (codes, ranges or ramps), and the
 | ff_hot_lv | bandgap | bg_pm | 63.89 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ff_hot_lv -j 2` |
 | ff_hot_lv | vp buffer | buf_pm | 65.72 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ff_hot_lv -j 2` |
 | ff_hot_lv | DAC core and I/V amplifier | iv_pm | 65.69 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ff_hot_lv -j 2` |
-| ff_hot_lv | comparator and divider | guard_mv | 0.5735 (trip_mv -0.086, guard_trip_mv -0.6594) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ff_hot_lv -j 2` |
+| ff_hot_lv | comparator and divider | guard_mv | 0.5735 (trip_mv -0.0859, guard_trip_mv -0.6593) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ff_hot_lv -j 2` |
 | sf_cold | bandgap | bg_startup | 22.71 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_cold -j 2` |
 | sf_cold | bandgap | bg_tap | -0.6157 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_cold -j 2` |
 | sf_cold | bandgap | bg_pm | 58.45 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_cold -j 2` |
@@ -61,11 +61,11 @@ Each figure is the worst over the row's points (codes, ranges or ramps), and the
 | ff_hot_rc_high | vp buffer | buf_pm | 75.65 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ff_hot_rc_high -j 2` |
 | ff_hot_rc_high | DAC core and I/V amplifier | iv_pm | 69.48 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ff_hot_rc_high -j 2` |
 | ff_hot_rc_high | comparator and divider | guard_mv | 0.6004 (trip_mv -0.0855, guard_trip_mv -0.6859) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ff_hot_rc_high -j 2` |
-| ss_cold_rc_low | bandgap | bg_startup | 21.74 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | bandgap | bg_tap | -0.3452 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | bandgap | bg_pm | 59.9 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | vp buffer | buf_pm | 74.46 | code=255 wide=1 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | bandgap | bg_startup | none | - | at most 50 us | no figure: bg_startup ss_cold_rc_low_ramp_us_10 printed no settle_us, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | bandgap | bg_tap | none | - | -5 to 5 % | no figure: bg_startup ss_cold_rc_low_ramp_us_10 printed no tap_error_pct, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | bandgap | bg_pm | none | - | at least 45 deg | no figure: bg_loop ss_cold_rc_low printed no phase_margin_deg, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | vp buffer | buf_pm | none | - | at least 45 deg | no figure: buf_loop ss_cold_rc_low_code_0_wide_0 printed no phase_margin_deg, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_rc_low -j 2` |
 | ss_cold_rc_low | DAC core and I/V amplifier | iv_pm | 64.5 | code=255 wide=0 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_rc_low -j 2` |
 | ss_cold_rc_low | comparator and divider | guard_mv | 0.4849 (trip_mv -0.0465, guard_trip_mv -0.5313) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_rc_low -j 2` |
 
-The runs took 14.1 CPU-minutes in all.
+The runs took 13.4 CPU-minutes in all.
