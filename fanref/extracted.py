@@ -31,9 +31,10 @@ def _mosfet(fields):
 # Magic extracts every finger and unit switch of the DAC core as a device of its own (657 MOSFETs
 # against about 100 in the schematic), and a lock transient on that netlist takes eight times as
 # long. Fingers that share all four nets, the model and the length become one device with the
-# summed width and as many fingers, which BSIM4 computes as the parallel units. Every other line,
-# the parasitic capacitors among them, is kept. A device with all four terminals on one net
-# carries no current and is dropped.
+# summed width and junction sizes. It is written as a single finger, because ngspice picks the
+# kit's model bin from the total width, and a w=5 nf=4 switch fails the model check (Pclm) where
+# w=5 as one finger passes. Every other line, the parasitic capacitors among them, is kept. A
+# device with all four terminals on one net carries no current and is dropped.
 def merge(text):
     """The netlist with parallel MOSFETs merged; returns the text and the device counts before and after."""
     lines, groups, order = [], {}, []
@@ -53,11 +54,10 @@ def merge(text):
             continue
         key = (subcircuit, tuple(sorted((drain, source))), gate, body, model, sizes["l"])
         if key not in groups:
-            groups[key] = {"name": fields[0], "drain": drain, "source": source, "fingers": 0, **{n: 0.0 for n in SIZES}}
+            groups[key] = {"name": fields[0], "drain": drain, "source": source, **{n: 0.0 for n in SIZES}}
             order.append(key)
             lines.append(key)
         group = groups[key]
-        group["fingers"] += 1
         for name in SIZES:
             group[name] += sizes[name]
     if not before:
@@ -70,7 +70,7 @@ def merge(text):
             out.append(
                 f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model}"
                 f" ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} ps={group['ps']:.6g}"
-                f" w={group['w']:.6g} l={length:.6g} nf={group['fingers']}"
+                f" w={group['w']:.6g} l={length:.6g}"
             )
         else:
             out.append(line)

@@ -23,11 +23,11 @@ def test_parallel_units_merge():
     assert set(merged) == {"X0", "X2", "X4"}
     unit = sizes(merged["X0"])
     assert float(unit["w"]) == pytest.approx(2.5)
-    assert unit["nf"] == "2"
+    assert "nf" not in unit
     assert float(unit["ad"]) == pytest.approx(0.6)
     assert float(unit["ps"]) == pytest.approx(3.6)
-    # other nets or another length stay apart, and keep one finger
-    assert sizes(merged["X2"])["nf"] == "1"
+    # other nets or another length stay apart
+    assert float(sizes(merged["X2"])["w"]) == pytest.approx(1.25)
     assert float(sizes(merged["X4"])["l"]) == pytest.approx(0.5)
     assert "C0 a vss 1.5f" in text
 
