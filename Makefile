@@ -6,7 +6,7 @@ CONFIG := signoff/fanref.toml
 CTRL_SO := build/ctrl/fanref_ctrl_cosim.so
 JOBS ?= 2
 
-.PHONY: all ctrl tables lock typical corners mc test signoff clean
+.PHONY: all ctrl tables lock typical corners mc test signoff layout clean
 
 all: ctrl
 
@@ -48,6 +48,9 @@ test:
 
 signoff: ctrl
 	$(SIGNOFF) run $(CONFIG)
+
+layout:
+	$(PYTHON) layout/fanref_dac_core.py build/gds
 
 clean:
 	rm -rf build

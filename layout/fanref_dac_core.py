@@ -1,0 +1,352 @@
+"""DAC core layout for SKY130: one row of devices over a channel of nets."""
+
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+# layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLY_RES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+LVTN = (125, 44)
+MET2_LABEL = (69, 5)
+
+GRID = 0.005
+PIN_PITCH = 0.9
+TRACK_PITCH = 0.8
+HEAD = 2.08
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Core:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.pins = []
+        self.x = 0.0
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def cuts(self, layer, x0, y0, x1, y1, size, pitch):
+        """Centred array of square cuts inside a box."""
+        nx = max(1, int((x1 - x0 - size) // pitch) + 1)
+        ny = max(1, int((y1 - y0 - size) // pitch) + 1)
+        cx = (x0 + x1) / 2 - (nx - 1) * pitch / 2
+        cy = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.square(layer, cx + i * pitch, cy + j * pitch, size)
+
+    def pin(self, net, x, y, via1=True):
+        """Landing for a net: met2 pad, via2 and met3, with via1 from met1 below if asked."""
+        if via1:
+            self.square(VIA1, x, y, 0.15)
+        self.square(MET2, x, y, 0.4)
+        self.square(VIA2, x, y, 0.2)
+        self.square(MET3, x, y, 0.4)
+        self.pins.append((net, snap(x), snap(y)))
+
+    # contacted strips
+
+    def li_met1(self, x0, y0, x1, y1):
+        """li strip with mcons and met1 over it."""
+        self.rect(LI, x0, y0, x1, y1)
+        self.cuts(MCON, x0, y0 + 0.03, x1, y1 - 0.03, 0.17, 0.36)
+        self.rect(MET1, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+
+    def tap(self, kind, x0, y0, x1, y1, net, pin_x=None):
+        """Well or substrate tie, with its pin at pin_x on the lower edge."""
+        self.rect(TAP, x0, y0, x1, y1)
+        self.rect(PSDM if kind == "n" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.cuts(LICON, x0 + 0.15, y0 + 0.15, x1 - 0.15, y1 - 0.15, 0.17, 0.34)
+        self.li_met1(x0 + 0.05, y0 + 0.12, x1 - 0.05, y1 - 0.12)
+        pin_x = x0 + 0.3 if pin_x is None else pin_x
+        self.pin(net, pin_x, y0 + 0.25)
+
+    # devices
+
+    def mos(self, kind, w, l, nf, drain, gate, source, body, lvt=False, flip=False):
+        """Vertical gates over one diffusion, sources to a met1 bar below, drains
+        on a met2 bar across the middle, gates on a poly bar above."""
+        finger = w / nf
+        sd = 0.36
+        pitch = l + sd
+        width = nf * l + (nf + 1) * sd
+        cell_width = max(width, 4 * PIN_PITCH if finger <= 12 else 5 * PIN_PITCH)
+        x0 = self.x + 1.0
+        y_tap = -1.6
+
+        self.rect(DIFF, x0, 0, x0 + width, finger)
+        self.rect(NSDM if kind == "n" else PSDM, x0 - 0.125, -0.125, x0 + width + 0.125, finger + 0.125)
+        if lvt:
+            self.rect(LVTN, x0 - 0.18, -0.18, x0 + width + 0.18, finger + 0.18)
+        if kind == "p":
+            self.rect(NWELL, x0 - 0.6, y_tap - 0.4, x0 + cell_width + 0.6, finger + 0.5)
+
+        # gates
+        bar0, bar1 = finger + 0.3, finger + 0.67
+        for index in range(nf):
+            gx = x0 + sd + index * pitch
+            self.rect(POLY, gx, -0.13, gx + l, bar1)
+        self.rect(POLY, x0 + sd - 0.1, bar0, x0 + width - sd + 0.1, bar1)
+        gate_centres = [x0 + sd + index * pitch + l / 2 for index in range(nf)]
+        for gx in gate_centres:
+            self.square(LICON, gx, (bar0 + bar1) / 2, 0.17)
+        self.rect(NPC, gate_centres[0] - 0.185, bar0, gate_centres[-1] + 0.185, bar1)
+        gate_pin_x = x0 + 1.5 * PIN_PITCH
+        left = min(gate_centres[0], gate_pin_x) - 0.165
+        right = max(gate_centres[-1], gate_pin_x) + 0.165
+        self.rect(LI, left, bar0 + 0.1, right, bar1 - 0.1)
+        for gx in gate_centres:
+            self.square(MCON, gx, (bar0 + bar1) / 2, 0.17)
+        self.rect(MET1, left, bar0 + 0.035, right, bar1 - 0.035)
+        self.pin(gate, gate_pin_x, (bar0 + bar1) / 2)
+
+        # sources and drains
+        count = max(1, int((finger - 0.12 - 0.17) // 0.34) + 1)
+        drain_xs, source_xs = [], []
+        for index in range(nf + 1):
+            cx = x0 + index * pitch + sd / 2
+            cy0 = finger / 2 - (count - 1) * 0.17
+            for row in range(count):
+                self.square(LICON, cx, cy0 + row * 0.34, 0.17)
+            li0 = min(cy0 - 0.165, finger / 2 - 0.2)
+            li1 = max(cy0 + (count - 1) * 0.34 + 0.165, finger / 2 + 0.2)
+            self.rect(LI, cx - 0.085, li0, cx + 0.085, li1)
+            self.cuts(MCON, cx - 0.085, li0 + 0.03, cx + 0.085, li1 - 0.03, 0.17, 0.36)
+            if index % 2 == 0:
+                source_xs.append(cx)
+                self.rect(MET1, cx - 0.115, -0.6, cx + 0.115, li1 + 0.03)
+            else:
+                drain_xs.append(cx)
+                self.rect(MET1, cx - 0.13, li0 - 0.03, cx + 0.13, li1 + 0.03)
+                self.square(VIA1, cx, finger / 2, 0.15)
+
+        source_pin_x = x0 + 0.5 * PIN_PITCH
+        drain_pin_x = x0 + 2.5 * PIN_PITCH
+        self.rect(MET1, min(source_xs[0], source_pin_x) - 0.2, -0.6,
+                  max(source_xs[-1], source_pin_x) + 0.2, -0.3)
+        self.pin(source, source_pin_x, -0.45)
+        self.rect(MET2, min(drain_xs[0], drain_pin_x) - 0.2, finger / 2 - 0.15,
+                  max(drain_xs[-1], drain_pin_x) + 0.2, finger / 2 + 0.15)
+        self.pin(drain, drain_pin_x, finger / 2, via1=False)
+
+        # body tie
+        self.tap(kind, x0 + 3 * PIN_PITCH + 0.15, y_tap, x0 + cell_width, y_tap + 0.5, body)
+
+        # long fingers get a second tie above the gates, for latch-up
+        if finger > 12:
+            self.tap(kind, x0, bar1 + 0.6, x0 + cell_width, bar1 + 1.1, body, pin_x=x0 + 4.5 * PIN_PITCH)
+        self.x = x0 + cell_width + 2.0
+
+    def resistor(self, width, length, top, bottom):
+        """High-resistance poly, body vertical, heads contacted to met1."""
+        xc = self.x + 1.5
+        y_top = HEAD + length
+        self.rect(POLY, xc - width / 2, 0, xc + width / 2, y_top + HEAD)
+        self.rect(POLY_RES, xc - width / 2, HEAD, xc + width / 2, y_top)
+        self.rect(PSDM, xc - width / 2 - 0.11, -0.11, xc + width / 2 + 0.11, y_top + HEAD + 0.11)
+        self.rect(NPC, xc - width / 2 - 0.095, -0.095, xc + width / 2 + 0.095, y_top + HEAD + 0.095)
+        rpm_half = max(width / 2 + 0.2, 0.635)
+        self.rect(RPM, xc - rpm_half, -0.2, xc + rpm_half, y_top + HEAD + 0.2)
+        slots = [xc] if width < 1 else [xc - 0.355, xc + 0.355]
+        for y0 in (0.08, y_top):
+            for sx in slots:
+                self.rect(LICON, sx - 0.095, y0, sx + 0.095, y0 + 2.0)
+            self.rect(LI, xc - width / 2, y0 - 0.08, xc + width / 2, y0 + 2.08)
+            self.cuts(MCON, xc - width / 2 + 0.05, y0, xc + width / 2 - 0.05, y0 + 2.0, 0.17, 0.36)
+            self.rect(MET1, xc - width / 2 + 0.05, y0 - 0.055, xc + width / 2 - 0.05, y0 + 2.055)
+        self.square(VIA1, xc, 1.0, 0.15)
+        self.rect(MET2, xc - 1.0, 0.8, xc + 0.2, 1.2)
+        self.pin(bottom, xc - 0.8, 1.0, via1=False)
+        self.square(VIA1, xc, y_top + 1.0, 0.15)
+        self.rect(MET2, xc - 0.2, y_top + 0.8, xc + 1.0, y_top + 1.2)
+        self.pin(top, xc + 0.8, y_top + 1.0, via1=False)
+        self.x = xc + 1.5
+        return y_top + HEAD
+
+    def mim(self, size, top, bottom):
+        """MIM on met3, top plate on met4 led out to the right."""
+        x0 = self.x + 3.0
+        y0 = 3.0
+        self.rect(CAPM, x0, y0, x0 + size, y0 + size)
+        self.rect(MET3, x0 - 0.2, y0 - 0.2, x0 + size + 0.2, y0 + size + 0.2)
+        self.rect(MET4, x0 + 0.2, y0 + 0.2, x0 + size - 0.2, y0 + size - 0.2)
+        self.cuts(VIA3, x0 + 0.4, y0 + 0.4, x0 + size - 0.4, y0 + size - 0.4, 0.2, 0.4)
+        # bottom plate down to the channel on met3
+        self.rect(MET3, x0 + 0.4, 0.3, x0 + 0.8, y0)
+        self.pin(bottom, x0 + 0.6, 0.5, via1=False)
+        # top plate out to the right, down on via3
+        lead = x0 + size + 2.5
+        self.rect(MET4, x0 + size - 0.4, y0 + size / 2 - 0.5, lead + 0.4, y0 + size / 2 + 0.5)
+        self.rect(MET4, lead - 0.4, y0 + 0.0, lead + 0.4, y0 + size / 2 + 0.5)
+        self.square(VIA3, lead, y0 + 0.4, 0.2)
+        self.rect(MET3, lead - 0.2, 0.3, lead + 0.2, y0 + 0.7)
+        self.pin(top, lead, 0.5, via1=False)
+        self.x = lead + 3.0
+
+    # channel
+
+    def route(self, ports, top=-4.0, exports=False):
+        """Every net gets its own met2 track under the row, met3 drops from the pins.
+        Exported ports also get a landing left of the row for the level above."""
+        nets = []
+        for net, _, _ in self.pins:
+            if net not in nets:
+                nets.append(net)
+        missing = [port for port in ports if port not in nets]
+        if missing:
+            sys.exit(f"{self.cell.name}: ports with no pin: {missing}")
+        self.exports = []
+        for index, net in enumerate(nets):
+            y = top - index * TRACK_PITCH
+            xs = [x for name, x, _ in self.pins if name == net]
+            left = min(xs)
+            if exports and net in ports:
+                left = -1.0 - ports.index(net) * PIN_PITCH
+                self.square(VIA2, left, y, 0.2)
+                self.rect(MET3, left - 0.2, y - 0.6, left + 0.2, y + 0.2)
+                self.exports.append((net, left, y))
+            self.rect(MET2, left - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+            for name, x, y_pin in self.pins:
+                if name == net:
+                    self.rect(MET3, x - 0.2, y - 0.2, x + 0.2, y_pin)
+                    self.square(VIA2, x, y, 0.2)
+            if net in ports:
+                self.cell.add(gdstk.Label(net, (snap(left), snap(y)),
+                                          layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+        return top - len(nets) * TRACK_PITCH
+
+
+# netlist
+
+def read_devices(path, prefix=""):
+    """Device lines of a cell file as (name, model, nets, parameters)."""
+    devices = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line[0] in "*." or not line.upper().startswith("X"):
+            continue
+        words = line.split()
+        params = dict(word.split("=") for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        devices.append((plain[0][1:], plain[-1], plain[1:-1], {k: float(v) for k, v in params.items()}))
+    return devices
+
+
+AMP_PORTS = ["vdd", "vss", "inp", "inn", "out", "ibias"]
+
+
+def netlist(root):
+    core = {name: (model, nets, params)
+            for name, model, nets, params in read_devices(root / "cells/fanref_dac_core.spice")}
+    amp = {name: (model, nets, params)
+           for name, model, nets, params in read_devices(root / "cells/fanref_iv_amp.spice")}
+    return core, amp
+
+
+PORTS = ["vdd", "vss", "vp", "ibias"] + [f"code{bit}" for bit in range(7, -1, -1)] + ["search", "wide_q", "vref"]
+
+
+def place_device(core, devices, name):
+    model, nets, params = devices.pop(name)
+    if "res_high_po" in model:
+        width = params.get("w", 1.41)
+        length = params["l"]
+        units = math.ceil(length / 180)
+        chain = [nets[0]] + [f"{name}_{index}" for index in range(1, units)] + [nets[1]]
+        for index in range(units):
+            core.resistor(width, length / units, chain[index], chain[index + 1])
+    elif "cap_mim" in model:
+        core.mim(params["w"], nets[0], nets[1])
+    else:
+        kind = "p" if "pfet" in model else "n"
+        core.mos(kind, params["w"], params["l"], int(params.get("nf", 1)),
+                 nets[0], nets[1], nets[2], nets[3], lvt="lvt" in model)
+
+
+def build_amp(devices):
+    amp = Core("fanref_iv_amp")
+    amp.x = 0.0
+    for name in list(devices):
+        if name != "Rcascode":
+            place_device(amp, devices, name)
+
+    # cascode bias resistor over its own well on vdd
+    start = amp.x + 1.0
+    amp.tap("p", start, -1.6, start + 0.5, 180 + 2 * HEAD, "vdd", pin_x=start + 0.25)
+    amp.x = start + 0.5
+    place_device(amp, devices, "Rcascode")
+    amp.rect(NWELL, start - 0.6, -2.2, amp.x + 0.6, 180 + 2 * HEAD + 0.6)
+    amp.bottom = amp.route(AMP_PORTS, exports=True)
+    return amp
+
+
+def build(root):
+    devices, amp_devices = netlist(root)
+    amp = build_amp(amp_devices)
+    core = Core("fanref_dac_core")
+    core.tap("n", 0.0, -1.6, 1.2, -1.1, "vss")
+    core.x = 2.5
+
+    # ladder
+    ladder = [name for name in devices if name.startswith(("Rseries", "Rleg", "Rwide", "Rnarrow"))]
+    core.resistor(1.41, 173, "vss", "vss")
+    for name in ladder:
+        place_device(core, devices, name)
+    core.resistor(1.41, 173, "vss", "vss")
+
+    # amplifier
+    _, amp_nets, _ = devices.pop("amp")
+    offset = core.x + 2.0 + len(AMP_PORTS) * PIN_PITCH
+    core.cell.add(gdstk.Reference(amp.cell, (snap(offset), 0)))
+    for net, x, y in amp.exports:
+        core.pins.append((amp_nets[AMP_PORTS.index(net)], snap(x + offset), y))
+    core.x = offset + amp.x + 2.0
+
+    for name in list(devices):
+        place_device(core, devices, name)
+
+    core.route(PORTS, top=amp.bottom - 3.0)
+    return core, amp
+
+
+def main():
+    root = Path(__file__).resolve().parent.parent
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build/gds"
+    folder.mkdir(parents=True, exist_ok=True)
+    core, amp = build(root)
+    for top in (core, amp):
+        library = gdstk.Library("fanref", unit=1e-6, precision=1e-9)
+        library.add(top.cell, *top.cell.dependencies(True))
+        library.write_gds(folder / f"{top.cell.name}.gds")
+
+
+if __name__ == "__main__":
+    main()

@@ -78,7 +78,7 @@ Two commands set up and run Fanref on a fresh machine with ngspice, Verilator an
 path. The first runs the main job, a lock at the typical corner in both ranges, and prints the code,
 Vref and the lock time of each run and writes `doc/lock_transient.png`:
 
-    python3 -m pip install numpy scipy matplotlib pytest && make typical
+    python3 -m pip install numpy scipy matplotlib pytest gdstk && make typical
 
 The second runs the tests and the whole sign-off, exactly as CI does:
 
