@@ -13,8 +13,8 @@ XRcascode bias_p ibias vdd sky130_fd_pr__res_high_po w=1.41 l=540 $ 120 k, 0.24 
 XMtail tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
 XMinn first_diode inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 100 um2 for 1.5 mV sigma
 XMinp first_out inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 100 um2 for 1.5 mV sigma
-XMload_diode first_diode first_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 um2, strong inversion for low gm
-XMload_out first_out first_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 um2, strong inversion for low gm
+XMload_diode first_diode first_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 32 um2, strong inversion for low gm
+XMload_out first_out first_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 32 um2, strong inversion for low gm
 
 * second stage, 44 uA from a cascoded source
 XMsource source bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=2 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103 $ 22 units

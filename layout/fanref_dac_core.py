@@ -91,79 +91,90 @@ class Core:
 
     # devices
 
-    def mos(self, kind, w, l, nf, drain, gate, source, body, lvt=False, flip=False):
-        """Vertical gates over one diffusion, sources to a met1 bar below, drains
-        on a met2 bar across the middle, gates on a poly bar above."""
-        finger = w / nf
+    def mos(self, kind, w, l, nf, drain, gate, source, body, lvt=False):
+        strips = [source if index % 2 == 0 else drain for index in range(nf + 1)]
+        self.fingers(kind, w / nf, l, [(strips, [gate] * nf)], body, lvt)
+
+    def fingers(self, kind, finger, l, segments, body, lvt=False):
+        """Gates of one height over one or more diffusions. Each segment is a
+        list of strip nets and a list of gate nets between them. Gates are
+        contacted above and strips below, each net on its own met2 bar, and
+        every bar runs left to a pin of its own."""
         sd = 0.36
         pitch = l + sd
-        width = nf * l + (nf + 1) * sd
-        cell_width = max(width, 4 * PIN_PITCH if finger <= 12 else 5 * PIN_PITCH)
-        x0 = self.x + 1.0
-        y_tap = -1.6
+        gate_nets, strip_nets = [], []
+        for strips, gates in segments:
+            gate_nets += [("gate", net) for net in dict.fromkeys(gates) if ("gate", net) not in gate_nets]
+            strip_nets += [("strip", net) for net in dict.fromkeys(strips) if ("strip", net) not in strip_nets]
+        bars = gate_nets + strip_nets
+        x_pins = {bar: self.x + 1.0 + index * PIN_PITCH for index, bar in enumerate(bars)}
+        x_pins[None] = self.x + 1.0 + len(bars) * PIN_PITCH
+        level = {bar: finger + 1.0 + index * TRACK_PITCH for index, bar in enumerate(gate_nets)}
+        level.update({bar: -0.6 - index * TRACK_PITCH for index, bar in enumerate(strip_nets)})
+        y_tap = -0.6 - len(strip_nets) * TRACK_PITCH - 0.6
+        x = x_pins[None] + 0.5
+        ends = {bar: x_pins[bar] for bar in bars}
 
-        self.rect(DIFF, x0, 0, x0 + width, finger)
-        self.rect(NSDM if kind == "n" else PSDM, x0 - 0.125, -0.125, x0 + width + 0.125, finger + 0.125)
+        for strips, gates in segments:
+            width = len(gates) * l + len(strips) * sd
+            self.rect(DIFF, x, 0, x + width, finger)
+
+            # gates
+            for index, net in enumerate(gates):
+                gx = x + sd + index * pitch + l / 2
+                pad = max(l, 0.27) / 2
+                self.rect(POLY, gx - l / 2, -0.13, gx + l / 2, finger + 0.2)
+                self.rect(POLY, gx - pad, finger + 0.2, gx + pad, finger + 0.57)
+                self.square(LICON, gx, finger + 0.385, 0.17)
+                self.rect(LI, gx - 0.085, finger + 0.22, gx + 0.085, finger + 0.55)
+                self.square(MCON, gx, finger + 0.385, 0.17)
+                y = level["gate", net]
+                self.rect(MET1, gx - 0.115, finger + 0.24, gx + 0.115, y)
+                self.rect(MET1, gx - 0.145, y - 0.16, gx + 0.145, y + 0.16)
+                self.square(VIA1, gx, y, 0.15)
+                ends["gate", net] = max(ends["gate", net], gx)
+            self.rect(NPC, x + sd - 0.2, finger + 0.2, x + width - sd + 0.2, finger + 0.57)
+
+            # sources and drains
+            count = max(1, int((finger - 0.29) // 0.34) + 1)
+            for index, net in enumerate(strips):
+                cx = x + index * pitch + sd / 2
+                cy0 = finger / 2 - (count - 1) * 0.17
+                for row in range(count):
+                    self.square(LICON, cx, cy0 + row * 0.34, 0.17)
+                li0 = min(cy0 - 0.165, finger / 2 - 0.2)
+                li1 = max(cy0 + (count - 1) * 0.34 + 0.165, finger / 2 + 0.2)
+                self.rect(LI, cx - 0.085, li0, cx + 0.085, li1)
+                self.cuts(MCON, cx - 0.085, li0 + 0.03, cx + 0.085, li1 - 0.03, 0.17, 0.36)
+                y = level["strip", net]
+                self.rect(MET1, cx - 0.115, y, cx + 0.115, li1 + 0.03)
+                self.rect(MET1, cx - 0.145, y - 0.16, cx + 0.145, y + 0.16)
+                self.square(VIA1, cx, y, 0.15)
+                ends["strip", net] = max(ends["strip", net], cx)
+            x += width + 0.6
+
+        right = x - 0.6
+        left = x_pins[None] + 0.5
+        self.rect(NSDM if kind == "n" else PSDM, left - 0.125, -0.125, right + 0.125, finger + 0.125)
         if lvt:
-            self.rect(LVTN, x0 - 0.18, -0.18, x0 + width + 0.18, finger + 0.18)
+            self.rect(LVTN, left - 0.18, -0.18, right + 0.18, finger + 0.18)
+        for bar in bars:
+            y = level[bar]
+            self.rect(MET2, x_pins[bar] - 0.2, y - 0.15, ends[bar] + 0.2, y + 0.15)
+            self.pin(bar[1], x_pins[bar], y, via1=False)
+
+        # body ties, a second one above long fingers for latch-up
+        self.tap(kind, x_pins[None] - 0.3, y_tap, right, y_tap + 0.5, body, pin_x=x_pins[None])
+        top = finger + 1.0 + len(gate_nets) * TRACK_PITCH
+        well_top = finger + 0.5
+        if finger - y_tap > 14:
+            well_top = top + 0.9
+            x_pin = x_pins[None] + PIN_PITCH
+            self.tap(kind, x_pins[None] + 0.5, top, right, top + 0.5, body, pin_x=x_pin)
+            self.rect(MET1, x_pin - 0.2, y_tap + 0.12, x_pin + 0.2, top + 0.4)
         if kind == "p":
-            self.rect(NWELL, x0 - 0.6, y_tap - 0.4, x0 + cell_width + 0.6, finger + 0.5)
-
-        # gates
-        bar0, bar1 = finger + 0.3, finger + 0.67
-        for index in range(nf):
-            gx = x0 + sd + index * pitch
-            self.rect(POLY, gx, -0.13, gx + l, bar1)
-        self.rect(POLY, x0 + sd - 0.1, bar0, x0 + width - sd + 0.1, bar1)
-        gate_centres = [x0 + sd + index * pitch + l / 2 for index in range(nf)]
-        for gx in gate_centres:
-            self.square(LICON, gx, (bar0 + bar1) / 2, 0.17)
-        self.rect(NPC, gate_centres[0] - 0.185, bar0, gate_centres[-1] + 0.185, bar1)
-        gate_pin_x = x0 + 1.5 * PIN_PITCH
-        left = min(gate_centres[0], gate_pin_x) - 0.165
-        right = max(gate_centres[-1], gate_pin_x) + 0.165
-        self.rect(LI, left, bar0 + 0.1, right, bar1 - 0.1)
-        for gx in gate_centres:
-            self.square(MCON, gx, (bar0 + bar1) / 2, 0.17)
-        self.rect(MET1, left, bar0 + 0.035, right, bar1 - 0.035)
-        self.pin(gate, gate_pin_x, (bar0 + bar1) / 2)
-
-        # sources and drains
-        count = max(1, int((finger - 0.12 - 0.17) // 0.34) + 1)
-        drain_xs, source_xs = [], []
-        for index in range(nf + 1):
-            cx = x0 + index * pitch + sd / 2
-            cy0 = finger / 2 - (count - 1) * 0.17
-            for row in range(count):
-                self.square(LICON, cx, cy0 + row * 0.34, 0.17)
-            li0 = min(cy0 - 0.165, finger / 2 - 0.2)
-            li1 = max(cy0 + (count - 1) * 0.34 + 0.165, finger / 2 + 0.2)
-            self.rect(LI, cx - 0.085, li0, cx + 0.085, li1)
-            self.cuts(MCON, cx - 0.085, li0 + 0.03, cx + 0.085, li1 - 0.03, 0.17, 0.36)
-            if index % 2 == 0:
-                source_xs.append(cx)
-                self.rect(MET1, cx - 0.115, -0.6, cx + 0.115, li1 + 0.03)
-            else:
-                drain_xs.append(cx)
-                self.rect(MET1, cx - 0.13, li0 - 0.03, cx + 0.13, li1 + 0.03)
-                self.square(VIA1, cx, finger / 2, 0.15)
-
-        source_pin_x = x0 + 0.5 * PIN_PITCH
-        drain_pin_x = x0 + 2.5 * PIN_PITCH
-        self.rect(MET1, min(source_xs[0], source_pin_x) - 0.2, -0.6,
-                  max(source_xs[-1], source_pin_x) + 0.2, -0.3)
-        self.pin(source, source_pin_x, -0.45)
-        self.rect(MET2, min(drain_xs[0], drain_pin_x) - 0.2, finger / 2 - 0.15,
-                  max(drain_xs[-1], drain_pin_x) + 0.2, finger / 2 + 0.15)
-        self.pin(drain, drain_pin_x, finger / 2, via1=False)
-
-        # body tie
-        self.tap(kind, x0 + 3 * PIN_PITCH + 0.15, y_tap, x0 + cell_width, y_tap + 0.5, body)
-
-        # long fingers get a second tie above the gates, for latch-up
-        if finger > 12:
-            self.tap(kind, x0, bar1 + 0.6, x0 + cell_width, bar1 + 1.1, body, pin_x=x0 + 4.5 * PIN_PITCH)
-        self.x = x0 + cell_width + 2.0
+            self.rect(NWELL, x_pins[None] - 0.9, y_tap - 0.4, right + 0.6, well_top)
+        self.x = right + 2.0
 
     def resistor(self, width, length, top, bottom):
         """High-resistance poly, body vertical, heads contacted to met1."""
@@ -291,9 +302,26 @@ def place_device(core, devices, name):
                  nets[0], nets[1], nets[2], nets[3], lvt="lvt" in model)
 
 
+def dummy(net):
+    return ([net, net], [net])
+
+
 def build_amp(devices):
     amp = Core("fanref_iv_amp")
     amp.x = 0.0
+
+    # input pair in ABBA between dummies, then the mirror loads the same way
+    for name in ("Minn", "Minp", "Mload_diode", "Mload_out"):
+        devices.pop(name)
+    amp.fingers("p", 10, 5, [dummy("tail"),
+                             (["first_diode", "tail", "first_out", "tail", "first_diode"],
+                              ["inn", "inp", "inp", "inn"]),
+                             dummy("tail")], "tail", lvt=True)
+    amp.fingers("n", 4, 4, [dummy("vss"),
+                            (["first_diode", "vss", "first_out", "vss", "first_diode"],
+                             ["first_diode"] * 4),
+                            dummy("vss")], "vss")
+
     for name in list(devices):
         if name != "Rcascode":
             place_device(amp, devices, name)
@@ -308,6 +336,25 @@ def build_amp(devices):
     return amp
 
 
+def ladder_order():
+    """Units mirrored about the centre: the two units of a leg or of a parallel
+    pair sit at equal distances from it, the single units fill the middle."""
+    pairs = [(f"Rleg{bit}_a", f"Rleg{bit}_b") for bit in ["7", "6", "5", "4", "3", "2", "1", "0", "_search", "_end"]]
+    pairs += [("Rwide_1", "Rwide_2"), ("Rwide_3", "Rwide_4"), ("Rnarrow_1", "Rnarrow_2"), ("Rnarrow_4", "Rnarrow_5")]
+    left = [first for first, _ in pairs] + ["Rseries7", "Rseries5", "Rseries3", "Rseries1", "Rwide_5"]
+    right = ["Rnarrow_3", "Rseries0", "Rseries2", "Rseries4", "Rseries6"] + [second for _, second in reversed(pairs)]
+    return left + right
+
+
+def switch_segment(bit):
+    """Sum and dump halves of one leg, 2**bit unit fingers each, interleaved
+    as sum, dump, dump, sum around shared leg strips."""
+    fingers = 2 * 2 ** bit
+    strips = [["sum", f"leg{bit}", "vp", f"leg{bit}"][index % 4] for index in range(fingers + 1)]
+    gates = [f"code{bit}_on" if index % 4 in (0, 3) else f"code{bit}_bar" for index in range(fingers)]
+    return strips, gates
+
+
 def build(root):
     devices, amp_devices = netlist(root)
     amp = build_amp(amp_devices)
@@ -315,12 +362,27 @@ def build(root):
     core.tap("n", 0.0, -1.6, 1.2, -1.1, "vss")
     core.x = 2.5
 
-    # ladder
-    ladder = [name for name in devices if name.startswith(("Rseries", "Rleg", "Rwide", "Rnarrow"))]
+    # ladder and feedback units, a dummy at each end
     core.resistor(1.41, 173, "vss", "vss")
-    for name in ladder:
+    for name in ladder_order():
         place_device(core, devices, name)
     core.resistor(1.41, 173, "vss", "vss")
+
+    # leg switches from 1.25 um units
+    for bit in range(8):
+        devices.pop(f"Msum{bit}")
+        devices.pop(f"Mdump{bit}")
+    core.fingers("n", 1.25, 0.15, [dummy("vss")] + [switch_segment(bit) for bit in range(7, -1, -1)]
+                 + [dummy("vss")], "vss", lvt=True)
+    for name in ("Msum_search", "Mdump_search", "Mend"):
+        devices.pop(name)
+    core.fingers("n", 0.63, 0.15, [dummy("vss"),
+                                   (["sum", "leg_search", "vp"], ["search_on", "search_bar"]),
+                                   (["leg_end", "vp"], ["vdd_switch"]),
+                                   dummy("vss")], "vss", lvt=True)
+
+    for name in ("Rgate", "Cwide", "Cnarrow"):
+        place_device(core, devices, name)
 
     # amplifier
     _, amp_nets, _ = devices.pop("amp")
@@ -330,10 +392,11 @@ def build(root):
         core.pins.append((amp_nets[AMP_PORTS.index(net)], snap(x + offset), y))
     core.x = offset + amp.x + 2.0
 
+    # range switches, drivers, quiet rail
     for name in list(devices):
         place_device(core, devices, name)
 
-    core.route(PORTS, top=amp.bottom - 3.0)
+    core.route(PORTS, top=core.cell.bounding_box()[0][1] - 3.0)
     return core, amp
 
 
