@@ -6,7 +6,7 @@ CONFIG := signoff/fanref.toml
 CTRL_SO := build/ctrl/fanref_ctrl_cosim.so
 JOBS ?= 2
 
-.PHONY: all ctrl tables lock typical corners mc test signoff layout clean
+.PHONY: all ctrl tables lock typical corners mc test signoff layout layout-plot clean
 
 all: ctrl
 
@@ -51,6 +51,9 @@ signoff: ctrl
 
 layout:
 	$(PYTHON) layout/fanref_dac_core.py build/gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/fanref_dac_core.gds doc/fanref_dac_core.png
 
 clean:
 	rm -rf build
