@@ -45,9 +45,10 @@ class Core:
         self.cell = gdstk.Cell(name)
         self.pins = []
         self.x = 0.0
+        self.y = 0.0
 
     def rect(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0 + self.y)), (snap(x1), snap(y1 + self.y)),
                                       layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, x, y, size):
@@ -70,7 +71,7 @@ class Core:
         self.square(MET2, x, y, 0.4)
         self.square(VIA2, x, y, 0.2)
         self.square(MET3, x, y, 0.4)
-        self.pins.append((net, snap(x), snap(y)))
+        self.pins.append((net, snap(x), snap(y + self.y)))
 
     # contacted strips
 
@@ -93,7 +94,7 @@ class Core:
 
     def mos(self, kind, w, l, nf, drain, gate, source, body, lvt=False):
         strips = [source if index % 2 == 0 else drain for index in range(nf + 1)]
-        self.fingers(kind, w / nf, l, [(strips, [gate] * nf)], body, lvt)
+        return self.fingers(kind, w / nf, l, [(strips, [gate] * nf)], body, lvt)
 
     def fingers(self, kind, finger, l, segments, body, lvt=False):
         """Gates of one height over one or more diffusions. Each segment is a
@@ -175,6 +176,7 @@ class Core:
         if kind == "p":
             self.rect(NWELL, x_pins[None] - 0.9, y_tap - 0.4, right + 0.6, well_top)
         self.x = right + 2.0
+        return left, right, self.y + max(well_top, top + 0.5)
 
     def resistor(self, width, length, top, bottom):
         """High-resistance poly, body vertical, heads contacted to met1."""
@@ -298,7 +300,7 @@ def place_device(core, devices, name):
         core.mim(params["w"], nets[0], nets[1])
     else:
         kind = "p" if "pfet" in model else "n"
-        core.mos(kind, params["w"], params["l"], int(params.get("nf", 1)),
+        return core.mos(kind, params["w"], params["l"], int(params.get("nf", 1)),
                  nets[0], nets[1], nets[2], nets[3], lvt="lvt" in model)
 
 
@@ -372,8 +374,8 @@ def build(root):
     for bit in range(8):
         devices.pop(f"Msum{bit}")
         devices.pop(f"Mdump{bit}")
-    core.fingers("n", 1.25, 0.15, [dummy("vss")] + [switch_segment(bit) for bit in range(7, -1, -1)]
-                 + [dummy("vss")], "vss", lvt=True)
+    regions = [core.fingers("n", 1.25, 0.15, [dummy("vss")] + [switch_segment(bit) for bit in range(7, -1, -1)]
+                            + [dummy("vss")], "vss", lvt=True)]
     for name in ("Msum_search", "Mdump_search", "Mend"):
         devices.pop(name)
     core.fingers("n", 0.63, 0.15, [dummy("vss"),
@@ -392,9 +394,25 @@ def build(root):
         core.pins.append((amp_nets[AMP_PORTS.index(net)], snap(x + offset), y))
     core.x = offset + amp.x + 2.0
 
-    # range switches, drivers, quiet rail
-    for name in list(devices):
+    # quiet rail
+    for name in ("Rrail_a", "Rrail_b", "Rrail_c"):
         place_device(core, devices, name)
+    regions.append(place_device(core, devices, "Crail"))
+    end = core.x
+
+    # drivers and range switches in a second row over the long fingers, whose
+    # met3 drops pass between the first row's pins
+    for left, right, top in regions:
+        core.x, core.y = left + 2.0, top + 8.0
+        for name in list(devices):
+            trial = Core("trial")
+            place_device(trial, {name: devices[name]}, name)
+            if core.x + trial.x > right:
+                break
+            place_device(core, devices, name)
+    if devices:
+        sys.exit(f"no room for {list(devices)}")
+    core.x, core.y = end, 0.0
 
     core.route(PORTS, top=core.cell.bounding_box()[0][1] - 3.0)
     return core, amp
