@@ -1,4 +1,4 @@
-"""DAC core layout for SKY130: one row of devices over a channel of nets."""
+"""DAC core layout for SKY130: devices in two rows over one channel, a met2 track for each net."""
 
 import math
 import sys
@@ -82,7 +82,7 @@ class Core:
         self.rect(MET1, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
 
     def tap(self, kind, x0, y0, x1, y1, net, pin_x=None):
-        """Well or substrate tie, with its pin at pin_x on the lower edge."""
+        """Well or substrate tie, with its pin at pin_x near the lower end."""
         self.rect(TAP, x0, y0, x1, y1)
         self.rect(PSDM if kind == "n" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
         self.cuts(LICON, x0 + 0.15, y0 + 0.15, x1 - 0.15, y1 - 0.15, 0.17, 0.34)
