@@ -227,26 +227,33 @@ class Core:
     # channel
 
     def route(self, ports, top=-4.0, exports=False):
-        """Every net gets its own met2 track under the row, met3 drops from the pins.
-        Exported ports also get a landing left of the row for the level above."""
-        nets = []
-        for net, _, _ in self.pins:
-            if net not in nets:
-                nets.append(net)
-        missing = [port for port in ports if port not in nets]
+        """Met2 tracks under the rows, met3 drops from the pins. Nets whose
+        spans do not overlap share a track, filled from the left. Exported
+        ports also get a landing left of the row for the level above."""
+        spans = {}
+        for net, x, _ in self.pins:
+            left, right = spans.get(net, (x, x))
+            spans[net] = (min(left, x), max(right, x))
+        missing = [port for port in ports if port not in spans]
         if missing:
             sys.exit(f"{self.cell.name}: ports with no pin: {missing}")
+        if exports:
+            for net in ports:
+                spans[net] = (-1.0 - ports.index(net) * PIN_PITCH, spans[net][1])
+
+        track_ends = []
         self.exports = []
-        for index, net in enumerate(nets):
+        for net, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
+            index = next((i for i, end in enumerate(track_ends) if end + 1.0 < left), len(track_ends))
+            if index == len(track_ends):
+                track_ends.append(right)
+            track_ends[index] = right
             y = top - index * TRACK_PITCH
-            xs = [x for name, x, _ in self.pins if name == net]
-            left = min(xs)
             if exports and net in ports:
-                left = -1.0 - ports.index(net) * PIN_PITCH
                 self.square(VIA2, left, y, 0.2)
                 self.rect(MET3, left - 0.2, y - 0.6, left + 0.2, y + 0.2)
                 self.exports.append((net, left, y))
-            self.rect(MET2, left - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+            self.rect(MET2, left - 0.2, y - 0.2, right + 0.2, y + 0.2)
             for name, x, y_pin in self.pins:
                 if name == net:
                     self.rect(MET3, x - 0.2, y - 0.2, x + 0.2, y_pin)
@@ -254,7 +261,7 @@ class Core:
             if net in ports:
                 self.cell.add(gdstk.Label(net, (snap(left), snap(y)),
                                           layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
-        return top - len(nets) * TRACK_PITCH
+        return top - len(track_ends) * TRACK_PITCH
 
 
 # netlist
