@@ -266,7 +266,7 @@ class Core:
 
 # netlist
 
-def read_devices(path, prefix=""):
+def read_devices(path):
     """Device lines of a cell file as (name, model, nets, parameters)."""
     devices = []
     for line in Path(path).read_text().splitlines():
@@ -299,6 +299,8 @@ def place_device(core, devices, name):
     if "res_high_po" in model:
         width = params.get("w", 1.41)
         length = params["l"]
+        # Long resistors become equal series units no taller than the ladder,
+        # which LVS merges back into one.
         units = math.ceil(length / 180)
         chain = [nets[0]] + [f"{name}_{index}" for index in range(1, units)] + [nets[1]]
         for index in range(units):
@@ -308,7 +310,7 @@ def place_device(core, devices, name):
     else:
         kind = "p" if "pfet" in model else "n"
         return core.mos(kind, params["w"], params["l"], int(params.get("nf", 1)),
-                 nets[0], nets[1], nets[2], nets[3], lvt="lvt" in model)
+                        nets[0], nets[1], nets[2], nets[3], lvt="lvt" in model)
 
 
 def dummy(net):
