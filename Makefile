@@ -9,9 +9,9 @@ CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
-.PHONY: all ctrl tables lock typical corners crossings devices mc dac test signoff clean
+.PHONY: all ctrl layout layout-plot extracted tables lock typical corners crossings devices mc dac test signoff clean
 
-all: ctrl
+all: ctrl layout extracted
 
 ctrl: $(CTRL_SO)
 
@@ -75,6 +75,17 @@ test:
 
 signoff: ctrl
 	$(SIGNOFF) run $(CONFIG)
+
+layout:
+	$(PYTHON) layout/fanref_dac_core.py build/gds
+
+# Magic's extraction of the drawn core, with its parallel unit devices merged for the long benches
+extracted: layout
+	$(SIGNOFF) extract signoff/fanref_dac_core.toml fanref_dac_core
+	$(PYTHON) -m fanref.extracted build/extracted/fanref_dac_core.spice build/extracted/fanref_dac_core_merged.spice
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/fanref_dac_core.gds doc/fanref_dac_core.png
 
 clean:
 	rm -rf build

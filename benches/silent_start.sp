@@ -31,7 +31,6 @@ xdac vdd 0 vp ibias_iv code7 code6 code5 code4 code3 code2 code1 code0 search wi
 xdivider vdd 0 search vdiv fanref_divider
 xcomparator vdd 0 vdiv vref clk search guard ibias_cmp below fanref_comparator
 cload vref 0 100p
-cwire_vref vref 0 50f
 cwire_vdiv vdiv 0 20f
 cwire_below below 0 10f
 

@@ -10,8 +10,8 @@ xdac vdd vss vp ibias_iv code7 code6 code5 code4 code3 code2 code1 code0 search 
 xdivider vdd vss search vdiv fanref_divider
 xcomparator vdd vss vdiv vref clk search guard ibias_cmp below fanref_comparator
 
-* estimated wire loads
-cwire_vref vref vss 50f
+* estimated wire loads of the blocks still simulated from their schematics
+* (vref's wiring comes with the drawn DAC core's extraction)
 cwire_vdiv vdiv vss 20f
 cwire_below below vss 10f
 
