@@ -4,13 +4,18 @@ Fanref Vref and vdiv after the rising edge of a supply dip, frozen analog path
 .param vp_nominal={wide ? 0.600 : 0.760}
 
 * tight tolerance, because 0.1 mV between two nodes near 1 V is the figure
-.options reltol=1e-6 abstol=1e-14 vntol=1e-9
+* The 1 TOhm shunts help the operating point converge and hang equally on both copies.
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9 rshunt=1e12
 .param edge_start=10u
 .param edge_end=15u
 
 * The vp buffer's operating point fails without a hint, and a failed operating
-* point becomes a transient one whose start-up is still ringing at the edge.
+* point becomes a transient one whose start-up is still ringing at the edge or
+* has settled away from the tap. The buffer's inner nodes need a hint too.
 .nodeset v(vp_tap_edge)={vp_nominal} v(vp_tap_twin)={vp_nominal} v(vp_edge)={vp_nominal} v(vp_twin)={vp_nominal}
+.nodeset v(xbuffer_edge.xamplifier.first)={vdd - 0.9} v(xbuffer_twin.xamplifier.first)={vdd - 0.7}
+.nodeset v(xbuffer_edge.xamplifier.first_source)=0.6 v(xbuffer_twin.xamplifier.first_source)=0.6
+.nodeset v(xbuffer_edge.xamplifier.mirror_source)=0.6 v(xbuffer_twin.xamplifier.mirror_source)=0.6
 
 * disturbed copy: operating point at the dip's bottom, then a 5 us edge to the peak
 vsupply_edge supply_edge 0 pwl 0 {vdd - 0.2} {edge_start} {vdd - 0.2} {edge_end} {vdd}
@@ -81,7 +86,7 @@ cwire_vdiv_twin vdiv_twin 0 20f
 cwire_below_twin below_twin 0 10f
 
 .control
-save v(vdiv_edge) v(vref_edge) v(vdiv_twin) v(vref_twin) v(vp_twin) v(supply_twin) v(wide)
+save v(vdiv_edge) v(vref_edge) v(vdiv_twin) v(vref_twin) v(vp_edge) v(vp_twin) v(supply_twin) v(wide)
 
 * lock code for the peak supply
 * The twin's own vp and vdiv pick the first code whose search level, with the
@@ -89,8 +94,18 @@ save v(vdiv_edge) v(vref_edge) v(vdiv_twin) v(vref_twin) v(vp_twin) v(supply_twi
 op
 let supply = v(supply_twin)
 let k = 0.375
+let nominal = 0.760
 if v(wide) > supply/2
   let k = 5/6
+  let nominal = 0.600
+end
+
+* A failed operating point falls back to a transient one, which has been seen
+* to settle the buffer away from its tap. Such a run must not give a figure.
+let vp_error = abs(v(vp_twin) - nominal) + abs(v(vp_edge) - nominal)
+if vp_error > 0.03
+  echo "error: vp is off its tap at the operating point"
+  quit 1
 end
 let code = ceil((v(vdiv_twin)/v(vp_twin) - 1)*256/k - 0.5)
 if code < 0

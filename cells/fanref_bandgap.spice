@@ -17,7 +17,9 @@ XM5 core_b cascode mirror_b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.6
 * cascode bias
 * The resistor sets the mirror's drain-source voltage to about 0.45 V, and it
 * tracks the core current, so the cascodes stay out of triode at every corner.
-XR1 vdd cascode_source vss sky130_fd_pr__res_high_po w=1.41 l=2000 $ 450 k at 1 uA
+* Its body sits on vdd, so that its 0.3 pF of poly-to-well capacitance does not
+* hold the cascode gate back on a supply edge.
+XR1 vdd cascode_source vdd sky130_fd_pr__res_high_po w=1.41 l=2000 $ 450 k at 1 uA
 XM6 cascode cascode cascode_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half a cascode at half the current
 XM7 cascode drive vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink unit, 1 uA
 
@@ -46,20 +48,25 @@ XM8 amp_tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64
 XM45 tail_bias tail_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ tail diode
 XM46 tail_bias drive vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink unit
 XM47 tail_bias drive vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink unit
-XM9 amp_mirror tap_a amp_tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=20 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 960 um2 for 0.5 mV sigma
-XM10 amplifier_out tap_b amp_tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=20 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 960 um2 for 0.5 mV sigma
+* The pair's well sits on its tail. On vdd its gate-to-well capacitance would
+* carry every supply edge into the taps, whose source resistances differ.
+XM9 amp_mirror tap_a amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=48 l=20 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 960 um2 for 0.5 mV sigma
+XM10 amplifier_out tap_b amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=48 l=20 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 960 um2 for 0.5 mV sigma
 XM11 amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink density, 400 um2 for 0.2 mV at the input
 XM12 amplifier_out amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink density, 400 um2 for 0.2 mV at the input
 * PMOS in accumulation, well on vss, about 3.4 pF each
-XM39 vss amplifier_out vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
-XM40 vss amplifier_out vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
-XM41 vss amplifier_out vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
-XM42 vss amplifier_out vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
-XM43 vss amplifier_out vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
-XM44 vss amplifier_out vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
-XM51 vss amplifier_out vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
-XM52 vss amplifier_out vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
-XM53 vss amplifier_out vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
+* The resistor puts a zero near 100 kHz, above the 55 kHz crossover. Without it
+* the loop rings after a supply edge and the tap undershoots by 0.25 mV.
+XRdamp amplifier_out damping vss sky130_fd_pr__res_high_po w=1.41 l=217 $ 50 k
+XM39 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
+XM40 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
+XM41 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
+XM42 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
+XM43 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
+XM44 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
+XM51 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
+XM52 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
+XM53 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
 
 * master sink
 * Its drain sits near 0.2 V at ss, -20 C and 1.62 V, and the I/V amplifier leaves
