@@ -6,7 +6,7 @@ CONFIG := signoff/fanref.toml
 CTRL_SO := build/ctrl/fanref_ctrl_cosim.so
 JOBS ?= 2
 
-.PHONY: all ctrl tables lock typical corners mc test signoff clean
+.PHONY: all ctrl tables lock typical corners mc dips test signoff clean
 
 all: ctrl
 
@@ -42,6 +42,13 @@ mc: ctrl
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) vp_sigma --corner $$corner --samples 50 --out build/signoff/mc -j $(JOBS) || exit 1; \
 	done
+
+# lock under 217 Hz dips at tt, narrow, long window: undipped, first dip in the climb, first dip after it
+DIPS := build/signoff/dips
+
+dips: ctrl
+	$(SIGNOFF) sim $(CONFIG) lock_dips --corner tt --at vdd=1.98 --at wide=0 --at dip_ms=0,0.6,2.0 --out $(DIPS) -j $(JOBS)
+	$(PYTHON) -m fanref.lock_dips --summary $(DIPS)/spec/lock_dips
 
 test:
 	$(PYTHON) -m pytest -q tests
