@@ -141,14 +141,16 @@ let level = bit*supply
 alter vcode0 dc = $&level
 
 * edge and twin
-tran 10n 215u 0 20n
+* The slowest part, the DAC core's switch-driver rail, leaves under 1 uV of
+* margin 85 us after the edge at every corner, so the run stops at 100 us.
+tran 10n 100u 0 20n
 let margin = (v(vdiv_edge) - v(vref_edge)) - (v(vdiv_twin) - v(vref_twin))
 
 * The latch decides on each falling clock edge, so every strobe from the start
 * of the edge on is read just before it.
 let period = 3.5714e-6
 let first = ceil((10e-6 - period/2)/period)
-let last = floor((215e-6 - period/2)/period)
+let last = floor((100e-6 - period/2)/period)
 let worst = -1
 let strobe = first
 while strobe <= last
