@@ -9,7 +9,7 @@ CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
-.PHONY: all ctrl layout layout-plot extracted tables lock typical corners crossings devices mc dac test signoff clean
+.PHONY: all ctrl layout layout-plot extracted tables lock typical corners crossings devices mc dac dips test signoff clean
 
 all: ctrl layout extracted
 
@@ -29,11 +29,11 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	$(SIGNOFF) lock
 
-typical: ctrl
+typical: all
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt --out build/signoff/typical -j $(JOBS)
 	$(PYTHON) -m fanref.lock_plot build/signoff/typical/spec/lock doc/lock_transient.png
 
-corners: ctrl
+corners: all
 	for corner in tt ss_cold ff_hot; do \
 	  for bench in lock psrr dip_edges iv_loop buf_loop bg_loop bg_startup; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/signoff/corners -j $(JOBS) || exit 1; \
@@ -58,7 +58,7 @@ crossings:
 devices:
 	$(PYTHON) -m fanref.device_check -j $(JOBS)
 
-mc: ctrl
+mc: all
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 50 --out build/signoff/mc -j $(JOBS)
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) vp_sigma --corner $$corner --samples 50 --out build/signoff/mc -j $(JOBS) || exit 1; \
@@ -70,10 +70,17 @@ dac:
 	  $(SIGNOFF) sim $(CONFIG) dac_transfer --corner $$corner --at wide=0,1 --out build/signoff/dac -j $(JOBS) || exit 1; \
 	done
 
+# lock under 217 Hz dips at tt, narrow, long window: undipped, first dip in the climb, first dip after it
+DIPS := build/signoff/dips
+
+dips: all
+	$(SIGNOFF) sim $(CONFIG) lock_dips --corner tt --at vdd=1.98 --at wide=0 --at dip_ms=0,0.6,2.0 --out $(DIPS) -j $(JOBS)
+	$(PYTHON) -m fanref.lock_dips --summary $(DIPS)/spec/lock_dips
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
 layout:
