@@ -57,7 +57,6 @@ xdac_edge vdd_edge 0 vp_edge ibias_iv_edge code7_edge code6_edge code5_edge code
 xdivider_edge vdd_edge 0 search_edge vdiv_edge fanref_divider
 xcomparator_edge vdd_edge 0 vdiv_edge vref_edge clk_edge search_edge guard_edge ibias_cmp_edge below_edge fanref_comparator
 cload_edge vref_edge 0 100p
-cwire_vref_edge vref_edge 0 50f
 cwire_vdiv_edge vdiv_edge 0 20f
 cwire_below_edge below_edge 0 10f
 
@@ -81,7 +80,6 @@ xdac_twin vdd_twin 0 vp_twin ibias_iv_twin code7_twin code6_twin code5_twin code
 xdivider_twin vdd_twin 0 search_twin vdiv_twin fanref_divider
 xcomparator_twin vdd_twin 0 vdiv_twin vref_twin clk_twin search_twin guard_twin ibias_cmp_twin below_twin fanref_comparator
 cload_twin vref_twin 0 100p
-cwire_vref_twin vref_twin 0 50f
 cwire_vdiv_twin vdiv_twin 0 20f
 cwire_below_twin below_twin 0 10f
 
