@@ -28,7 +28,7 @@ cload vref 0 100p
 
 .control
 save v(vdd) v(vref) v(rst_n) v(done) v(clip) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsupply)
-tran 200n 1.45m
+tran 200n 1.3m
 write lock.raw
 .endc
 .end

@@ -51,7 +51,7 @@ cplain plain 0 100p
 save v(vdd) v(vref) v(rst_n) v(done) v(clip) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsupply)
 save v(frozen7) v(frozen6) v(frozen5) v(frozen4) v(frozen3) v(frozen2) v(frozen1) v(frozen0)
 save v(vdd_ripple) v(vref_frozen) v(vp_tap_frozen) v(vp_frozen) v(plain)
-tran 200n 1.45m
+tran 200n 1.3m
 write lock.raw
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let level7 = (v(code7)[length(v(vdd)) - 1] gt half) * 2 * half
