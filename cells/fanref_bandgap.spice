@@ -80,7 +80,7 @@ XM14 gate drive vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 p
 * takes start low and the kick device is off for good.
 * The pull-up is four l=15 devices in series, because the kit's model of a
 * w=0.42 l=20 PMOS fails its parameter check at the ss corner.
-XM15 start vss pull_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four, about 0.25 uA at 1.98 V
+XM15 start vss pull_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four, 0.28 uA at ff, 85 C, 1.98 V
 XM38 pull_up vss pull_up2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four
 XM48 pull_up2 vss pull_up3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four
 XM49 pull_up3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four

@@ -18,11 +18,13 @@ SWEEP = 8e-3
 SWEEP_STEP = 0.5e-3
 
 # latch staircase around the DC balance, one step a clock
-# Kickback and the latch move the trip point up to about 0.5 mV from the DC balance at ff_hot,
-# so the staircase spans 0.78 mV either side.
+# Kickback and the latch move the trip point up to about 0.6 mV from the DC balance at ff_hot,
+# so the staircase spans 0.78 mV either side. A sample whose trip point lies outside it (one in
+# 50 at ff_hot) runs again with the staircase moved by SHIFT toward it.
 STAIR_STEPS = 32
 STAIR_STEP = 0.05e-3
 SETTLE_CLOCKS = 3
+SHIFT = 1.5e-3
 
 # The staircase's decisions came out the same at 10 ns and 100 ns steps (tt, one sample),
 # and the longer step roughly halves the transient.
@@ -48,6 +50,14 @@ class MismatchError(Exception):
     pass
 
 
+class StaircaseMissed(MismatchError):
+    """The trip point lies outside the staircase, below it (direction -1) or above it (+1)."""
+
+    def __init__(self, message, direction):
+        super().__init__(message)
+        self.direction = direction
+
+
 def nominal_code(vdd, wide):
     """Code whose high level is nominally the first above VDD/2."""
     vp, k = RANGES[wide]
@@ -71,10 +81,10 @@ def staircase_threshold(offsets, below):
     if np.any(np.diff(offsets) <= 0):
         raise MismatchError("the staircase must rise")
     if not below[0]:
-        raise MismatchError("the comparator is not below at the bottom of the staircase")
+        raise StaircaseMissed("the comparator is not below at the bottom of the staircase", -1)
     first = int(np.argmin(below))
     if below[first]:
-        raise MismatchError("the comparator stays below over the whole staircase")
+        raise StaircaseMissed("the comparator stays below over the whole staircase", +1)
     return (offsets[first - 1] + offsets[first]) / 2
 
 
@@ -223,20 +233,22 @@ Cbelow below 0 10f
 """
 
 
-def comparator_deck(header, netlist):
+def comparator_deck(header, netlist, shift=0.0, guard_shift=0.0):
     return f"""{_search_path(header, netlist)}
 .control
 op
 {CHECK}
 * guard low
 {_balance("balance")}
-alter vbalance dc = $balance
+let centre = $balance + {shift:.6e}
+alter vbalance dc = $&centre
 {_staircase("")}
 
 * guard high
 alter vguard dc = $supply
 {_balance("guard_balance")}
-alter vbalance dc = $guard_balance
+let centre = $guard_balance + {guard_shift:.6e}
+alter vbalance dc = $&centre
 {_staircase("guard_")}
 .endc
 .end
@@ -341,25 +353,46 @@ def _values(output, wanted):
     return values
 
 
-def comparator_figures(output, vdd):
-    """Trip points (Vref - vdiv at the flip) with guard low and high, and the divider's own level."""
+def _comparator_values(output, vdd):
     wanted = ["supply", "vdiv", "check_first", "balance", "guard_balance"]
     wanted += [f"{prefix}below{index}" for prefix in ("", "guard_") for index in range(STAIR_STEPS)]
     values = _values(output, wanted)
-    supply = values["supply"]
-    if abs(supply - vdd) > 1e-6:
-        raise MismatchError(f"the deck ran at {supply} V, not {vdd} V")
+    if abs(values["supply"] - vdd) > 1e-6:
+        raise MismatchError(f"the deck ran at {values['supply']} V, not {vdd} V")
+    return values
 
-    def trip_point(prefix):
-        below = [values[f"{prefix}below{index}"] > supply / 2 for index in range(STAIR_STEPS)]
-        return values[f"{prefix}balance"] + staircase_threshold(stair_offsets(), below) - values["vdiv"]
+
+def _decisions(values, prefix):
+    return [values[f"{prefix}below{index}"] > values["supply"] / 2 for index in range(STAIR_STEPS)]
+
+
+def comparator_figures(output, vdd, shift=0.0, guard_shift=0.0):
+    """Trip points (Vref - vdiv at the flip) with guard low and high, and the divider's own level."""
+    values = _comparator_values(output, vdd)
+
+    def trip_point(prefix, moved):
+        threshold = staircase_threshold(stair_offsets(), _decisions(values, prefix))
+        return values[f"{prefix}balance"] + moved + threshold - values["vdiv"]
 
     return {
         "vdiv": values["vdiv"],
         "check_first": values["check_first"],
-        "trip": trip_point(""),
-        "guard_trip": trip_point("guard_"),
+        "trip": trip_point("", shift),
+        "guard_trip": trip_point("guard_", guard_shift),
     }
+
+
+def missed_directions(output, vdd):
+    """The side on which the staircases with guard low and high missed their trip points, 0 where they did not."""
+    values = _comparator_values(output, vdd)
+    directions = []
+    for prefix in ("", "guard_"):
+        try:
+            staircase_threshold(stair_offsets(), _decisions(values, prefix))
+            directions.append(0)
+        except StaircaseMissed as missed:
+            directions.append(missed.direction)
+    return directions
 
 
 def check_reference(output, nominal, runs):
@@ -413,13 +446,24 @@ def figures(comparator, levels, vdd):
     }
 
 
+def comparator_trips(directory, header, netlist, vdd):
+    """Trip points from the comparator run, run again once with a staircase moved where it missed them."""
+    output = run(directory, "comparator", comparator_deck(header, netlist))
+    try:
+        return comparator_figures(output, vdd)
+    except StaircaseMissed:
+        shifts = [direction * SHIFT for direction in missed_directions(output, vdd)]
+        deck = comparator_deck(header, netlist, *shifts)
+        return comparator_figures(run(directory, "comparator_shifted", deck), vdd, *shifts)
+
+
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     wide = int(round(float(os.environ["SIGNOFF_WIDE"])))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        comparator = comparator_figures(run(directory, "comparator", comparator_deck(header, netlist)), vdd)
+        comparator = comparator_trips(directory, header, netlist, vdd)
         target = comparator["vdiv"] + comparator["trip"]
         output = run(directory, "dac", dac_deck(header, netlist, vdd, wide, target))
         levels = dac_levels(output, comparator, RANGES[wide][0])

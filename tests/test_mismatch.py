@@ -230,3 +230,28 @@ def test_reference_check_fails_missing_or_garbled_points():
         mismatch.check_reference(reference_lines([(0.6, 0.6)] * 7), 0.600, 8)
     with pytest.raises(mismatch.MismatchError):
         mismatch.check_reference(reference_lines([(0.6, 0.6)] * 7 + [("nan0", 0.6)]), 0.600, 8)
+
+
+@pytest.mark.parametrize("flip, direction", [(0, -1), (mismatch.STAIR_STEPS, +1), (CENTRE + 1, 0)])
+def test_missed_staircase_side(flip, direction):
+    # flip 0: never below, so the trip lies under the staircase; flip at the end: always below
+    output = _comparator_output(flip=flip)
+    assert mismatch.missed_directions(output, 1.8) == [direction, 0]
+    output = _comparator_output(guard_flip=flip)
+    assert mismatch.missed_directions(output, 1.8) == [0, direction]
+    if direction:
+        with pytest.raises(mismatch.StaircaseMissed):
+            mismatch.comparator_figures(_comparator_output(flip=flip), 1.8)
+
+
+def test_shifted_staircase_moves_each_trip_point_by_its_own_shift():
+    plain = mismatch.comparator_figures(_comparator_output(), 1.8)
+    moved = mismatch.comparator_figures(_comparator_output(), 1.8, -1.5e-3, 1.5e-3)
+    assert moved["trip"] - plain["trip"] == pytest.approx(-1.5e-3)
+    assert moved["guard_trip"] - plain["guard_trip"] == pytest.approx(1.5e-3)
+
+
+def test_shifted_deck_moves_both_centres():
+    deck = mismatch.comparator_deck("header.spice", "netlist.spice", -1.5e-3, 0.0)
+    assert "let centre = $balance + -1.500000e-03" in deck
+    assert "let centre = $guard_balance + 0.000000e+00" in deck

@@ -86,6 +86,14 @@ resistor was trimmed to 60.4 kΩ to centre vp. The worst `vp_sigma` figure went 
 stage ran on its 2 µA floor and the loop had 49.9°. A 4 µA floor gives 66.6°, and the load step
 between code 0 and code 255 fell from 3.6 mV to 2.9 mV.
 
+**The start-up pull-ups lay outside the kit's model at ss.** The pull-up was two pfet_01v8 of
+w=0.42, l=20 in series. In a plain ngspice run with the model check on (`make devices`), the kit's
+bin for that size gives a negative Pclm at the ss corner at both temperature ends and the run stops.
+Every sign-off run had hidden this, because signoff turns the check off. The pull-up is now four
+w=0.42, l=15 devices in series, which pass at all five process corners, and draws 0.26 µA at tt and
+0.28 µA at ff, 85 °C, 1.98 V (the old pair drew 0.42 µA there, not the 0.2 µA its comment said). The
+sign-off configurations now turn the check back on, so a size outside the model voids its run.
+
 ## Mismatch bench
 
 **A mismatch sample with the whole reference path in its transient took seven minutes and failed.**
@@ -152,3 +160,31 @@ whose `vp` lies more than 10 mV from its tap or whose tap lies more than 10 % fr
 that drives the bits through behavioural sources takes about 0.6 s a code at tt, because Newton from
 the previous code's solution fails nearly every time and ngspice falls back to gmin stepping. The
 bench takes about 5 CPU-minutes a range and corner, so it runs from `make dac`, outside CI, for now.
+
+## DAC core layout
+
+**Unit switch fingers in the schematic failed the model check.** Writing the leg switches in the
+schematic as the layout draws them, 1.25 µm fingers with nf = 2^bit, put XMsum2 and XMdump2
+(nfet_01v8_lvt, w=5, nf=4) in a bin whose Pclm is negative at tt and ff. ngspice picks the bin from
+the total width while BSIM4 evaluates each finger, so the two disagree. The schematic keeps its
+original finger counts, LVS merges the drawn fingers, and the extracted unit devices (w=1.25, nf=1)
+pass at every corner.
+
+**The drawn core made the long benches eight times slower.** Magic extracts each unit switch and
+each finger as a device of its own, 657 MOSFETs against about 100 in the schematic. One lock
+transient at tt took 11 CPU-minutes on that netlist against 1.3 on the schematic, and a whole CI run
+would have needed several hundred CPU-minutes. The 1,278 parasitic capacitors are not the cost (a
+0.3 ms run took 237 s without them against 248 s with them). `make extracted` now merges fingers
+that share all four nets, the model and the length into one device of the summed width, and keeps
+every capacitor. The models configuration simulates that netlist, which signoff matches against the
+schematic, and the lock transient takes 2.2 CPU-minutes (tt, wide: −0.754 mV on the merged netlist,
+−0.743 mV on Magic's own, −0.683 mV on the schematic). The merged devices are written as one finger
+each, because w=5 with nf=4 falls into the failing bin above.
+
+**The obvious layout slips are caught by LVS.** For the planted layout fault we first tried the
+Miller capacitor's plates swapped, which LVS reports as a bottom plate on the wrong net, and a long
+first-metal run on the summing node, which cannot reach the roughly 3 pF that moves `iv_pm` below
+55° (0.5, 1 and 2 pF in the bench gave 62.6°, 60.8° and 57.4° at ff_hot, code 0, wide). The fault is
+now a screening n-well under the ladder tied to the summing node. LVS does not compare resistor
+bodies, so it still matches, and `iv_pm` falls to 53.0° at ss_cold, code 0, wide.
+
