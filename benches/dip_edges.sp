@@ -144,6 +144,15 @@ alter vcode0 dc = $&level
 * The slowest part, the DAC core's switch-driver rail, leaves under 1 uV of
 * margin 85 us after the edge at every corner, so the run stops at 100 us.
 tran 10n 100u 0 20n
+let nominal = 0.760
+if v(wide)[0] > v(supply_twin)[0]/2
+  let nominal = 0.600
+end
+let vp_error = abs(v(vp_twin)[0] - nominal) + abs(v(vp_edge)[0] - nominal)
+if vp_error > 0.03
+  echo "error: vp is off its tap at the start of the transient"
+  quit 1
+end
 let margin = (v(vdiv_edge) - v(vref_edge)) - (v(vdiv_twin) - v(vref_twin))
 
 * The latch decides on each falling clock edge, so every strobe from the start
