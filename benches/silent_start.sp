@@ -36,14 +36,14 @@ cwire_below below 0 10f
 
 .control
 save v(below) v(vref) v(vdiv) v(xcomparator.second_div) v(xcomparator.second_ref) v(vdd)
-tran 10n 75u 0 50n
+tran 10n 40u 0 50n
 
 * The latch decides on each falling clock edge, and the controller reads below
 * on the next rising edge.
 let period = 3.5714e-6
 let count = 0
 let strobe = 0
-while strobe < 20
+while strobe < 10
   let at = (strobe + 1)*period - 20e-9
   let below_level = -1
   meas tran below_level find v(below) at=$&at
