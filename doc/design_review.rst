@@ -158,3 +158,79 @@ it is.
      - A noisy model against a silent transistor transient can disagree by one code by chance.
      - ``model_agreement`` runs with the noise draw off and prints the noisy figure beside it.
      - ``model_agreement`` (model, not built yet)
+
+Reading of the first whole circuit
+----------------------------------
+
+The first whole circuit was read a second time as netlists and waveforms, and a fresh reader went
+through the same netlists by arithmetic. Each finding below was checked here against the cells and
+benches, and none eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-23
+     - high
+     - ``dip_edges`` read 4.5 to 7.3 mV against 0.1 mV. The bandgap amplifier's 960 µm² pair had its
+       n-well on ``vdd``, so each supply edge reached the tap nodes through the gate-to-well
+       capacitance, and the vp buffer's Miller-tied output stage added 7 mV of its own.
+     - The pair's well on its tail, a 50 kΩ zero resistor in series with the bandgap's dominant-pole
+       capacitance, the cascode-bias resistor's body on ``vdd``, and the vp buffer compensated
+       through the source of an NMOS cascode, so its output gate follows ``vdd``.
+     - ``dip_edges`` at every corner, ``make dips`` (outside CI)
+   * - DR-24
+     - high
+     - A DC run of bandgap, buffer and DAC core settled once with ``vp`` at 1.21 V, a state that
+       would end a search at code 0, and no bench started the whole reference path.
+     - The state was not found again in DC or transient runs from random and forced starts (design
+       notes). A start-up row of the whole path from 10 µs and 1 ms ramps and from the tap held at
+       1.21 V, and every DC deck voids a point whose ``vp`` lies off its tap.
+     - ``refpath_start`` at every corner, ``dac_transfer`` (``make dac``)
+   * - DR-25
+     - medium
+     - Every sign-off run hides the kit's model check, and the bandgap's start-up pull-ups (w=0.42,
+       l=20) fail it at ss.
+     - Pull-up made of four w=0.42, l=15 devices. A plain ngspice run of every cell at the five
+       process corners and both supply and temperature ends, with the check on.
+     - ``make devices``
+   * - DR-26
+     - medium
+     - Vref fell 62 mV 3.3 µs after ``done`` and took 12 µs to settle.
+     - The comparator's power-down cut its bias input, the bandgap's sink fell into triode and kicked
+       the shared sink gate. The comparator now dumps that current into a copy of its bias diode.
+     - ``lock`` prints ``settle_us`` and ``done_dip_mv``
+   * - DR-27
+     - medium
+     - ``vp_sigma`` and ``guard_mv`` were judged at tt only.
+     - Both rows draw 50 samples at all three corners.
+     - ``vp_sigma``, ``guard_mv``
+   * - DR-28
+     - high
+     - CI took 412 CPU-minutes, so it would not finish in 120 minutes on two cores.
+     - The ``psrr`` bench's frozen copy is unpowered through the transient, lock transients run at a
+       200 ns step limit, the mismatch staircase at 100 ns, and the drawn core is simulated from its
+       extraction with parallel unit devices merged.
+     - CPU time of each bench in the README
+   * - DR-29
+     - medium
+     - With its preamplifier silent below 1.45 V the latch decides on its own mismatch.
+     - 29 of 50 samples read below at 1.40 V. A ready signal marks the silent state and holds the
+       latch at not below.
+     - ``silent_below`` (50 samples at 1.40 V)
+   * - DR-30
+     - medium
+     - The 32-clock window ends a search on a supply that creeps up slower than one LSB in 114 µs.
+     - The reset contract in the README's pin table: release on a settled supply, or on one rising at
+       least 19.5 mV/ms (narrow) or 34 mV/ms (wide).
+     - README, design notes, ``controller_bench`` (release 0.3)
+   * - DR-31
+     - low
+     - ``iv_loop`` drove ``vp`` from an ideal source through 5 Ω.
+     - ``vp`` and the bias come from the real bandgap and buffer.
+     - ``iv_pm``

@@ -22,8 +22,9 @@ down. The `lock_early` row runs this case on the transistors.
 
 **The short window ends a search on a slowly rising supply.** Once the first step has come, 32 quiet
 clocks (114 µs) end the search, so the supply must raise VDD/2 by one LSB in that time or the code
-freezes. Narrow, tt, released at 1.50 V on a supply that rises at 15 mV/ms: the second step would need
-41.6 clocks, and `done` rises at code 1, 138 mV low once the supply has reached 1.8 V. The hold before
+freezes. By arithmetic, narrow, tt, released at 1.50 V on a supply that rises at 15 mV/ms, the second
+step would need 41.6 clocks, and `done` would rise at code 1, 138 mV low once the supply has reached
+1.8 V. No transistor run of this case was made. The hold before
 the first step only covers a supply that is still below the code-0 level. The reset contract is
 therefore: release `rst_n` on a settled supply inside 1.62 to 1.98 V, or on one that keeps rising at
 least 19.5 mV/ms (narrow) or 34 mV/ms (wide) until it settles. The README's pin table states it.
@@ -93,6 +94,33 @@ Every sign-off run had hidden this, because signoff turns the check off. The pul
 w=0.42, l=15 devices in series, which pass at all five process corners, and draws 0.26 µA at tt and
 0.28 µA at ff, 85 °C, 1.98 V (the old pair drew 0.42 µA there, not the 0.2 µA its comment said). The
 sign-off configurations now turn the check back on, so a size outside the model voids its run.
+
+**The bandgap amplifier's pair carried every supply edge into the taps.** The 960 µm² low-Vt pair
+had its n-well on `vdd`. In weak inversion its gate-to-well capacitance coupled a 200 mV, 5 µs edge
+into `tap_a` and `tap_b` (7.8 and 8.8 mV), whose source resistances differ, and the loop turned the
+difference into an 8 mV undershoot of `vp_tap`. `dip_edges` read 4.5 to 7.3 mV against 0.1 mV. The
+pair's well now sits on its tail. That alone left 0.25 mV at tt, 1.98 V, narrow: the bias sinks'
+output conductance (48 nS each) raised the core current by about 1 % per 200 mV, and the 54 kHz loop
+with 62° of margin corrected it with a 6.6 mV overshoot of the tap and a 0.25 mV undershoot at 22 µs.
+A 50 kΩ resistor in series with the dominant-pole capacitance now puts a zero near 106 kHz, the margin
+is 74 to 77° and the response is monotone. With its body on `vss`, the cascode-bias resistor's poly
+capacitance made the cascode gate lag `vdd` by 8.5 mV, so its body is on `vdd` as well (5.3 mV).
+
+**The vp buffer's Miller capacitors held its output gate against the supply.** The PMOS output
+stage's gate was tied to the output through 15 pF, so on a supply edge the first stage had to supply
+the whole charge, about 7 mV of input error at 40 mV/µs. Returning the capacitors to `vdd` removed
+that but cut `buf_pm` to 38° at ss_cold, code 255. The capacitors now return to the source of an NMOS
+cascode in the first stage, so the gate follows `vdd`. At ss_cold with 30 µA of load the first
+version left the cascode 3 mV of drain voltage, because the old output device needed 1.09 V of gate
+drive. The output device is now w=48, l=2, and the cascodes keep 0.16 to 0.24 V. `buf_pm` is 88 to
+100° over the corners, and `dip_edges` reads 0.001 to 0.04 mV at every corner and point.
+
+**The dip-edge bench locked at the wrong code once.** On the mended circuit at tt, 1.98 V, wide the
+operating point fell back to a transient one, the bench took code 255 instead of 200 and reported the
+row met. The bench now gives `.nodeset` hints for the buffer's inner nodes, sets `rshunt`, and quits
+with an error when `vp` lies off its tap at the operating point or at the start of the transient.
+Every corner's worst strobe comes 37 to 41 µs into the run and the difference has settled under 2 µV
+after 84 µs, so the run now stops at 100 µs instead of 215 µs.
 
 ## Mismatch bench
 
@@ -179,7 +207,9 @@ that share all four nets, the model and the length into one device of the summed
 every capacitor. The models configuration simulates that netlist, which signoff matches against the
 schematic, and the lock transient takes 2.2 CPU-minutes (tt, wide: −0.754 mV on the merged netlist,
 −0.743 mV on Magic's own, −0.683 mV on the schematic). The merged devices are written as one finger
-each, because w=5 with nf=4 falls into the failing bin above.
+each, because w=5 with nf=4 falls into the failing bin above. The merge is not exact: at ff_hot,
+code 0, wide, `iv_pm` reads 61.8° on the merged netlist against 64.5° on Magic's own netlist in the
+DAC core's configuration, because each merged device is one wide finger. Both meet 55°.
 
 **The obvious layout slips are caught by LVS.** For the planted layout fault we first tried the
 Miller capacitor's plates swapped, which LVS reports as a bottom plate on the wrong net, and a long
