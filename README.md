@@ -4,8 +4,8 @@ Fanref is a self-adjusting mid-rail bias reference for the Class-D earbud and he
 of a wearable audio chip, on SKY130. At start-up a comparator steps an 8-bit R-2R current DAC up
 until its output passes the supply's peak VDD/2. The code then freezes and the comparator and the
 divider power down, so from then on Vref depends only on the bandgap and on resistor ratios and
-rejects supply ripple (57 to 68 dB at 217 Hz over the corners, where a plain 2 x 200 kΩ divider with 100 pF rejects
-6 dB).
+rejects supply ripple (55.7 to 65.0 dB at 217 Hz over the corners, where a plain 2 x 200 kΩ divider
+with 100 pF rejects 6 dB).
 
 ```
                                            clk, rst_n, wide, long_win
@@ -32,51 +32,126 @@ rejects supply ripple (57 to 68 dB at 217 Hz over the corners, where a plain 2 x
 | `vref` | out | the reference, into the driver's 100 pF |
 | `done`, `clip`, `code[7:0]` | out | search finished, search ended at code 255, the frozen code (for test) |
 
+The reset contract follows from the short window. Once the first step has come, 32 quiet clocks
+(114 µs) end the search, so VDD/2 must rise one LSB in that time or the code freezes where it is.
+Release `rst_n` on a settled supply inside 1.62 to 1.98 V, or on one that keeps rising at least
+19.5 mV/ms in the narrow range or 34 mV/ms in the wide range until it settles. A release on a supply
+that is still below the code-0 level is safe, because the window only starts after the first step.
+By arithmetic (the design review's DR-30), a supply that creeps up at 15 mV/ms after a release at
+1.50 V (narrow, tt) would end the search at code 1, 138 mV low. No transistor run of that case has
+been made, and the controller bench of release 0.3 will show the slope limit on the model.
+
 The cells are hand-written SPICE subcircuits under `cells/`, one block a file, and the controller
-is synthesisable SystemVerilog under `rtl/`, run inside ngspice through d_cosim and Verilator.
-`doc/design_review.rst` keeps the review of the plan and `doc/design_notes.md` the failures met
-while building it.
+is synthesisable SystemVerilog under `rtl/`, run inside ngspice through d_cosim and Verilator. The
+DAC core (ladder, leg and range switches, their drivers and the I/V amplifier) is drawn by
+`layout/fanref_dac_core.py` with gdstk and simulated from its extracted netlist. The other blocks are
+still simulated from their schematics with estimated wire loads. `doc/design_review.rst` keeps the
+review of the plan and `doc/design_notes.md` the failures met while building it.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), taken from the `signoff run`
-that `.ci/run` made on a clean clone of commit d174d0f. The typical column is the worst over the
-row's points at tt, and the last column the worst over tt, ss_cold (ss, −20 °C) and ff_hot
-(ff, 85 °C) where the row runs at every corner. `signoff run` draws the mismatch rows at tt only,
-so their other corners come from the single-bench runs named in the table.
+The figures below come from the `signoff run` that `.ci/run` made on a clean clone of commit
+362fe79 with an empty HOME. The DAC core is simulated from Magic's extraction of its layout, with
+the parallel unit devices merged (`make extracted`, design notes), and every other block from its
+schematic. signoff labels every row "on the schematic" because not every block is extracted. The
+typical column is the worst over the row's points at tt, the last column the worst over tt, ss_cold
+(ss, −20 °C, 1.62 V) and ff_hot (ff, 85 °C, 1.98 V).
 
-| Row | Limit | Typical (tt) | Worst corner | Status |
-|---|---|---|---|---|
-| `lock_tt` | ±4 mV | −0.68 mV (wide), 0.06 mV (narrow) | tt only | met |
-| `lock_error` | ±4 mV at 1.62 and 1.98 V | 0.84 mV (1.62 V, wide) | 0.84 mV (tt, 1.62 V, wide) | met |
-| `lock_time` | at most 1.1 ms | 0.905 ms (1.98 V, narrow) | 0.916 ms (ss_cold, 1.98 V, narrow) | met |
-| `idd_locked` | at most 140 µA | 81.9 µA (narrow) | tt only | met |
-| `lock_sigma` | ±8 mV at 3σ, 50 samples | −4.77 to 4.18 mV (wide), −4.13 to 3.88 mV (narrow) | tt only | met |
-| `psrr` | at least 50 dB at 217 Hz | 62.7 dB (narrow) | 57.2 dB (ss_cold, narrow) | met |
-| `psrr_stretch` | at least 60 dB (stretch) | 62.7 dB (narrow) | 57.2 dB (ss_cold, narrow) | missed at ss_cold |
-| `iv_pm` | at least 55° | 67.6° (code 0, wide) | 65.6° (ff_hot, code 0, wide) | met |
-| `buf_pm` | at least 45° | 75.0° (code 255) | 66.6° (ff_hot, code 255) | met |
-| `bg_pm` | at least 45° | 59.5° | 56.2° (ss_cold) | met |
-| `bg_startup` | at most 50 µs | 16.3 µs (10 µs ramp) | 22.9 µs (ss_cold, 10 µs ramp) | met |
-| `bg_tap` | ±5 % | −0.002 % | −0.33 % (ss_cold) | met |
-| `lock_early` (own) | ±4 mV | 0.06 mV, done 0.82 ms after release | tt only | met |
-| `vp_sigma` (own) | ±4 % at 3σ, 50 samples | −2.50 to 3.02 % (wide) | −2.96 to 2.85 % (ss_cold), −2.26 to 3.00 % (ff_hot), from `signoff sim signoff/fanref.toml vp_sigma --corner ss_cold` and `--corner ff_hot` with 50 samples, run outside CI | met |
-| `guard_mv` (own) | 0.3 to 1.0 mV at 3σ, 50 samples | 0.46 to 0.60 mV | 0.47 to 0.68 mV (ff_hot, 25 samples), from `signoff sim signoff/fanref.toml mismatch --corner ff_hot --samples 25 --at wide=1`, run outside CI | met at tt |
-| `dip_edges` (own) | at most 0.1 mV | 6.4 mV (1.98 V, wide) | 7.3 mV (ss_cold, 1.82 V, wide) | missed, pending |
+| Row | Limit | Typical (tt) | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| `lock_tt` | ±4 mV | 0.49 mV (narrow), 1.10 mV (wide) | tt only | core extracted | met |
+| `lock_error` | ±4 mV at 1.62 and 1.98 V | 0.97 mV (1.98 V, wide) | 0.99 mV (ff_hot, 1.62 V, wide) | core extracted | met |
+| `lock_time` | at most 1.1 ms | 0.905 ms (1.98 V, narrow) | 0.916 ms (ss_cold, 1.98 V, narrow) | core extracted | met |
+| `idd_locked` | at most 140 µA | 74.6 µA (narrow) | tt only | core extracted | met |
+| `lock_sigma` | ±8 mV at 3σ, 50 samples | −3.53 to 3.96 mV (narrow), −4.05 to 4.56 mV (wide) | tt only | core extracted | met |
+| `psrr` | at least 50 dB at 217 Hz | 65.0 dB (narrow) | 55.7 dB (ff_hot, wide) | core extracted | met |
+| `psrr_stretch` | at least 60 dB (stretch) | 65.0 dB (narrow) | 55.7 dB (ff_hot, wide), 57.9 dB (ss_cold, wide) | core extracted | missed at ss_cold and ff_hot |
+| `iv_pm` | at least 55° | 63.0° (code 255, narrow) | 61.8° (ff_hot, code 0, wide) | core extracted, vp from the bandgap and buffer | met |
+| `buf_pm` | at least 45° | 93.9° (code 255, narrow) | 88.2° (ff_hot, code 255, narrow) | core extracted | met |
+| `bg_pm` | at least 45° | 76.0° | 74.3° (ss_cold) | schematic | met |
+| `bg_startup` | at most 50 µs | 16.3 µs (10 µs ramp) | 19.3 µs (ss_cold, 10 µs ramp) | schematic | met |
+| `bg_tap` | ±5 % | +0.002 % | −0.32 % (ss_cold) | schematic | met |
+| `lock_early` (own) | ±4 mV | 0.49 mV, narrow | tt only | core extracted | met |
+| `vp_sigma` (own) | ±4 % at 3σ, 50 samples | −2.39 to 3.10 % (wide) | −2.84 % (ss_cold, wide), 3.25 % (ff_hot, wide) | core extracted | met |
+| `guard_mv` (own) | 0.3 to 1.0 mV at 3σ, 50 samples | 0.50 to 0.56 mV | 0.42 mV (ss_cold), 0.66 mV (ff_hot) | schematic comparator | met |
+| `dip_edges` (own) | at most 0.1 mV | 0.036 mV (1.98 V, wide) | 0.038 mV (ss_cold, 1.98 V, wide) | core extracted | met |
+| `refpath_start` (own) | ±5 % | +0.017 % | −0.31 % (ss_cold, tap held at 1.21 V, 10 µs ramp) | core extracted | met |
+| `silent_below` (own) | no "below" in 10 strobes, 50 samples at 1.40 V | 0 of 50 samples | tt only | core extracted | met |
+
+The DAC core's own configuration (`signoff/fanref_dac_core.toml`, kind analog) holds `iv_pm` on the
+extracted core alone: 64.5° at worst (ff_hot, code 0, wide) over its 24 points, where the models
+configuration's merged netlist reads 61.8° at the same point. It is clean in Magic's DRC and the
+kit's KLayout deck, matches the schematic in netgen, and the layout fault (a screening well under the ladder tied to the summing
+node) is caught by `iv_pm`. `signoff run` ends in SIGNOFF PASS there, and in SIGNOFF OPEN for the
+whole reference, whose open items are the model and controller rows of release 0.3 and the false DC
+state below. The rows not listed in the table (`dips_code`, `dips_time`, `model_agreement`,
+`dnl_narrow`, the controller and flow rows) are not built yet and stand in `signoff/pending`.
+
+A few more figures from the same run. Vref settles within half an LSB of its frozen value within
+1 ns of `done` and never dips more than 0.008 mV below it, where it used to fall 62 mV (`lock`
+prints `settle_us` and `done_dip_mv`). The `psrr` bench prints the bandgap tap's own rejection beside
+Vref's (59.7 dB at ff_hot, narrow) and the plain 2 x 200 kΩ divider with 100 pF, 6.0 dB. That
+divider's pole lies at 15.9 kHz, so at 217 Hz it rejects only its own division by two, where the
+specification quotes about 11 dB.
+
+Runs outside CI, each made with the command named:
+
+| What | Figures | Command and netlist |
+|---|---|---|
+| Lock under 200 mV dips at 217 Hz, 12.5 % duty, 5 µs edges (tt, narrow, 1.98 V peak, long window) | undipped: code 206, `done` 8.105 ms after release; first dip at 0.60 ms: code 206, 8.673 ms; first dip at 2.00 ms: code 206, 8.105 ms | `make dips JOBS=1` on commit a5389cf, schematic DAC core, before the comparator's bias dump and ready signal went in |
+| DAC transfer, INL and DNL of every code (tt) | narrow: DNL −0.034 LSB, INL −0.46 LSB, half leg 0.508 LSB; wide: DNL −0.043 LSB, INL −0.35 LSB, half leg 0.514 LSB | `signoff sim signoff/fanref.toml dac_transfer --corner tt --at wide=0,1` on commit 7a0642f, schematic DAC core |
+| Crossings of the ranges (ss at −20 °C and 1.98 V, ff at 85 °C and 1.62 V, sf and fs at both temperature ends, passives against transistors) | 48 of 48 rows met at the eight crossings; tightest: `bg_startup` 20.2 µs (ss_cold_hv), `bg_tap` −0.61 % (sf_cold), `bg_pm` 73.7° (ss_cold_hv), `buf_pm` 88.7° (ff_hot_lv), `iv_pm` 64.9° (ss_cold_rc_low), guard 0.46 mV (sf_hot); 17.3 CPU-minutes | `make crossings JOBS=4` on commit 43759b6 (circuits as in 362fe79), model check on, table in `doc/crossings.md`, schematic |
+| Device sizes against the kit's model | every cell at tt and at ss, ff, sf and fs at both supply and temperature ends: 54 of 54 runs and all 60 MOSFET sizes pass | `make devices` on commit 069bd07, schematic |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot shows the two tt lock runs of that CI run (schematic), drawn by `python3 -m fanref.lock_plot`.
-The plain 2 x 200 kΩ divider with 100 pF that the `psrr` bench prints beside Vref reads 6.0 dB at
-217 Hz. Its pole lies at 15.9 kHz, so at 217 Hz it rejects only its own division by two, where the
-specification quotes about 11 dB. The model rows, the controller's own bench, reset test and flow,
-the layout and the datasheet are not built yet and stand in `signoff/pending`.
+The lock plot shows the two tt lock runs of the CI run above, drawn by `python3 -m fanref.lock_plot`.
+
+### DAC core layout
+
+![DAC core layout](doc/fanref_dac_core.png)
+
+The core measures 214,740 µm² as signoff prints it (`fanref_dac_core.area_um2`), of which the I/V
+amplifier takes 53,734 µm². The 38 ladder and feedback units and a dummy at each end sit in one row,
+each leg's two units and each feedback pair at equal distances from the centre. The leg switches are
+1.25 µm unit fingers in binary weights beside their legs, sum and dump interleaved, and the I/V
+amplifier's input pair and mirror loads are drawn ABBA between dummies. `make layout-plot` draws the
+picture from the GDS that `make layout` writes.
+
+### CI time
+
+That CI run took 26.8 minutes on eight cores, with 186.5 CPU-minutes of user time and 2.5 of
+system time (from `/usr/bin/time` around `.ci/run`), so it fits the 200 CPU-minutes that CI's
+120 minutes on a two-core machine allow, with about 11 CPU-minutes to spare. Release 0.3 will need
+more room for its model benches. The largest remaining costs are the mismatch bench's DAC run, which
+still carries the comparator and divider only to check that both runs drew alike, and the `psrr`
+bench's frozen copy, which is evaluated through the whole lock transient although it is unpowered.
+The table gives each bench's time summed over its runs, from the run folders' file times. Each run
+is one ngspice thread and the machine ran nothing else, so these are close to CPU time. The rest
+of the total goes to the build, the tests, the two planted faults of the models configuration (they
+rerun `lock_tt` and `lock_early`, 126 s of wall time on eight cores) and the DAC core's configuration
+(DRC, LVS, extraction, `iv_pm` and its fault, whose checks report 116 s together).
+
+| Bench | Runs | CPU time |
+|---|---|---|
+| `mismatch` | 200 samples | 61.0 min |
+| `psrr` | 6 | 32.3 min |
+| `lock` | 14 | 30.0 min |
+| `dip_edges` | 12 | 25.6 min |
+| `vp_sigma` | 300 samples | 11.2 min |
+| `silent_start` | 50 samples | 4.9 min |
+| `lock_early` | 1 | 2.7 min |
+| `iv_loop` | 24 | 1.4 min |
+| `refpath_startup` | 12 | 1.2 min |
+| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.1 min |
+| all rows of `signoff/fanref.toml` | | 171.4 min |
 
 ## Running it
 
-Two commands set up and run Fanref on a fresh machine with ngspice, Verilator and `signoff` on the
-path. The first runs the main job, a lock at the typical corner in both ranges, and prints the code,
-Vref and the lock time of each run and writes `doc/lock_transient.png`:
+Two commands set up and run Fanref on a fresh machine with ngspice, Verilator, Magic, netgen,
+KLayout and `signoff` on the path. The first builds the controller, the DAC core's layout and its
+extracted netlist, runs a lock at the typical corner in both ranges and at both supply ends, prints
+the code, Vref and the lock time of each run and writes `doc/lock_transient.png`:
 
     python3 -m pip install numpy scipy matplotlib pytest gdstk && make typical
 
@@ -84,17 +159,24 @@ The second runs the tests and the whole sign-off, exactly as CI does:
 
     bash .ci/run
 
-`make typical` runs the lock bench at the typical corner through `signoff sim`: both ranges at
-1.8 V and at both supply ends, six runs on two cores. One lock run (1.45 ms of the whole circuit with
-the controller in d_cosim) takes about 4.3 CPU-minutes here, from a timed `signoff sim ... lock
---corner tt` of six runs (26 CPU-minutes, 13 minutes on two cores). The CI run that made the table took 59.5 minutes on eight cores (425 CPU-minutes), twice the 30 minutes we aim for. The psrr runs (about 15 CPU-minutes each) and the 200 mismatch samples take most of it.
-
-`make test` runs the Python tests alone, `make corners` and `make mc` the corner and mismatch sweeps
-one bench at a time, and `make tables` rebuilds the gm/ID and delay tables of the kit's devices.
+| Target | What it runs |
+|---|---|
+| `make` | the controller library, the DAC core's GDS and its merged extraction |
+| `make test` | the Python tests |
+| `make corners`, `make mc` | the corner and mismatch sweeps, one bench at a time |
+| `make dips` | the whole-circuit lock under 217 Hz dips (about an hour on one core) |
+| `make dac` | the DAC levels of every code, INL and DNL, at every corner |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, into `doc/crossings.md` |
+| `make devices` | every cell at every process corner with the kit's model check on |
+| `make layout-plot` | the layout picture |
+| `make tables` | the gm/ID and delay tables of the kit's devices |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine. `signoff run
-signoff/fanref.toml` runs every bench at the corners of the specification and judges each figure.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF
-OPEN, and every item still open stands in `signoff/pending` with its reason. CI prints that list.
+signoff/fanref.toml` runs every bench at the corners of the specification and judges each figure, and
+`signoff run signoff/fanref_dac_core.toml` checks the drawn DAC core. The last line of each is the
+verdict, and only SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every item
+still open stands in `signoff/pending` with its reason. CI prints that list. Both configurations turn
+the kit's model check back on, which signoff turns off by default, so a device size outside the kit's
+model voids its run.

@@ -19,53 +19,53 @@ Each figure is the worst over the row's points (codes, ranges or ramps), and the
 
 | Crossing | Block | Row | Worst | At | Limit | Status | Command |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | bandgap | bg_startup | none | - | at most 50 us | no figure: bg_startup ss_cold_hv_ramp_us_10 printed no settle_us, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
-| ss_cold_hv | bandgap | bg_tap | none | - | -5 to 5 % | no figure: bg_startup ss_cold_hv_ramp_us_10 printed no tap_error_pct, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
-| ss_cold_hv | bandgap | bg_pm | none | - | at least 45 deg | no figure: bg_loop ss_cold_hv printed no phase_margin_deg, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_hv -j 2` |
-| ss_cold_hv | vp buffer | buf_pm | none | - | at least 45 deg | no figure: buf_loop ss_cold_hv_code_0_wide_0 printed no phase_margin_deg, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_hv -j 2` |
-| ss_cold_hv | DAC core and I/V amplifier | iv_pm | 68.68 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_hv -j 2` |
-| ss_cold_hv | comparator and divider | guard_mv | 0.5268 (trip_mv -0.0409, guard_trip_mv -0.5677) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_hv -j 2` |
-| ff_hot_lv | bandgap | bg_startup | 17.13 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_lv -j 2` |
-| ff_hot_lv | bandgap | bg_tap | 0.1049 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_lv -j 2` |
-| ff_hot_lv | bandgap | bg_pm | 63.89 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ff_hot_lv -j 2` |
-| ff_hot_lv | vp buffer | buf_pm | 65.72 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ff_hot_lv -j 2` |
-| ff_hot_lv | DAC core and I/V amplifier | iv_pm | 65.69 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ff_hot_lv -j 2` |
-| ff_hot_lv | comparator and divider | guard_mv | 0.5735 (trip_mv -0.0859, guard_trip_mv -0.6593) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ff_hot_lv -j 2` |
-| sf_cold | bandgap | bg_startup | 22.71 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_cold -j 2` |
-| sf_cold | bandgap | bg_tap | -0.6157 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_cold -j 2` |
-| sf_cold | bandgap | bg_pm | 58.45 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_cold -j 2` |
-| sf_cold | vp buffer | buf_pm | 81.4 | code=255 wide=1 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_cold -j 2` |
-| sf_cold | DAC core and I/V amplifier | iv_pm | 67.19 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner sf_cold -j 2` |
-| sf_cold | comparator and divider | guard_mv | 0.48 (trip_mv -0.00645, guard_trip_mv -0.4864) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_cold -j 2` |
-| sf_hot | bandgap | bg_startup | 20.23 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
-| sf_hot | bandgap | bg_tap | -0.04155 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
-| sf_hot | bandgap | bg_pm | 62.8 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_hot -j 2` |
-| sf_hot | vp buffer | buf_pm | 74.24 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_hot -j 2` |
+| ss_cold_hv | bandgap | bg_startup | 20.2 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
+| ss_cold_hv | bandgap | bg_tap | -0.3056 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
+| ss_cold_hv | bandgap | bg_pm | 73.67 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_hv -j 2` |
+| ss_cold_hv | vp buffer | buf_pm | 98.75 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_hv -j 2` |
+| ss_cold_hv | DAC core and I/V amplifier | iv_pm | 68.8 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_hv -j 2` |
+| ss_cold_hv | comparator and divider | guard_mv | 0.5265 (trip_mv -0.0609, guard_trip_mv -0.5875) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_hv -j 2` |
+| ff_hot_lv | bandgap | bg_startup | 11.95 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_lv -j 2` |
+| ff_hot_lv | bandgap | bg_tap | 0.1508 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_lv -j 2` |
+| ff_hot_lv | bandgap | bg_pm | 77.54 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ff_hot_lv -j 2` |
+| ff_hot_lv | vp buffer | buf_pm | 88.65 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ff_hot_lv -j 2` |
+| ff_hot_lv | DAC core and I/V amplifier | iv_pm | 65.72 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ff_hot_lv -j 2` |
+| ff_hot_lv | comparator and divider | guard_mv | 0.573 (trip_mv -0.086, guard_trip_mv -0.659) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ff_hot_lv -j 2` |
+| sf_cold | bandgap | bg_startup | 20.17 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_cold -j 2` |
+| sf_cold | bandgap | bg_tap | -0.6117 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_cold -j 2` |
+| sf_cold | bandgap | bg_pm | 75.32 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_cold -j 2` |
+| sf_cold | vp buffer | buf_pm | 96.74 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_cold -j 2` |
+| sf_cold | DAC core and I/V amplifier | iv_pm | 67.22 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner sf_cold -j 2` |
+| sf_cold | comparator and divider | guard_mv | 0.502 (trip_mv -0.00645, guard_trip_mv -0.5084) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_cold -j 2` |
+| sf_hot | bandgap | bg_startup | 13.94 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
+| sf_hot | bandgap | bg_tap | -0.03817 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
+| sf_hot | bandgap | bg_pm | 76.82 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_hot -j 2` |
+| sf_hot | vp buffer | buf_pm | 94.64 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_hot -j 2` |
 | sf_hot | DAC core and I/V amplifier | iv_pm | 66.94 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner sf_hot -j 2` |
-| sf_hot | comparator and divider | guard_mv | 0.4799 (trip_mv -0.0543, guard_trip_mv -0.5343) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_hot -j 2` |
-| fs_cold | bandgap | bg_startup | 19.08 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_cold -j 2` |
-| fs_cold | bandgap | bg_tap | -0.3125 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_cold -j 2` |
-| fs_cold | bandgap | bg_pm | 57.23 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_cold -j 2` |
-| fs_cold | vp buffer | buf_pm | 73.37 | code=255 wide=1 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_cold -j 2` |
+| sf_hot | comparator and divider | guard_mv | 0.4598 (trip_mv -0.0744, guard_trip_mv -0.5343) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_hot -j 2` |
+| fs_cold | bandgap | bg_startup | 16.24 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_cold -j 2` |
+| fs_cold | bandgap | bg_tap | -0.3092 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_cold -j 2` |
+| fs_cold | bandgap | bg_pm | 74.78 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_cold -j 2` |
+| fs_cold | vp buffer | buf_pm | 92.37 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_cold -j 2` |
 | fs_cold | DAC core and I/V amplifier | iv_pm | 68.01 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner fs_cold -j 2` |
-| fs_cold | comparator and divider | guard_mv | 0.4401 (trip_mv -0.06515, guard_trip_mv -0.5053) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_cold -j 2` |
-| fs_hot | bandgap | bg_startup | 18.79 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
-| fs_hot | bandgap | bg_tap | 0.2223 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
-| fs_hot | bandgap | bg_pm | 63.44 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_hot -j 2` |
-| fs_hot | vp buffer | buf_pm | 68.65 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_hot -j 2` |
-| fs_hot | DAC core and I/V amplifier | iv_pm | 67.77 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner fs_hot -j 2` |
-| fs_hot | comparator and divider | guard_mv | 0.5689 (trip_mv -0.0697, guard_trip_mv -0.6387) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_hot -j 2` |
-| ff_hot_rc_high | bandgap | bg_startup | 16.91 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_rc_high -j 2` |
-| ff_hot_rc_high | bandgap | bg_tap | 0.1352 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_rc_high -j 2` |
-| ff_hot_rc_high | bandgap | bg_pm | 61.82 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ff_hot_rc_high -j 2` |
-| ff_hot_rc_high | vp buffer | buf_pm | 75.65 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ff_hot_rc_high -j 2` |
-| ff_hot_rc_high | DAC core and I/V amplifier | iv_pm | 69.48 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ff_hot_rc_high -j 2` |
+| fs_cold | comparator and divider | guard_mv | 0.4601 (trip_mv -0.04515, guard_trip_mv -0.5052) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_cold -j 2` |
+| fs_hot | bandgap | bg_startup | 11.59 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
+| fs_hot | bandgap | bg_tap | 0.6721 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
+| fs_hot | bandgap | bg_pm | 84.74 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_hot -j 2` |
+| fs_hot | vp buffer | buf_pm | 91.71 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_hot -j 2` |
+| fs_hot | DAC core and I/V amplifier | iv_pm | 67.74 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner fs_hot -j 2` |
+| fs_hot | comparator and divider | guard_mv | 0.5884 (trip_mv -0.0697, guard_trip_mv -0.6581) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_hot -j 2` |
+| ff_hot_rc_high | bandgap | bg_startup | 17.9 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_rc_high -j 2` |
+| ff_hot_rc_high | bandgap | bg_tap | 0.2102 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_rc_high -j 2` |
+| ff_hot_rc_high | bandgap | bg_pm | 77.24 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ff_hot_rc_high -j 2` |
+| ff_hot_rc_high | vp buffer | buf_pm | 95 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ff_hot_rc_high -j 2` |
+| ff_hot_rc_high | DAC core and I/V amplifier | iv_pm | 69.44 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ff_hot_rc_high -j 2` |
 | ff_hot_rc_high | comparator and divider | guard_mv | 0.6004 (trip_mv -0.0855, guard_trip_mv -0.6859) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ff_hot_rc_high -j 2` |
-| ss_cold_rc_low | bandgap | bg_startup | none | - | at most 50 us | no figure: bg_startup ss_cold_rc_low_ramp_us_10 printed no settle_us, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | bandgap | bg_tap | none | - | -5 to 5 % | no figure: bg_startup ss_cold_rc_low_ramp_us_10 printed no tap_error_pct, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | bandgap | bg_pm | none | - | at least 45 deg | no figure: bg_loop ss_cold_rc_low printed no phase_margin_deg, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | vp buffer | buf_pm | none | - | at least 45 deg | no figure: buf_loop ss_cold_rc_low_code_0_wide_0 printed no phase_margin_deg, ngspice says 'Fatal: Pclm = -0.00102272 is not positive.' | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | DAC core and I/V amplifier | iv_pm | 64.5 | code=255 wide=0 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | comparator and divider | guard_mv | 0.4849 (trip_mv -0.0465, guard_trip_mv -0.5313) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | bandgap | bg_startup | 20.12 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | bandgap | bg_tap | -0.3419 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | bandgap | bg_pm | 75.84 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | vp buffer | buf_pm | 92.34 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | DAC core and I/V amplifier | iv_pm | 64.89 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | comparator and divider | guard_mv | 0.4845 (trip_mv -0.0465, guard_trip_mv -0.5311) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_rc_low -j 2` |
 
-The runs took 13.4 CPU-minutes in all.
+The runs took 17.3 CPU-minutes in all.
