@@ -81,11 +81,13 @@ typical column is the worst over the row's points at tt, the last column the wor
 The DAC core's own configuration (`signoff/fanref_dac_core.toml`, kind analog) holds `iv_pm` on the
 extracted core alone: 64.5° at worst (ff_hot, code 0, wide) over its 24 points, where the models
 configuration's merged netlist reads 61.8° at the same point. It is clean in Magic's DRC and the
-kit's KLayout deck, matches the schematic in netgen, and the layout fault (a screening well under the ladder tied to the summing
-node) is caught by `iv_pm`. `signoff run` ends in SIGNOFF PASS there, and in SIGNOFF OPEN for the
-whole reference, whose open items are the model and controller rows of release 0.3 and the false DC
-state below. The rows not listed in the table (`dips_code`, `dips_time`, `model_agreement`,
-`dnl_narrow`, the controller and flow rows) are not built yet and stand in `signoff/pending`.
+kit's KLayout deck, matches the schematic in netgen, and the layout fault (a screening well under
+the ladder tied to the summing node) is caught by `iv_pm`. `signoff run` ends in SIGNOFF PASS there,
+and in SIGNOFF OPEN for the whole reference. Its open items are the model and controller rows of
+release 0.3 (`dips_code`, `dips_time`, `model_agreement`, the controller and flow rows), which are not
+built yet, and the false DC state of the reference path, which we could not make again and whose
+loop is therefore not identified (design notes). All stand in `signoff/pending`. The stretch row
+`dnl_narrow` waits for the model too.
 
 A few more figures from the same run. Vref settles within half an LSB of its frozen value within
 1 ns of `done` and never dips more than 0.008 mV below it, where it used to fall 62 mV (`lock`
@@ -101,7 +103,7 @@ Runs outside CI, each made with the command named:
 | Lock under 200 mV dips at 217 Hz, 12.5 % duty, 5 µs edges (tt, narrow, 1.98 V peak, long window) | undipped: code 206, `done` 8.105 ms after release; first dip at 0.60 ms (during the climb): code 206 (+0 LSB), 8.673 ms; first dip at 2.00 ms (after it): code 206 (+0 LSB), 8.105 ms. The same figures came from commit a5389cf with the schematic core | `make dips JOBS=3` on commit 362fe79, DAC core extracted, 85.7 CPU-minutes (29.8 minutes on three cores) |
 | DAC transfer, INL and DNL of every code with `search` low (endpoint line) | tt: DNL 0.022 LSB, INL 0.058 LSB (narrow), DNL 0.029 LSB, INL 0.068 LSB (wide); ss_cold: DNL −0.036 LSB, INL 0.071 LSB (narrow), DNL 0.027 LSB, INL 0.066 LSB (wide); ff_hot: DNL 0.036 LSB, INL −0.57 LSB (narrow), DNL −0.034 LSB, INL −0.39 LSB (wide); half leg 0.49 to 0.51 LSB | `signoff sim signoff/fanref.toml dac_transfer --corner C --at wide=0,1` (as `make dac`) on the circuits of commit 362fe79, DAC core extracted, no mismatch |
 | Crossings of the ranges (ss at −20 °C and 1.98 V, ff at 85 °C and 1.62 V, sf and fs at both temperature ends, passives against transistors) | 48 of 48 rows met at the eight crossings; tightest: `bg_startup` 20.2 µs (ss_cold_hv), `bg_tap` −0.61 % (sf_cold), `bg_pm` 73.7° (ss_cold_hv), `buf_pm` 88.7° (ff_hot_lv), `iv_pm` 64.9° (ss_cold_rc_low), guard 0.46 mV (sf_hot); 17.3 CPU-minutes | `make crossings JOBS=4` on commit 43759b6 (circuits as in 362fe79), model check on, table in `doc/crossings.md`, schematic |
-| Device sizes against the kit's model | every cell at tt and at ss, ff, sf and fs at both supply and temperature ends: 54 of 54 runs and all 60 MOSFET sizes pass | `make devices` on commit 069bd07, schematic |
+| Device sizes against the kit's model | every cell at tt and at ss, ff, sf and fs at both supply and temperature ends: 54 of 54 runs and all 60 MOSFET sizes pass | `make devices` on commit 1e6c18a, whose cells differ from 362fe79 only in a comment, schematic |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
