@@ -123,9 +123,10 @@ picture from the GDS that `make layout` writes.
 ### CI time
 
 That CI run took 26.8 minutes on eight cores, with 186.5 CPU-minutes of user time and 2.5 of
-system time (from `/usr/bin/time` around `.ci/run`), so it fits the 200 CPU-minutes that CI's
-120 minutes on a two-core machine allow, with about 11 CPU-minutes to spare. Release 0.3 will need
-more room for its model benches. The largest remaining costs are the mismatch bench's DAC run, which
+system time (from `/usr/bin/time` around `.ci/run`). A second run on a clean clone of 4e71fdf, whose
+circuits, benches and scripts are those of 362fe79, took 28.3 minutes with 198.0 and 2.7 CPU-minutes,
+so the whole run sits at the 200 CPU-minutes that CI's 120 minutes on a two-core machine allow, with
+no room left for the model benches of release 0.3. That stands in `signoff/pending` (`ci_time`). The largest remaining costs are the mismatch bench's DAC run, which
 still carries the comparator and divider only to check that both runs drew alike, and the `psrr`
 bench's frozen copy, which is evaluated through the whole lock transient although it is unpowered.
 The table gives each bench's time summed over its runs, from the run folders' file times. Each run
