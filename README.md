@@ -182,4 +182,5 @@ signoff/fanref.toml` runs every bench at the corners of the specification and ju
 verdict, and only SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every item
 still open stands in `signoff/pending` with its reason. CI prints that list. Both configurations turn
 the kit's model check back on, which signoff turns off by default, so a device size outside the kit's
-model voids its run.
+model voids its run. The mismatch bench writes its own ngspice set-up and still runs with the check
+off.
