@@ -6,13 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, false_operating_point
 
 CODES = 256
-
-# A false operating point shows as vp away from its tap or the tap away from its nominal.
-BUFFER_LIMIT = 10e-3
-TAP_LIMIT = 0.1
 
 
 def parse_levels(text):
@@ -35,7 +31,7 @@ def parse_levels(text):
     if np.any(table[:, 0] != np.arange(CODES)):
         raise MeasureError("the level table does not run through codes 0 to 255 in order")
     vref, vp, tap, nominal = table[:, 1], table[:, 3], table[:, 5], table[:, 7]
-    bad = np.flatnonzero((np.abs(vp - tap) > BUFFER_LIMIT) | (np.abs(tap / nominal - 1) > TAP_LIMIT))
+    bad = np.flatnonzero(false_operating_point(vp, tap, nominal))
     if len(bad):
         code = bad[0]
         raise MeasureError(f"code {code} settled with vp at {vp[code]:.4f} V and the tap at {tap[code]:.4f} V, a false operating point")

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, rawfile
+from .mismatch import RANGES
 
 # Vref and the supply current are averaged over the last WINDOW of the run,
 # which must start at least SETTLE_AFTER_DONE after done, once the half leg has
@@ -14,8 +15,7 @@ from . import measure, rawfile
 SETTLE_AFTER_DONE = 40e-6
 WINDOW = 50e-6
 
-# LSB of each range, keyed by wide: vp * k / 256
-LSB = {1: 0.600 * 5 / 6 / 256, 0: 0.760 * 3 / 8 / 256}
+LSB = {wide: vp * k / 256 for wide, (vp, k) in RANGES.items()}
 
 
 def code_at(plot, time):

@@ -37,6 +37,18 @@ def lock_time(time, reset, done, level):
     return crossing(time, done, level, after=release) - release
 
 
+# A DC solve of the reference path once settled with vp near 1.21 V. Such a point shows as vp
+# away from its tap or the tap away from its nominal value.
+BUFFER_LIMIT = 10e-3
+TAP_LIMIT = 0.1
+
+
+def false_operating_point(vp, tap, nominal):
+    """True where vp lies more than 10 mV from its tap or the tap more than 10 % from its nominal value."""
+    vp, tap = np.asarray(vp, dtype=float), np.asarray(tap, dtype=float)
+    return (np.abs(vp - tap) > BUFFER_LIMIT) | (np.abs(tap / nominal - 1) > TAP_LIMIT)
+
+
 def settling_time(time, signal, start, final, band):
     """Time after start until the signal last leaves final +- band; 0 when it never leaves."""
     time, signal = _checked(np.real(time), np.real(signal))

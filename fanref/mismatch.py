@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import false_operating_point
+
 PERIOD = 3.571e-6
 
 # vp and k = Rf/R of each range, keyed by wide
@@ -39,11 +41,6 @@ FIGURE = re.compile(r"^fig (\w+) = (\S+)$", re.M)
 LEVEL = re.compile(r"^level (\S+) (\S+)$", re.M)
 LOW = re.compile(r"^low (\S+) (\S+)$", re.M)
 REFERENCE = re.compile(r"^reference (\S+) (\S+)$", re.M)
-
-# A DC solve of the reference path can settle in a false state (vp near 1.21 V), so every
-# operating point of the DAC run must hold vp at its tap and the tap near its nominal value.
-BUFFER_LIMIT = 10e-3
-TAP_LIMIT = 0.1
 
 
 class MismatchError(Exception):
@@ -405,7 +402,7 @@ def check_reference(output, nominal, runs):
             vp, tap = float(vp), float(tap)
         except ValueError:
             raise MismatchError("vp was not measured at an operating point") from None
-        if abs(vp - tap) > BUFFER_LIMIT or abs(tap / nominal - 1) > TAP_LIMIT:
+        if false_operating_point(vp, tap, nominal):
             raise MismatchError(f"an operating point settled with vp at {vp:.4f} V and the tap at {tap:.4f} V, a false state")
 
 
