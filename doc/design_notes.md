@@ -141,6 +141,12 @@ The supply is now set before the first code is applied.
 up to about 0.5 mV from the DC balance there, so a staircase of ±0.38 mV never bracketed it and 4 of
 25 samples failed. The staircase now spans ±0.78 mV in the same 0.05 mV steps.
 
+**One ff_hot sample's trip point lay outside the staircase.** With 50 samples at ff_hot, sample 31
+was not below even at the bottom of the staircase, 0.78 mV under the DC balance, in both its guard-low
+and guard-high runs, so the sample failed and `guard_mv` was not measured in that CI run. Over the other
+samples the trip point sat 0.6 mV under to 0.1 mV over the balance there. A staircase that misses now
+runs once more, moved 1.5 mV toward the side it missed on, and that sample gives a guard of 0.563 mV.
+
 ## DAC core and the dip-edge bench
 
 **The dip-edge bench started from a transient.** At RELTOL 1e-6 the vp buffer's operating point did
