@@ -3,9 +3,12 @@ Fanref Vref and vdiv after the rising edge of a supply dip, frozen analog path
 .param period=3.5714u
 .param vp_nominal={wide ? 0.600 : 0.760}
 
-* tight tolerance, because 0.1 mV between two nodes near 1 V is the figure
+* The figure is a difference of two copies that share every time step, so the
+* tolerance that sets it is the copies' own: RELTOL 1e-4 with a 100 ns step gave
+* the same excursion within 0.01 uV as RELTOL 1e-6 with a 20 ns step (tt and
+* ss_cold at 1.98 V) in a third of the time.
 * The 1 TOhm shunts help the operating point converge and hang equally on both copies.
-.options reltol=1e-6 abstol=1e-14 vntol=1e-9 rshunt=1e12
+.options reltol=1e-4 abstol=1e-14 vntol=1e-9 rshunt=1e12
 .param edge_start=10u
 .param edge_end=15u
 
@@ -141,7 +144,7 @@ alter vcode0 dc = $&level
 * edge and twin
 * The slowest part, the DAC core's switch-driver rail, leaves under 1 uV of
 * margin 85 us after the edge at every corner, so the run stops at 100 us.
-tran 10n 100u 0 20n
+tran 10n 100u 0 100n
 let nominal = 0.760
 if v(wide)[0] > v(supply_twin)[0]/2
   let nominal = 0.600

@@ -32,10 +32,11 @@ SHIFT = 1.5e-3
 # and the longer step roughly halves the transient.
 MAX_STEP = 100e-9
 
-# codes taken either side of the predicted lock code
-WINDOW = 2
+# DAC operating points a sample may take while it brackets the lock code (typically two or three)
+MAX_WALK = 12
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
+# The kit's model check stays on, as in every sign-off run.
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n"
 
 FIGURE = re.compile(r"^fig (\w+) = (\S+)$", re.M)
 LEVEL = re.compile(r"^level (\S+) (\S+)$", re.M)
@@ -94,21 +95,33 @@ def guard_rise(trip, guard_trip):
 
 
 def lock_code(codes, high, target):
-    """First code whose level with search high lies above target, inside a window that brackets it."""
+    """First code whose level with search high lies above target.
+
+    The levels may come in any order but must bracket the lock: the code found and the one below it
+    (at or under the target) both measured, unless the lock is code 0 or the search clips at 255.
+    """
     codes = np.asarray(codes)
     high = np.asarray(high, dtype=float)
-    if codes.shape != high.shape or len(codes) < 2:
-        raise MismatchError("the window needs a level for each code and at least two codes")
-    if np.any(np.diff(codes) != 1):
-        raise MismatchError("the window codes must be consecutive and rising")
-    if high[0] > target and codes[0] > 0:
-        raise MismatchError(f"code {codes[0]} already lies above the target, so the window starts too high")
-    above = np.flatnonzero(high > target)
-    if not len(above):
-        if codes[-1] == 255:
+    if codes.shape != high.shape or len(codes) < 1:
+        raise MismatchError("the search needs a level for each code it printed")
+    order = np.argsort(codes)
+    codes, high = codes[order], high[order]
+    if np.any(np.diff(codes) == 0):
+        raise MismatchError("a code was printed twice")
+    if np.any(np.diff(high) <= 0):
+        raise MismatchError("the DAC levels printed do not rise with the code")
+    level = dict(zip(codes.tolist(), high.tolist()))
+    above = [code for code in codes.tolist() if level[code] > target]
+    if not above:
+        if 255 in level:
             return 255
-        raise MismatchError(f"no code up to {codes[-1]} lies above the target, so the window ends too low")
-    return int(codes[above[0]])
+        raise MismatchError(f"no code up to {codes[-1]} lies above the target, so the search stopped too low")
+    code = above[0]
+    if code == 0:
+        return 0
+    if code - 1 not in level:
+        raise MismatchError(f"code {code} lies above the target but code {code - 1} was not measured")
+    return int(code)
 
 
 def lock_error(codes, high, low_code, low, target, vdd):
@@ -253,8 +266,14 @@ alter vbalance dc = $&centre
 
 
 def dac_deck(header, netlist, vdd, wide, target):
+    """Levels of the DAC path with search high until the lock code is bracketed, then with search low.
+
+    The nominal code comes first; the first code above the target is predicted from it and the
+    nominal LSB, then each step measures the code next to the bracket [below, above] found so far.
+    """
     code = nominal_code(vdd, wide)
-    other = code + 16 if code < 240 else code - 16
+    vp, k = RANGES[wide]
+    lsb = vp * k / 256
     return f"""{_search_path(header, netlist)}
 * reference path
 Xbandgap vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
@@ -275,45 +294,56 @@ op
 echo "reference $&v(vp) $&v(vp_tap)"
 {CHECK}
 let value = v(vref)
-set level_one = $&value
-
-* a second code gives the DAC slope
-set code = {other}
-{_set_code()}
-op
-echo "reference $&v(vp) $&v(vp_tap)"
-let value = v(vref)
-set level_two = $&value
-let first = {code} + ceil(({target:.9f} - $level_one)*({other} - {code})/($level_two - $level_one)) - {WINDOW}
-if first < 0
-  let first = 0
+echo "level $code $&value"
+* below: highest code measured at or under the target; above: lowest code measured over it
+set below = -1
+set above = 256
+if value > {target:.9f}
+  set above = $code
+else
+  set below = $code
 end
-if first > {255 - 2 * WINDOW}
-  let first = {255 - 2 * WINDOW}
+let predicted = {code} + ceil(({target:.9f} - value)/{lsb:.9e})
+if predicted < 0
+  let predicted = 0
 end
-set code = $&first
+if predicted > 255
+  let predicted = 255
+end
+set predicted = $&predicted
 
-* levels with search high around the predicted code
-set lock = -1
-repeat {2 * WINDOW + 1}
-{_set_code()}
-  op
-  echo "reference $&v(vp) $&v(vp_tap)"
-  let value = v(vref)
-  echo "level $code $&value"
-  if ($lock < 0) & (value > {target:.9f})
-    set lock = $code
+set searching = 1
+repeat {MAX_WALK}
+  if ($above - $below eq 1) | ($above eq 0) | ($below eq 255)
+    set searching = 0
   end
-  let value = $code + 1
-  set code = $&value
+  if $searching eq 1
+    let next = $above - 1
+    if $above eq 256
+      let next = $below + 1
+    end
+    if ($predicted > $below) & ($predicted < $above)
+      let next = $predicted
+    end
+    set code = $&next
+{_set_code()}
+    op
+    echo "reference $&v(vp) $&v(vp_tap)"
+    let value = v(vref)
+    echo "level $code $&value"
+    if value > {target:.9f}
+      set above = $code
+    else
+      set below = $code
+    end
+  end
 end
 
-* search low at the first code above the target, where the search stops
-if $lock < 0
-  let value = $code - 1
-  set lock = $&value
+* search low at the lock code, where the search stops
+set code = $above
+if $above eq 256
+  set code = 255
 end
-set code = $lock
 {_set_code()}
 alter vsearch_dac dc = 0
 op
@@ -408,16 +438,16 @@ def check_reference(output, nominal, runs):
 
 def dac_levels(output, comparator, nominal=None):
     """Codes and Vref with search high, and Vref with search low at the lock code, after checking that the search path drew as before."""
+    levels = LEVEL.findall(output)
     if nominal is not None:
-        check_reference(output, nominal, 2 * WINDOW + 4)
+        check_reference(output, nominal, len(levels) + 1)
     values = _values(output, ["vdiv", "check_first"])
     for name in ("vdiv", "check_first"):
         if abs(values[name] - comparator[name]) > 1e-5:
             raise MismatchError(f"{name} differs between the two runs, so the draws of the search path differ")
-    levels = LEVEL.findall(output)
     lows = LOW.findall(output)
-    if len(levels) != 2 * WINDOW + 1:
-        raise MismatchError(f"{len(levels)} DAC levels were printed, not {2 * WINDOW + 1}")
+    if not 1 <= len(levels) <= MAX_WALK + 1:
+        raise MismatchError(f"{len(levels)} DAC levels were printed, not 1 to {MAX_WALK + 1}")
     if len(lows) != 1:
         raise MismatchError(f"{len(lows)} levels with search low were printed, not one")
     try:
@@ -426,6 +456,8 @@ def dac_levels(output, comparator, nominal=None):
         low_code, low = int(round(float(lows[0][0]))), float(lows[0][1])
     except ValueError:
         raise MismatchError("a DAC level was not measured") from None
+    if len(set(codes.tolist())) != len(codes):
+        raise MismatchError("the search measured a code twice")
     return codes, high, low_code, low
 
 

@@ -1,6 +1,13 @@
-"""Supply rejection of the frozen reference path (post script of the psrr bench)."""
+"""Supply rejection of the locked reference (the psrr command bench).
+
+The bench locks the whole circuit with the lock bench's own deck, then sets the code it found on a
+frozen copy of the reference path in a second, short run (operating point and AC sweep). Two runs
+keep the frozen copy out of the lock transient, where it would only slow every time step.
+"""
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -38,12 +45,51 @@ def figures(folder):
     }
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"])
-    for name, value in figures(folder).items():
+TOP = Path("cells/fanref.spice")
+LOCK_DECK = Path("benches/lock.sp")
+FROZEN_DECK = Path("benches/psrr_frozen.sp")
+PARAMS = re.compile(r"^\.param vdd=.*$", re.M)
+
+
+def run_deck(source, folder, header, netlist, root, code=None):
+    """Run a bench deck at the run's corner: the corner's header and cells in place of the deck's own
+    include, vdd and wide from the header, and the frozen code where the deck takes one."""
+    top = folder / "fanref_top.spice"
+    top.write_text(TOP.read_text().replace("$ROOT", str(root)))
+    text = Path(source).read_text()
+    include = f".include ../cells/{TOP.name}"
+    if include not in text or len(PARAMS.findall(text)) != 1:
+        raise measure.MeasureError(f"{source} must include {TOP} and set its parameters on one .param line")
+    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {top}")
+    text = PARAMS.sub("" if code is None else f".param code={code}", text)
+    name = Path(source).stem
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice exited with {result.returncode} on {name}.sp, see {name}.log")
+
+
+def bench(folder, header, netlist, root):
+    run_deck(LOCK_DECK, folder, header, netlist, root)
+    locked = lock.figures(folder / "lock.raw")
+    if not locked["locked"]:
+        return locked
+    run_deck(FROZEN_DECK, folder, header, netlist, root, locked["code"])
+    return figures(folder)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        results = bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd())
+    except measure.MeasureError as error:
+        print(f"psrr: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -74,6 +74,21 @@ def test_lock_code_outside_the_window_fails():
         mismatch.lock_code(codes, high, 0.910)
 
 
+def test_lock_code_from_a_walk_in_any_order():
+    # the nominal code, the predicted code and the one below it, as the deck prints them
+    codes = [150, 153, 152]
+    high = [0.894 + 2e-3 * (code - 150) for code in codes]
+    assert mismatch.lock_code(codes, high, 0.8985) == 153
+    assert mismatch.lock_code([0, 1], [0.601, 0.603], 0.5) == 0
+
+
+def test_lock_code_fails_on_falling_or_repeated_levels():
+    with pytest.raises(MismatchError):
+        mismatch.lock_code([150, 151, 152], [0.894, 0.893, 0.898], 0.895)
+    with pytest.raises(MismatchError):
+        mismatch.lock_code([150, 150, 151], [0.894, 0.894, 0.896], 0.895)
+
+
 def test_lock_code_clips_at_255():
     codes = np.arange(249, 256)
     high = 0.990 + 2e-3 * (codes - 249)
