@@ -6,17 +6,18 @@ keep the frozen copy out of the lock transient, where it would only slow every t
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import lock, measure, rawfile
+from . import decks, lock, measure, rawfile
 
 RIPPLE_HZ = 217.0
 FROZEN_TOLERANCE_MV = 5.0
+
+LOCK_DECK = Path("benches/lock.sp")
+FROZEN_DECK = Path("benches/psrr_frozen.sp")
 
 
 def figures(folder):
@@ -45,37 +46,12 @@ def figures(folder):
     }
 
 
-TOP = Path("cells/fanref.spice")
-LOCK_DECK = Path("benches/lock.sp")
-FROZEN_DECK = Path("benches/psrr_frozen.sp")
-PARAMS = re.compile(r"^\.param vdd=.*$", re.M)
-
-
-def run_deck(source, folder, header, netlist, root, code=None):
-    """Run a bench deck at the run's corner: the corner's header and cells in place of the deck's own
-    include, vdd and wide from the header, and the frozen code where the deck takes one."""
-    top = folder / "fanref_top.spice"
-    top.write_text(TOP.read_text().replace("$ROOT", str(root)))
-    text = Path(source).read_text()
-    include = f".include ../cells/{TOP.name}"
-    if include not in text or len(PARAMS.findall(text)) != 1:
-        raise measure.MeasureError(f"{source} must include {TOP} and set its parameters on one .param line")
-    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {top}")
-    text = PARAMS.sub("" if code is None else f".param code={code}", text)
-    name = Path(source).stem
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited with {result.returncode} on {name}.sp, see {name}.log")
-
-
 def bench(folder, header, netlist, root):
-    run_deck(LOCK_DECK, folder, header, netlist, root)
+    decks.run(LOCK_DECK, folder, header, netlist, root)
     locked = lock.figures(folder / "lock.raw")
     if not locked["locked"]:
         return locked
-    run_deck(FROZEN_DECK, folder, header, netlist, root, locked["code"])
+    decks.run(FROZEN_DECK, folder, header, netlist, root, {"code": locked["code"]})
     return figures(folder)
 
 
@@ -83,7 +59,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         results = bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd())
-    except measure.MeasureError as error:
+    except (measure.MeasureError, decks.DeckError) as error:
         print(f"psrr: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

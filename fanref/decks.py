@@ -1,0 +1,62 @@
+"""Bench decks run by command benches at the run's own corner and sample."""
+
+import re
+import subprocess
+from pathlib import Path
+
+TOP = Path("cells/fanref.spice")
+INCLUDE = re.compile(r"^\.include \.\./cells/(\S+)\.spice$", re.M)
+PARAMS = re.compile(r"^\.param (.*)$", re.M)
+
+# vdd, wide and the corner's own parameters come from signoff's header
+FROM_HEADER = {"vdd", "wide"}
+
+
+class DeckError(Exception):
+    pass
+
+
+def _param_line(entries, params):
+    kept = [(name, params.get(name, value)) for name, value in entries if name not in FROM_HEADER]
+    return ".param " + " ".join(f"{name}={value}" for name, value in kept) if kept else ""
+
+
+def prepare(source, folder, header, netlist, root, params=None):
+    """A deck's text with the corner's header and cells in place of its includes of cells/.
+
+    vdd and wide are dropped from the deck's .param lines, and every entry of params replaces that
+    parameter's default.
+    """
+    source, folder, params = Path(source), Path(folder), dict(params or {})
+    text = source.read_text()
+    includes = INCLUDE.findall(text)
+    if not includes:
+        raise DeckError(f"{source} includes no cells from ../cells/")
+    names = [entry.split("=", 1)[0] for line in PARAMS.findall(text) for entry in line.split()]
+    unknown = set(params) - set(names)
+    if unknown:
+        raise DeckError(f"{source} has no parameter " + ", ".join(sorted(unknown)))
+    cells = [f".include {header}", f".include {netlist}"]
+    if TOP.stem in includes:
+        top = folder / "fanref_top.spice"
+        top.write_text((Path(root) / TOP).read_text().replace("$ROOT", str(root)))
+        cells.append(f".include {top}")
+    text = INCLUDE.sub("", text)
+    text = PARAMS.sub(lambda line: _param_line([entry.split("=", 1) for entry in line[1].split()], params), text)
+    # the title line stays first
+    title, _, body = text.partition("\n")
+    return "\n".join([title, *cells, body])
+
+
+def run(source, folder, header, netlist, root, params=None, name=None):
+    """Run a deck in folder with ngspice, which reads signoff's start-up file, and return its log."""
+    folder = Path(folder)
+    name = name or Path(source).stem
+    (folder / f"{name}.sp").write_text(prepare(source, folder, header, netlist, root, params))
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise DeckError(f"ngspice exited with {result.returncode} on {name}.sp, see {log_path}")
+    return output
