@@ -224,11 +224,12 @@ module fanref_model (
     seed = draw_seed;
   endtask
 
-  // Parameter file: one "name index value" line each; index 0 for a single value.
+  // Parameter file: one "name index value" line each, index 0 for a single value; # starts a comment line.
   task automatic load_params(input string path);
-    int          file, count, index, missing;
+    int           file, count, index, missing;
     logic [255:0] name;
-    real         value;
+    string        line;
+    real          value;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: no parameter file %s", path);
     for (index = 0; index < 256; index++) begin
@@ -237,9 +238,10 @@ module fanref_model (
     end
     vp = -1; gain = -1; tau_dac = -1; ratio = -1; tau_div = -1; trip = -1e9; guard_trip = -1e9;
     sigma = -1; edge_step = -1; edge_size = -1; edge_points = 0;
-    while (!$feof(file)) begin
-      count = $fscanf(file, "%s %d %f\n", name, index, value);
-      if (count != 3) $fatal(1, "model: unreadable line in %s", path);
+    while ($fgets(line, file)) begin
+      if (line[0] == "#" || line[0] == "\n") continue;
+      count = $sscanf(line, "%s %d %f", name, index, value);
+      if (count != 3) $fatal(1, "model: unreadable line in %s: %0s", path, line);
       case (name)
         "vp": vp = value;
         "gain": gain = value;
