@@ -241,7 +241,8 @@ module fanref_model (
     while ($fgets(line, file)) begin
       if (line[0] == "#" || line[0] == "\n") continue;
       count = $sscanf(line, "%s %d %f", name, index, value);
-      if (count != 3) $fatal(1, "model: unreadable line in %s: %0s", path, line);
+      if (count != 3 || $isunknown(index) || index < 0 || index >= MAX_TABLE)
+        $fatal(1, "model: unreadable line in %s: %0s", path, line);
       case (name)
         "vp": vp = value;
         "gain": gain = value;
