@@ -51,7 +51,7 @@ review of the plan and `doc/design_notes.md` the failures met while building it.
 ## Results
 
 The figures below come from the `signoff run` that `.ci/run` made on a clean clone of commit
-362fe79 with an empty HOME. The DAC core is simulated from Magic's extraction of its layout, with
+d776e58 with an empty HOME. The DAC core is simulated from Magic's extraction of its layout, with
 the parallel unit devices merged (`make extracted`, design notes), and every other block from its
 schematic. signoff labels every row "on the schematic" because not every block is extracted. The
 typical column is the worst over the row's points at tt, the last column the worst over tt, ss_cold
@@ -73,7 +73,7 @@ typical column is the worst over the row's points at tt, the last column the wor
 | `bg_tap` | ±5 % | +0.002 % | −0.32 % (ss_cold) | schematic | met |
 | `lock_early` (own) | ±4 mV | 0.49 mV, narrow | tt only | core extracted | met |
 | `vp_sigma` (own) | ±4 % at 3σ, 50 samples | −2.39 to 3.10 % (wide) | −2.84 % (ss_cold, wide), 3.25 % (ff_hot, wide) | core extracted | met |
-| `guard_mv` (own) | 0.3 to 1.0 mV at 3σ, 50 samples | 0.50 to 0.56 mV | 0.42 mV (ss_cold), 0.66 mV (ff_hot) | schematic comparator | met |
+| `guard_mv` (own) | 0.3 to 1.0 mV at 3σ, 50 samples | 0.50 to 0.56 mV | 0.42 mV (ss_cold), 0.64 mV (ff_hot) | schematic comparator | met |
 | `dip_edges` (own) | at most 0.1 mV | 0.036 mV (1.98 V, wide) | 0.038 mV (ss_cold, 1.98 V, wide) | core extracted | met |
 | `refpath_start` (own) | ±5 % | +0.017 % | −0.31 % (ss_cold, tap held at 1.21 V, 10 µs ramp) | core extracted | met |
 | `silent_below` (own) | no "below" in 10 strobes, 50 samples at 1.40 V | 0 of 50 samples | tt only | core extracted | met |
@@ -122,32 +122,39 @@ picture from the GDS that `make layout` writes.
 
 ### CI time
 
-That CI run took 26.8 minutes on eight cores, with 186.5 CPU-minutes of user time and 2.5 of
-system time (from `/usr/bin/time` around `.ci/run`). A second run on a clean clone of 4e71fdf, whose
-circuits, benches and scripts are those of 362fe79, took 28.3 minutes with 198.0 and 2.7 CPU-minutes,
-so the whole run sits at the 200 CPU-minutes that CI's 120 minutes on a two-core machine allow, with
-no room left for the model benches of release 0.3. That stands in `signoff/pending` (`ci_time`). The largest remaining costs are the mismatch bench's DAC run, which
-still carries the comparator and divider only to check that both runs drew alike, and the `psrr`
-bench's frozen copy, which is evaluated through the whole lock transient although it is unpowered.
+That CI run took 18.5 minutes on eight cores, with 122.7 CPU-minutes of user time and 2.4 of
+system time (from `/usr/bin/time` around `.ci/run`), against the 200 CPU-minutes that CI's
+120 minutes on a two-core machine allow. Two runs of the circuits of 362fe79 had taken 189 and
+201 CPU-minutes. Three benches were made cheaper without dropping a row, a point or a sample, and
+each kept its figures (design notes):
+
+- `psrr` locks with the lock bench's own deck and sets the code it found on the frozen copy in a
+  second run of an operating point and an AC sweep, so the frozen copy no longer rides the lock
+  transient.
+- The mismatch bench's DAC run predicts the lock code from the nominal code's level and LSB and
+  then measures only the codes next to the bracket, typically three operating points instead of
+  eight.
+- `dip_edges` runs at RELTOL 1e-4 with a 100 ns step instead of 1e-6 and 20 ns. Its twelve figures
+  moved by at most 0.007 µV.
+
 The table gives each bench's time summed over its runs, from the run folders' file times. Each run
-is one ngspice thread and the machine ran nothing else, so these are close to CPU time. The rest
-of the total goes to the build, the tests, the two planted faults of the models configuration (they
-rerun `lock_tt` and `lock_early`, 126 s of wall time on eight cores) and the DAC core's configuration
-(DRC, LVS, extraction, `iv_pm` and its fault, whose checks report 116 s together).
+is one ngspice thread, so these are close to CPU time. The rest of the total goes to the build, the
+tests, the two planted faults of the models configuration (they rerun `lock_tt` and `lock_early`)
+and the DAC core's configuration (DRC, LVS, extraction, `iv_pm` and its fault).
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| `mismatch` | 200 samples | 61.0 min |
-| `psrr` | 6 | 32.3 min |
-| `lock` | 14 | 30.0 min |
-| `dip_edges` | 12 | 25.6 min |
-| `vp_sigma` | 300 samples | 11.2 min |
-| `silent_start` | 50 samples | 4.9 min |
-| `lock_early` | 1 | 2.7 min |
-| `iv_loop` | 24 | 1.4 min |
-| `refpath_startup` | 12 | 1.2 min |
-| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.1 min |
-| all rows of `signoff/fanref.toml` | | 171.4 min |
+| `mismatch` | 200 samples | 44.0 min |
+| `lock` | 14 | 30.6 min |
+| `psrr` | 6 | 12.4 min |
+| `vp_sigma` | 300 samples | 10.3 min |
+| `dip_edges` | 12 | 7.6 min |
+| `silent_start` | 50 samples | 5.6 min |
+| `lock_early` | 1 | 2.6 min |
+| `refpath_startup` | 12 | 1.4 min |
+| `iv_loop` | 24 | 1.3 min |
+| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 0.8 min |
+| all rows of `signoff/fanref.toml` | | 116.6 min |
 
 ## Running it
 

@@ -224,3 +224,28 @@ first-metal run on the summing node, which cannot reach the roughly 3 pF that mo
 now a screening n-well under the ladder tied to the summing node. LVS does not compare resistor
 bodies, so it still matches, and `iv_pm` falls to 53.0° at ss_cold, code 0, wide.
 
+
+## CI time
+
+**Two CI runs of the same circuits took 189 and 201 CPU-minutes,** at the edge of the 200 that CI
+can spend on a two-core machine, with nothing left for the model benches. Three benches carried
+most of the waste, and each was cut without losing a row, a point or a sample.
+
+- `psrr` ran its lock transient with the frozen copy in the same deck. Unpowered, the copy still
+  doubled the matrix at every time step (350 s against 140 s for a lock run at tt). The bench is now
+  a command that runs the lock bench's own deck and then the frozen copy alone (operating point and
+  AC sweep) at the code found. At tt both ranges printed the same 65.0 dB and codes 126 and 154.
+- The mismatch bench's DAC run spent 1.2 s an operating point, because every solve of the reference
+  path starts over with gmin stepping (a DC sweep over the code fares no better, it falls back to
+  gmin stepping at every point). It took eight points a sample. It now takes the nominal code,
+  predicts the lock code from its level and the nominal LSB, and walks from there until the lock
+  code and the one below it are both measured, typically three points. Eight tt samples gave the
+  same lock codes and errors as CI had.
+- `dip_edges` ran at RELTOL 1e-6 with a 20 ns step. Its figure is a difference of two copies that
+  share every time step, so the copies' own tolerance sets it: RELTOL 1e-4 with a 100 ns step gave
+  all twelve figures within 0.007 µV of the old ones in a third of the time.
+
+The next CI run (d776e58) took 125 CPU-minutes. In it the `guard_mv` samples at ff_hot moved by one
+staircase step (0.05 mV) in 18 of 50 samples, after the mismatch bench's own start-up file stopped
+turning the model check off. tt and ss_cold kept every figure. The 3σ span at ff_hot went from
+0.48 to 0.66 mV to 0.50 to 0.64 mV.
