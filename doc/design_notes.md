@@ -246,6 +246,7 @@ most of the waste, and each was cut without losing a row, a point or a sample.
   all twelve figures within 0.007 µV of the old ones in a third of the time.
 
 The next CI run (d776e58) took 125 CPU-minutes. In it the `guard_mv` samples at ff_hot moved by one
-staircase step (0.05 mV) in 18 of 50 samples, after the mismatch bench's own start-up file stopped
-turning the model check off. tt and ss_cold kept every figure. The 3σ span at ff_hot went from
+staircase step (0.05 mV) in 18 of 50 samples. The only change to the comparator's runs was the
+mismatch bench's own start-up file, which no longer turns the model check off. tt and ss_cold kept
+every figure. The 3σ span at ff_hot went from
 0.48 to 0.66 mV to 0.50 to 0.64 mV.
