@@ -1,0 +1,338 @@
+// Self-checking bench of the search controller inside the real-number model
+`timescale 1ns / 1ps
+
+module controller_bench;
+
+  localparam real PERIOD = 3571.4;
+  localparam int SETTLE_CLOCKS = 16;
+  localparam int SHORT_WINDOW = 32;
+  localparam int LONG_WINDOW = 2048;
+  localparam int HOLD_CLOCKS = 40;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       wide = 1'b0;
+  logic       long_win = 1'b0;
+  logic [7:0] code;
+  logic       done, clip, search, guard, below;
+  real        vdd, vdiv, vref;
+
+  fanref_model model (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .wide    (wide),
+      .long_win(long_win),
+      .code    (code),
+      .done    (done),
+      .clip    (clip),
+      .search  (search),
+      .guard   (guard),
+      .below   (below),
+      .vdd     (vdd),
+      .vdiv    (vdiv),
+      .vref    (vref)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  string narrow_params, wide_params;
+  int    checks = 0;
+  int    failures = 0;
+
+  // record of one search, counted in clocks since release
+  bit    tracking = 0;
+  int    cycle;
+  int    first_step, last_step, done_cycle, steps;
+  int    guard_errors, guard_clocks, code_falls, frozen_errors, search_errors;
+  bit    toggling = 0;
+  logic [7:0] previous_code;
+  real   vdd_at_first_step;
+
+  always @(posedge clk) begin
+    if (tracking) begin
+      #1;
+      cycle++;
+      if (code != previous_code) begin
+        if (code < previous_code || done_cycle >= 0) code_falls++;
+        if (first_step < 0) begin
+          first_step = cycle;
+          vdd_at_first_step = vdd;
+        end
+        last_step = cycle;
+        steps++;
+      end
+
+      // guard high exactly on the quiet clocks of the search after the first step
+      if (guard !== (done_cycle < 0 && !done && code == previous_code && first_step >= 0 && first_step < cycle))
+        guard_errors++;
+      if (guard === 1'b1) guard_clocks++;
+
+      if (done === 1'b1 && done_cycle < 0) done_cycle = cycle;
+      if (done_cycle >= 0 && (code != previous_code || done !== 1'b1)) frozen_errors++;
+      if (search !== !done) search_errors++;
+      previous_code = code;
+    end
+  end
+
+  task automatic check(input string name, input bit passed, input string detail);
+    checks++;
+    if (passed) $display("pass %s", name);
+    else begin
+      failures++;
+      $display("miss %s: %s", name, detail);
+    end
+  endtask
+
+  task automatic check_value(input string name, input int got, input int expected);
+    check(name, got == expected, $sformatf("got %0d, expected %0d", got, expected));
+  endtask
+
+  // lock code: the first code whose search-high level lies above VDD/2 plus the trip point
+  function automatic int lock_code(input real supply);
+    int value;
+    for (value = 0; value < 256; value++)
+      if (model.dac_level(value, 1'b1) > model.ratio * supply + model.trip) return value;
+    return 255;
+  endfunction
+
+  function automatic int clocks_at(input real seconds);
+    return int'($ceil(seconds / (PERIOD * 1e-9)));
+  endfunction
+
+  // Reset, load the range's parameters and set the pins. The model takes its DAC gain
+  // from the parameter file and not from wide_q, so the file must match the wide pin.
+  // The caller then sets the supply, whose times count from here, and releases.
+  task automatic reset_for(input bit wide_pin, input bit long_pin);
+    tracking = 0;
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    // Icarus loses a string chosen by ?:, so the range is picked with if
+    if (wide_pin) model.load_params(wide_params);
+    else model.load_params(narrow_params);
+    model.set_noise(1'b0, 1);
+    model.set_dips(0.0, 1.0, 0.0, 0.0, 0.0);
+    wide = wide_pin;
+    long_win = long_pin;
+    model.restart();
+  endtask
+
+  task automatic release_reset();
+    cycle = 0;
+    first_step = -1;
+    last_step = -1;
+    done_cycle = -1;
+    steps = 0;
+    guard_errors = 0;
+    guard_clocks = 0;
+    code_falls = 0;
+    frozen_errors = 0;
+    search_errors = 0;
+    previous_code = code;
+    vdd_at_first_step = 0.0;
+    tracking = 1;
+    rst_n = 1'b1;
+  endtask
+
+  // Run until done plus a hold, or give up after a count of clocks.
+  task automatic run_to_done(input int limit);
+    while (done !== 1'b1 && cycle < limit) @(negedge clk);
+    repeat (HOLD_CLOCKS) @(negedge clk);
+  endtask
+
+  // checks common to every search that ends
+  task automatic check_search(input string name, input int expected_code, input int window, input bit expected_clip,
+                              input bit wide_pin);
+    check_value({name, ".code"}, code, expected_code);
+    check({name, ".done"}, done_cycle >= 0 && last_step >= 0,
+          $sformatf("done at clock %0d, last step at clock %0d", done_cycle, last_step));
+    check_value({name, ".window"}, done_cycle - last_step, window);
+    check_value({name, ".clip"}, clip, expected_clip);
+    check_value({name, ".wide_q"}, model.wide_q, wide_pin);
+    check_value({name, ".guard"}, guard_errors, 0);
+    check_value({name, ".frozen"}, frozen_errors + code_falls + search_errors, 0);
+  endtask
+
+  // Climb on a settled supply. Vref still lacks 17 % of an LSB at the strobe half a
+  // clock after a step, so the supplies are chosen with the lock level at least 0.39 mV
+  // above VDD/2 plus the trip point, where the lock code is exact.
+  task automatic climb(input string name, input bit wide_pin, input bit long_pin, input real supply);
+    int expected;
+    reset_for(wide_pin, long_pin);
+    model.set_supply(supply);
+    expected = lock_code(supply);
+    release_reset();
+    run_to_done(4000);
+    check_search(name, expected, long_pin ? LONG_WINDOW : SHORT_WINDOW, 1'b0, wide_pin);
+    check_value({name, ".first_step"}, first_step, SETTLE_CLOCKS + 1);
+    check_value({name, ".steps"}, steps, expected);
+    check_value({name, ".guard_clocks"}, guard_clocks, (long_pin ? LONG_WINDOW : SHORT_WINDOW) - 1);
+  endtask
+
+  // Search on a rising supply, narrow, short window. With the 32-clock window a step
+  // must follow within 114.3 us, so VDD/2 must rise one LSB (1.113 mV) in that time,
+  // which is 19.5 mV/ms of supply. Note that the first step after a quiet clock needs
+  // 0.5 mV more, because the guard is up by then.
+  task automatic ramp(input string name, input real start, input real knee, input real rate, input bit keeps_up);
+    int ramp_end, expected;
+    reset_for(1'b0, 1'b0);
+    model.set_supply(start);
+    if (knee > start) model.add_supply_point((knee - start) / 40.0, knee);
+    else knee = start;
+    ramp_end = clocks_at((knee - start) / 40.0 + (1.80 - knee) / rate);
+    model.add_supply_point((knee - start) / 40.0 + (1.80 - knee) / rate, 1.80);
+    expected = lock_code(1.80);
+    release_reset();
+    run_to_done(ramp_end + 3000);
+    check({name, ".done"}, done_cycle >= 0 && (keeps_up ? done_cycle > ramp_end : done_cycle < ramp_end),
+          $sformatf("done at clock %0d, supply at 1.80 V from clock %0d", done_cycle, ramp_end));
+    // The last steps on a rising supply come with the guard up, so the code can stop
+    // one short of the settled lock code.
+    if (keeps_up)
+      check({name, ".code"}, code == expected || code == expected - 1,
+            $sformatf("got %0d, expected %0d or %0d", code, expected - 1, expected));
+    else
+      check({name, ".code"}, code < expected - 1, $sformatf("got %0d, lock code %0d", code, expected));
+    check_value({name, ".window"}, done_cycle - last_step, SHORT_WINDOW);
+    check_value({name, ".guard"}, guard_errors, 0);
+    check_value({name, ".frozen"}, frozen_errors + code_falls + search_errors, 0);
+  endtask
+
+  // outputs at their reset values
+  task automatic check_reset_outputs(input string name);
+    check(name, code === 8'd0 && search === 1'b1 && guard === 1'b0 && model.wide_q === 1'b0 && done === 1'b0 && clip === 1'b0,
+          $sformatf("code %0d search %b guard %b wide_q %b done %b clip %b", code, search, guard, model.wide_q, done, clip));
+  endtask
+
+  // Pins toggle on every clock once sampled.
+  always @(negedge clk)
+    if (toggling && cycle >= 1 && !done) begin
+      wide = ~wide;
+      long_win = ~long_win;
+    end
+
+  initial begin
+    int expected;
+
+    if (!$value$plusargs("narrow=%s", narrow_params)) $fatal(1, "no +narrow=<parameter file>");
+    if (!$value$plusargs("wide=%s", wide_params)) $fatal(1, "no +wide=<parameter file>");
+
+    // normal climb, both ranges and windows
+    climb("climb_narrow_1v8_short", 1'b0, 1'b0, 1.80);
+    climb("climb_narrow_1v8_long", 1'b0, 1'b1, 1.80);
+    climb("climb_narrow_1v62_short", 1'b0, 1'b0, 1.62);
+    climb("climb_narrow_1v98_short", 1'b0, 1'b0, 1.98);
+    climb("climb_wide_1v8_short", 1'b1, 1'b0, 1.80);
+    climb("climb_wide_1v8_long", 1'b1, 1'b1, 1.80);
+    climb("climb_wide_1v62_short", 1'b1, 1'b0, 1.62);
+    climb("climb_wide_1v98_long", 1'b1, 1'b1, 1.98);
+
+    // early release: 1.40 V, 0.5 V/ms to 1.55 V, then 1.8 V/ms to 1.8 V, narrow, short window
+    reset_for(1'b0, 1'b0);
+    model.set_supply(1.40);
+    model.add_supply_point(0.3e-3, 1.55);
+    model.add_supply_point(0.3e-3 + 0.25 / 1800.0, 1.80);
+    expected = lock_code(1.80);
+    release_reset();
+    run_to_done(4000);
+    check_search("early_release", expected, SHORT_WINDOW, 1'b0, 1'b0);
+    check("early_release.waits", vdd_at_first_step >= 2.0 * (model.dac_level(0, 1'b1) - model.trip),
+          $sformatf("first step at clock %0d on a %.4f V supply", first_step, vdd_at_first_step));
+    check("early_release.after_ramp", done_cycle > clocks_at(0.3e-3 + 0.25 / 1800.0),
+          $sformatf("done at clock %0d", done_cycle));
+
+    // never steps: VDD/2 (0.75 V) under the narrow code-0 level, so the long window runs
+    for (int pin = 0; pin < 2; pin++) begin
+      string name;
+      name = pin ? "never_steps_long" : "never_steps_short";
+      reset_for(1'b0, pin[0]);
+      model.set_supply(1.50);
+      release_reset();
+      run_to_done(4000);
+      check_value({name, ".code"}, code, 0);
+      check_value({name, ".done"}, done_cycle, SETTLE_CLOCKS + LONG_WINDOW);
+      check_value({name, ".steps"}, steps, 0);
+      check_value({name, ".clip"}, clip, 0);
+      check_value({name, ".guard"}, guard_errors + guard_clocks, 0);
+      check_value({name, ".frozen"}, frozen_errors + code_falls + search_errors, 0);
+    end
+
+    // Slow ramps from a release at 1.50 V. The tracking cases rise at 40 mV/ms to
+    // 1.62 V and then at 18 or 21 mV/ms to 1.80 V. The direct cases rise at one
+    // rate all the way, as the reset contract allows for 19.5 mV/ms and more.
+    ramp("track_18", 1.50, 1.62, 18.0, 1'b0);
+    ramp("track_21", 1.50, 1.62, 21.0, 1'b1);
+    ramp("direct_15", 1.50, 0.0, 15.0, 1'b0);
+    check_value("direct_15.code_1", code, 1);
+    ramp("direct_18", 1.50, 0.0, 18.0, 1'b0);
+    ramp("direct_21", 1.50, 0.0, 21.0, 1'b1);
+
+    // saturation: VDD/2 above the top level of the range
+    reset_for(1'b0, 1'b0);
+    model.set_supply(2.20);
+    release_reset();
+    run_to_done(4000);
+    check_search("saturate_narrow", 255, SHORT_WINDOW, 1'b1, 1'b0);
+    check_value("saturate_narrow.guard_clocks", guard_clocks, SHORT_WINDOW - 1);
+    reset_for(1'b1, 1'b1);
+    model.set_supply(2.40);
+    release_reset();
+    run_to_done(4000);
+    check_search("saturate_wide_long", 255, LONG_WINDOW, 1'b1, 1'b1);
+    check_value("saturate_wide_long.guard_clocks", guard_clocks, LONG_WINDOW - 1);
+
+    // pins toggled on every clock after release leave range and window as sampled
+    reset_for(1'b0, 1'b0);
+    model.set_supply(1.80);
+    expected = lock_code(1.80);
+    toggling = 1;
+    release_reset();
+    run_to_done(4000);
+    toggling = 0;
+    check_search("pins_narrow_short", expected, SHORT_WINDOW, 1'b0, 1'b0);
+    reset_for(1'b1, 1'b1);
+    model.set_supply(1.80);
+    expected = lock_code(1.80);
+    toggling = 1;
+    release_reset();
+    run_to_done(4000);
+    toggling = 0;
+    check_search("pins_wide_long", expected, LONG_WINDOW, 1'b0, 1'b1);
+
+    // reset in mid-climb, then a clean search in the other range
+    reset_for(1'b0, 1'b0);
+    model.set_supply(1.80);
+    release_reset();
+    while (code < 60) @(negedge clk);
+    @(posedge clk);
+    #900 rst_n = 1'b0;
+    #1 check_reset_outputs("reset_mid_climb.outputs");
+    reset_for(1'b1, 1'b0);
+    model.set_supply(1.80);
+    expected = lock_code(1.80);
+    release_reset();
+    run_to_done(4000);
+    check_search("reset_mid_climb", expected, SHORT_WINDOW, 1'b0, 1'b1);
+    check_value("reset_mid_climb.first_step", first_step, SETTLE_CLOCKS + 1);
+
+    // reset inside the quiet window, with the guard up
+    reset_for(1'b0, 1'b0);
+    model.set_supply(1.80);
+    release_reset();
+    while (guard !== 1'b1 && cycle < 4000) @(negedge clk);
+    repeat (5) @(negedge clk);
+    #300 rst_n = 1'b0;
+    #1 check_reset_outputs("reset_in_window.outputs");
+    reset_for(1'b0, 1'b0);
+    model.set_supply(1.80);
+    expected = lock_code(1.80);
+    release_reset();
+    run_to_done(4000);
+    check_search("reset_in_window", expected, SHORT_WINDOW, 1'b0, 1'b0);
+    check_value("reset_in_window.first_step", first_step, SETTLE_CLOCKS + 1);
+
+    $display("failures = %0d", failures);
+    $display("checks = %0d", checks);
+    $finish;
+  end
+
+endmodule
