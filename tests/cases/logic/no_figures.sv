@@ -1,0 +1,6 @@
+module no_figures;
+  initial begin
+    $display("pass first");
+    $finish;
+  end
+endmodule
