@@ -9,7 +9,7 @@ CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
-.PHONY: all ctrl layout layout-plot extracted tables lock typical corners crossings devices mc dac dips test signoff clean
+.PHONY: all ctrl controller layout layout-plot extracted tables lock typical corners crossings devices mc dac dips test signoff clean
 
 all: ctrl layout extracted
 
@@ -20,6 +20,10 @@ $(CTRL_SO): rtl/fanref_ctrl_cosim.v rtl/fanref_ctrl.sv
 	rm -rf build/ctrl && mkdir -p build/ctrl
 	cd build/ctrl && ngspice vlnggen ../../rtl/fanref_ctrl_cosim.v ../../rtl/fanref_ctrl.sv </dev/null >vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	@test -s $@ || (cat build/ctrl/vlnggen.log; echo "vlnggen built no $@"; false)
+
+# controller bench around the model and the Icarus reset test
+controller:
+	$(SIGNOFF) sim $(CONFIG) controller_bench reset_test --corner tt --out build/signoff/controller -j $(JOBS)
 
 tables:
 	$(PYTHON) -m fanref.tables -j $(JOBS)
