@@ -9,7 +9,7 @@ CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
-.PHONY: all ctrl layout layout-plot extracted tables lock typical corners crossings devices mc dac dips test signoff clean
+.PHONY: all ctrl layout layout-plot extracted tables lock typical corners crossings devices mc dac dips flow test signoff clean
 
 all: ctrl layout extracted
 
@@ -76,6 +76,10 @@ DIPS := build/signoff/dips
 dips: all
 	$(SIGNOFF) sim $(CONFIG) lock_dips --corner tt --at vdd=1.98 --at wide=0 --at dip_ms=0,0.6,2.0 --out $(DIPS) -j $(JOBS)
 	$(PYTHON) -m fanref.lock_dips --summary $(DIPS)/spec/lock_dips
+
+# The controller through the stock OpenROAD flow. The flow's own make lvs fails as installed, so it is not run.
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/signoff/flow
 
 test:
 	$(PYTHON) -m pytest -q tests
