@@ -77,7 +77,7 @@ dips: all
 	$(SIGNOFF) sim $(CONFIG) lock_dips --corner tt --at vdd=1.98 --at wide=0 --at dip_ms=0,0.6,2.0 --out $(DIPS) -j $(JOBS)
 	$(PYTHON) -m fanref.lock_dips --summary $(DIPS)/spec/lock_dips
 
-# The controller through the stock OpenROAD flow. The flow's own make lvs fails as installed, so it is not run.
+# controller through the stock OpenROAD flow
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/signoff/flow
 

@@ -124,7 +124,9 @@ def bench(folder, root):
     # A work folder left from an earlier run would let make skip its steps.
     shutil.rmtree(work, ignore_errors=True)
     shutil.rmtree(reports, ignore_errors=True)
-    environment = dict(os.environ, FANREF_REPORTS=str(reports))
+    # A calling make's flags would reach the flow's make as overrides.
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment["FANREF_REPORTS"] = str(reports)
     common = [
         "make", "-C", flow_home,
         f"DESIGN_CONFIG={root / CONFIG}",
@@ -132,6 +134,7 @@ def bench(folder, root):
         f"FLOW_VARIANT={VARIANT}",
         f"NUM_CORES={CORES}",
     ]
+    # The flow's own make lvs fails as installed, so the run ends at finish.
     make(common + ["finish"], "finish", folder / "flow.log", environment)
     make(common + ["run", f"RUN_SCRIPT={root / REPORT_SCRIPT}"], "run", folder / "report.log", environment)
     return figures(work, reports, folder / "report.log")

@@ -120,6 +120,32 @@ each leg's two units and each feedback pair at equal distances from the centre. 
 amplifier's input pair and mirror loads are drawn ABBA between dummies. `make layout-plot` draws the
 picture from the GDS that `make layout` writes.
 
+### Controller flow
+
+The `flow` bench (`fanref/flow.py`) takes `rtl/fanref_ctrl.sv` through the stock OpenROAD flow at
+`$FLOW_HOME` on sky130hd, in a work folder under the bench's run folder. `flow/` holds our config.mk
+and SDC: a 280 kHz clock on `clk`, a quarter of the period for the inputs and outputs, and a 5 %
+derate early and late. The flow repairs timing at two Liberty corners of sky130_fd_sc_hd,
+ss at 100 °C and 1.60 V and ff at −40 °C and 1.95 V. After the flow, `flow/report.tcl` reads the final
+database with its extracted parasitics and our own SDC, and reports the worst slack at each corner
+and the antenna check. The parasitics come from the flow's one extraction at nominal RC and serve
+both corners. The flow's own `make lvs` fails as installed, so it is not run. The bench
+printed the figures below in one `signoff sim` on this machine, not in a CI run, and took 70 s of
+wall time and about 1.5 CPU-minutes on two cores.
+
+| Figure | Value |
+|---|---|
+| `route_violations` | 0 |
+| `antenna_violations` | 0 |
+| `setup_slack_slow_ns` | 2674.9 |
+| `hold_slack_slow_ns` | 0.772 |
+| `setup_slack_fast_ns` | 2677.1 |
+| `hold_slack_fast_ns` | 0.177 |
+
+Setup slack is large because the clock is slow. The worst hold slack is a register's own feedback
+(`done` back to `done`) at the fast corner. The flow added six hold buffers after the clock tree,
+two of them on `rst_n`, whose input delay has no minimum above zero.
+
 ### CI time
 
 That CI run took 26.8 minutes on eight cores, with 186.5 CPU-minutes of user time and 2.5 of
@@ -173,6 +199,7 @@ The second runs the tests and the whole sign-off, exactly as CI does:
 | `make devices` | every cell at every process corner with the kit's model check on |
 | `make layout-plot` | the layout picture |
 | `make tables` | the gm/ID and delay tables of the kit's devices |
+| `make flow` | the controller through the stock OpenROAD flow on sky130_fd_sc_hd, with its slack and violations |
 
 ## Sign-off
 
