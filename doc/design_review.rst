@@ -227,8 +227,10 @@ benches, and none eased a limit.
      - medium
      - The 32-clock window ends a search on a supply that creeps up slower than one LSB in 114 µs.
      - The reset contract in the README's pin table: release on a settled supply, or on one rising at
-       least 19.5 mV/ms (narrow) or 34 mV/ms (wide).
-     - README, design notes, ``controller_bench`` (release 0.3)
+       least 37 mV/ms (narrow) or 52 mV/ms (wide). The first figures, 19.5 and 34 mV/ms, left out
+       the guard, which is up from the first quiet clock, and the controller bench showed a search
+       at 21 mV/ms end at code 1.
+     - ``controller_bench`` (ramps of 15 to 52 mV/ms on the model), README, design notes
    * - DR-31
      - low
      - ``iv_loop`` drove ``vp`` from an ideal source through 5 Ω.

@@ -45,7 +45,7 @@ def nominal_file(wide):
 BENCHES = {
     "controller_bench": Bench(
         sources=["tests/controller/controller_bench.sv", "rtl/fanref_ctrl.sv", "model/fanref_model.sv"],
-        figures=("failures", "checks"),
+        figures=("failures", "checks", "listed_misses"),
         plusargs=[f"+narrow={nominal_file(0)}", f"+wide={nominal_file(1)}"],
     ),
     "reset_test": Bench(
@@ -59,7 +59,8 @@ def nominal_params(wide):
     """Text of a parameter file from the DAC transfer, Vref = vp (1 + k (code + search/2) / 256)."""
     vp, gain = RANGES[wide]
     values = {"vp": vp, "gain": gain, **NOMINAL}
-    return "".join(f"{name} 0 {value!r}\n" for name, value in values.items())
+    lines = ["# nominal design values for the controller bench, not block runs (fanref.logic.nominal_params)\n"]
+    return "".join(lines + [f"{name} 0 {value!r}\n" for name, value in values.items()])
 
 
 def figures(text, names):
@@ -101,11 +102,19 @@ def run(name, bench, folder):
     return figures(simulation.stdout, bench.figures), simulation.stdout
 
 
+def write_nominal():
+    for wide in (0, 1):
+        nominal_file(wide).write_text(nominal_params(wide))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["nominal"], help="a bench, or nominal to write the nominal parameter files")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
+    if args.bench == "nominal":
+        write_nominal()
+        return 0
     if not args.out:
         parser.error("no run folder: set SIGNOFF_DIR or give --out")
 
@@ -117,7 +126,7 @@ def main(argv=None):
 
     # misses by name, then the figures
     for line in output.splitlines():
-        if line.startswith("miss "):
+        if line.startswith(("miss ", "listed miss ")):
             print(line)
     for name, value in found.items():
         print(f"{name} = {value}")

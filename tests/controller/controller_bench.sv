@@ -38,6 +38,7 @@ module controller_bench;
   string narrow_params, wide_params;
   int    checks = 0;
   int    failures = 0;
+  int    listed_misses = 0;
 
   // record of one search, counted in clocks since release
   bit    tracking = 0;
@@ -74,10 +75,23 @@ module controller_bench;
     end
   end
 
+  // Listed misses fail for a known reason and are counted apart. direct_21 holds the
+  // first reset contract, 19.5 mV/ms narrow, which left out the guard: once the guard is
+  // up, each step of a slow ramp needs VDD/2 to rise one LSB plus the guard in 32 clocks.
+  function automatic bit listed(input string name);
+    return name == "direct_21.done" || name == "direct_21.code";
+  endfunction
+
   task automatic check(input string name, input bit passed, input string detail);
     checks++;
-    if (passed) $display("pass %s", name);
-    else begin
+    if (passed && listed(name)) begin
+      failures++;
+      $display("miss %s: listed as a miss but passes, so it must leave the list", name);
+    end else if (passed) $display("pass %s", name);
+    else if (listed(name)) begin
+      listed_misses++;
+      $display("listed miss %s: %s", name, detail);
+    end else begin
       failures++;
       $display("miss %s: %s", name, detail);
     end
@@ -168,13 +182,15 @@ module controller_bench;
     check_value({name, ".guard_clocks"}, guard_clocks, (long_pin ? LONG_WINDOW : SHORT_WINDOW) - 1);
   endtask
 
-  // Search on a rising supply, narrow, short window. With the 32-clock window a step
-  // must follow within 114.3 us, so VDD/2 must rise one LSB (1.113 mV) in that time,
-  // which is 19.5 mV/ms of supply. Note that the first step after a quiet clock needs
-  // 0.5 mV more, because the guard is up by then.
-  task automatic ramp(input string name, input real start, input real knee, input real rate, input bit keeps_up);
+  // Search on a rising supply, short window. With the 32-clock window a step must follow
+  // within 114.3 us, and after the first quiet clock the guard is up, so VDD/2 must rise
+  // one LSB plus the guard in that time. With the nominal 0.5 mV guard that is 28.3 mV/ms
+  // of supply (narrow) and 42.9 mV/ms (wide); the contract takes the guard's 1.0 mV bound,
+  // 37 and 52 mV/ms.
+  task automatic ramp(input string name, input bit wide_pin, input real start, input real knee, input real rate,
+                      input bit keeps_up);
     int ramp_end, expected;
-    reset_for(1'b0, 1'b0);
+    reset_for(wide_pin, 1'b0);
     model.set_supply(start);
     if (knee > start) model.add_supply_point((knee - start) / 40.0, knee);
     else knee = start;
@@ -258,13 +274,19 @@ module controller_bench;
 
     // Slow ramps from a release at 1.50 V. The tracking cases rise at 40 mV/ms to
     // 1.62 V and then at 18 or 21 mV/ms to 1.80 V. The direct cases rise at one
-    // rate all the way, as the reset contract allows for 19.5 mV/ms and more.
-    ramp("track_18", 1.50, 1.62, 18.0, 1'b0);
-    ramp("track_21", 1.50, 1.62, 21.0, 1'b1);
-    ramp("direct_15", 1.50, 0.0, 15.0, 1'b0);
+    // rate all the way, on both sides of the tracking limit.
+    ramp("track_18", 1'b0, 1.50, 1.62, 18.0, 1'b0);
+    ramp("track_21", 1'b0, 1.50, 1.62, 21.0, 1'b1);
+    ramp("direct_15", 1'b0, 1.50, 0.0, 15.0, 1'b0);
     check_value("direct_15.code_1", code, 1);
-    ramp("direct_18", 1.50, 0.0, 18.0, 1'b0);
-    ramp("direct_21", 1.50, 0.0, 21.0, 1'b1);
+    ramp("direct_18", 1'b0, 1.50, 0.0, 18.0, 1'b0);
+    ramp("direct_21", 1'b0, 1.50, 0.0, 21.0, 1'b1);
+    ramp("direct_26", 1'b0, 1.50, 0.0, 26.0, 1'b0);
+    ramp("direct_30", 1'b0, 1.50, 0.0, 30.0, 1'b1);
+    ramp("direct_37", 1'b0, 1.50, 0.0, 37.0, 1'b1);
+    ramp("wide_direct_40", 1'b1, 1.50, 0.0, 40.0, 1'b0);
+    ramp("wide_direct_46", 1'b1, 1.50, 0.0, 46.0, 1'b1);
+    ramp("wide_direct_52", 1'b1, 1.50, 0.0, 52.0, 1'b1);
 
     // saturation: VDD/2 above the top level of the range
     reset_for(1'b0, 1'b0);
@@ -332,6 +354,7 @@ module controller_bench;
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
+    $display("listed_misses = %0d", listed_misses);
     $finish;
   end
 

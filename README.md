@@ -26,20 +26,25 @@ with 100 pF rejects 6 dB).
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `clk` | in | 280 kHz search clock |
-| `rst_n` | in | low resets the search; release it on a settled supply (1.62 to 1.98 V), or on one that keeps rising at least 19.5 mV/ms (narrow) or 34 mV/ms (wide) until it settles |
+| `rst_n` | in | low resets the search; release it on a settled supply (1.62 to 1.98 V), or on one that keeps rising at least 37 mV/ms (narrow) or 52 mV/ms (wide) until it settles |
 | `wide` | in | 1 selects 0.60 to 1.10 V (vp 0.600 V), 0 selects 0.76 to 1.04 V (vp 0.760 V) |
 | `long_win` | in | 1 selects the 2048-clock quiet window, 0 the 32-clock one |
 | `vref` | out | the reference, into the driver's 100 pF |
 | `done`, `clip`, `code[7:0]` | out | search finished, search ended at code 255, the frozen code (for test) |
 
 The reset contract follows from the short window. Once the first step has come, 32 quiet clocks
-(114 µs) end the search, so VDD/2 must rise one LSB in that time or the code freezes where it is.
-Release `rst_n` on a settled supply inside 1.62 to 1.98 V, or on one that keeps rising at least
-19.5 mV/ms in the narrow range or 34 mV/ms in the wide range until it settles. A release on a supply
-that is still below the code-0 level is safe, because the window only starts after the first step.
-By arithmetic (the design review's DR-30), a supply that creeps up at 15 mV/ms after a release at
-1.50 V (narrow, tt) would end the search at code 1, 138 mV low. No transistor run of that case has
-been made, and the controller bench of release 0.3 will show the slope limit on the model.
+(114 µs) end the search. From the first quiet clock on the guard is up, so each further step needs
+VDD/2 to rise one LSB plus the guard in that time, or the code freezes where it is. With the guard at
+its 1.0 mV bound this asks for a supply that rises at least 37 mV/ms in the narrow range and 52 mV/ms
+in the wide range (28 and 43 mV/ms with the nominal 0.5 mV guard). Release `rst_n` on a settled
+supply inside 1.62 to 1.98 V, or on one that keeps rising at least that fast until it settles. A
+release on a supply that is still below the code-0 level is safe, because the window only starts
+after the first step. The controller bench shows the limit on the model: released at 1.50 V
+(narrow) on supplies rising at 15, 18, 21 and 26 mV/ms the search ends early (at code 1 for 15 and
+21 mV/ms), while at 30 and 37 mV/ms it keeps up and ends at code 125 or 126, the lock code at 1.80 V
+or one below it. In the wide range 40 mV/ms ends early and 46 and 52 mV/ms keep up. The first form
+of the contract, 19.5 mV/ms narrow and 34 mV/ms wide, left the guard out. The bench keeps its
+21 mV/ms case as a listed miss.
 
 The cells are hand-written SPICE subcircuits under `cells/`, one block a file, and the controller
 is synthesisable SystemVerilog under `rtl/`, run inside ngspice through d_cosim and Verilator. The

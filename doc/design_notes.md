@@ -25,9 +25,18 @@ clocks (114 µs) end the search, so the supply must raise VDD/2 by one LSB in th
 freezes. By arithmetic, narrow, tt, released at 1.50 V on a supply that rises at 15 mV/ms, the second
 step would need 41.6 clocks, and `done` would rise at code 1, 138 mV low once the supply has reached
 1.8 V. No transistor run of this case was made. The hold before
-the first step only covers a supply that is still below the code-0 level. The reset contract is
-therefore: release `rst_n` on a settled supply inside 1.62 to 1.98 V, or on one that keeps rising at
-least 19.5 mV/ms (narrow) or 34 mV/ms (wide) until it settles. The README's pin table states it.
+the first step only covers a supply that is still below the code-0 level. The reset contract was
+therefore written as a release on a settled supply, or on one that keeps rising at least 19.5 mV/ms
+(narrow) or 34 mV/ms (wide) until it settles.
+
+**That contract left out the guard.** The controller bench on the model, released at 1.50 V
+(narrow) on a supply rising at 21 mV/ms, ended at code 1 after 310 clocks. From the first quiet clock
+the guard is up, so every step after it needs VDD/2 to rise one LSB plus the guard within 32 clocks,
+and at 15 mV/ms the second step needs 60 clocks rather than 41.6. The limit is 28 mV/ms (narrow) and
+43 mV/ms (wide) with the nominal 0.5 mV guard, and 37 and 52 mV/ms with its 1.0 mV bound, which the
+contract now states. A ramp that keeps up ends at the settled lock code or one below it, because its
+last steps come with the guard up. The guard cannot be dropped for ramps, because a slow ramp and a
+quiet window look alike to the controller.
 
 **The search stepped on a silent comparator while the supply was still low.** With the reset
 released at 1.40 V on the slow ramp of the `lock_early` bench, the code climbed to 3 at 1.44 V
