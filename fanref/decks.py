@@ -7,6 +7,7 @@ from pathlib import Path
 TOP = Path("cells/fanref.spice")
 INCLUDE = re.compile(r"^\.include \.\./cells/(\S+)\.spice$", re.M)
 PARAMS = re.compile(r"^\.param (.*)$", re.M)
+ENTRY = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 
 # vdd, wide and the corner's own parameters come from signoff's header
 FROM_HEADER = {"vdd", "wide"}
@@ -32,7 +33,7 @@ def prepare(source, folder, header, netlist, root, params=None):
     includes = INCLUDE.findall(text)
     if not includes:
         raise DeckError(f"{source} includes no cells from ../cells/")
-    names = [entry.split("=", 1)[0] for line in PARAMS.findall(text) for entry in line.split()]
+    names = [name for line in PARAMS.findall(text) for name, _ in ENTRY.findall(line)]
     unknown = set(params) - set(names)
     if unknown:
         raise DeckError(f"{source} has no parameter " + ", ".join(sorted(unknown)))
@@ -42,7 +43,7 @@ def prepare(source, folder, header, netlist, root, params=None):
         top.write_text((Path(root) / TOP).read_text().replace("$ROOT", str(root)))
         cells.append(f".include {top}")
     text = INCLUDE.sub("", text)
-    text = PARAMS.sub(lambda line: _param_line([entry.split("=", 1) for entry in line[1].split()], params), text)
+    text = PARAMS.sub(lambda line: _param_line(ENTRY.findall(line[1]), params), text)
     # the title line stays first
     title, _, body = text.partition("\n")
     return "\n".join([title, *cells, body])

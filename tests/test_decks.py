@@ -15,6 +15,7 @@ def test_block_deck_takes_the_header_and_netlist(tmp_path):
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert "../cells/" not in text
     assert ".param code=154 step=2u" in lines
+    assert ".param nominal={wide ? 0.600 : 0.760}" in lines
     assert "vdd=" not in text.replace("{vdd}", "")
     assert not (tmp_path / "fanref_top.spice").exists()
 

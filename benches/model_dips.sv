@@ -1,0 +1,103 @@
+// Model lock under supply dips, swept over the dip phase and the lock margin
+`timescale 1ns / 1ps
+
+module model_dips;
+
+  localparam real PERIOD = 3571.4;
+  localparam real RELEASE = 100e-6;
+  localparam int  LIMIT_CLOCKS = 6000;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       wide = 1'b0;
+  logic       long_win = 1'b1;
+  logic [7:0] code;
+  logic       done, clip, search, guard, below;
+  real        vdd, vdiv, vref;
+
+  fanref_model model (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  string params;
+  real   peak, depth, frequency, duty, ramp;
+  int    phases, margins, seed, noise;
+
+  // one search from reset to done, or to the clock limit
+  task automatic search_once(input real margin, input real first_dip, input int draw, output int final_code,
+                             output real lock_ms, output bit finished);
+    int clocks;
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    model.restart();
+    model.set_supply(peak);
+    if (first_dip >= 0.0)
+      model.set_dips(depth, 1.0 / frequency, duty / frequency, ramp, first_dip);
+    else
+      model.set_dips(0.0, 1.0, 0.0, 0.0, 0.0);
+    model.margin = margin;
+    model.set_noise(noise != 0, draw);
+    while (model.now() < RELEASE) @(negedge clk);
+    rst_n = 1'b1;
+    clocks = 0;
+    while (done !== 1'b1 && clocks < LIMIT_CLOCKS) begin
+      @(posedge clk);
+      clocks++;
+    end
+    finished = done === 1'b1;
+    final_code = code;
+    lock_ms = (model.now() - RELEASE) * 1e3;
+  endtask
+
+  initial begin
+    int  undipped, dipped, worst_error, not_done, runs;
+    real lsb, offset, first_dip, lock_ms, worst_ms, undipped_ms;
+    bit  finished;
+
+    if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=<parameter file>");
+    if (!$value$plusargs("vdd=%f", peak)) $fatal(1, "no +vdd=<peak supply>");
+    if (!$value$plusargs("wide=%d", wide)) $fatal(1, "no +wide=<range>");
+    if (!$value$plusargs("phases=%d", phases)) phases = 16;
+    if (!$value$plusargs("margins=%d", margins)) margins = 4;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("noise=%d", noise)) noise = 1;
+    depth = 0.2;
+    frequency = 217.0;
+    duty = 0.125;
+    ramp = 5e-6;
+    model.load_params(params);
+    lsb = model.vp * model.gain / 256.0;
+
+    worst_error = 0;
+    worst_ms = 0.0;
+    not_done = 0;
+    runs = 0;
+    for (int m = 0; m < margins; m++) begin
+      // The margin moves VDD/2 across one LSB against the code levels.
+      offset = lsb * m / margins;
+      search_once(offset, -1.0, seed + runs, undipped, undipped_ms, finished);
+      runs++;
+      if (!finished) not_done++;
+      $display("margin %0d undipped code %0d lock %.4f ms", m, undipped, undipped_ms);
+      for (int p = 0; p < phases; p++) begin
+        // first dip anywhere in one dip period after the release
+        first_dip = RELEASE + (1.0 / frequency) * p / phases;
+        search_once(offset, first_dip, seed + runs, dipped, lock_ms, finished);
+        runs++;
+        if (!finished) not_done++;
+        $display("margin %0d phase %0d code %0d (%+0d) lock %.4f ms%s", m, p, dipped, dipped - undipped, lock_ms,
+                 finished ? "" : " not done");
+        if ((dipped > undipped ? dipped - undipped : undipped - dipped) > worst_error)
+          worst_error = dipped > undipped ? dipped - undipped : undipped - dipped;
+        if (lock_ms > worst_ms) worst_ms = lock_ms;
+      end
+    end
+
+    $display("code_error_lsb = %0d", worst_error);
+    $display("lock_time_ms = %.6f", worst_ms);
+    $display("not_done = %0d", not_done);
+    $display("runs = %0d", runs);
+    $finish;
+  end
+
+endmodule
