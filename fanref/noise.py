@@ -63,10 +63,13 @@ def _at(frequency, power, at):
 def integrate(frequency, density, start, stop):
     """rms of a noise density (units/sqrt(Hz)) over [start, stop] in Hz.
 
-    Between points the power density is taken as a power of frequency, which is exact for white,
-    1/f and first-order roll-off spectra and needs no fine sweep.
+    Between points the power density is taken as a power of frequency, which is exact for white
+    and 1/f noise and close on a roll-off even at five points a decade.
     """
     frequency, power = _segments(frequency, density)
+    # a sweep's printed end points may differ from the limits in the last digits
+    start = max(start, frequency[0]) if start > frequency[0] * (1 - 1e-9) else start
+    stop = min(stop, frequency[-1]) if stop < frequency[-1] * (1 + 1e-9) else stop
     if not frequency[0] <= start < stop <= frequency[-1]:
         raise NoiseError(f"{start:g} to {stop:g} Hz lies outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)")
     inside = (frequency > start) & (frequency < stop)
@@ -102,7 +105,7 @@ def input_referred(frequency, output, gain_density, start=START_HZ):
     gain = output[0] / gain_density[0]
     if not gain > 1:
         raise NoiseError(f"the preamplifier's gain is {gain:.3g}, so it is not amplifying")
-    return band_rms(frequency, output, start) / gain, gain
+    return float(band_rms(frequency, output, start) / gain), float(gain)
 
 
 def figures(output):
@@ -164,8 +167,8 @@ def decision_noise(folder, header, netlist, root, vdd, wide, code):
     divider = band_rms(*spectrum(folder / "noise_divider.raw", "onoise_spectrum"))
     vref = band_rms(*spectrum(folder / "noise_vref.raw", "onoise_spectrum"))
     return {
-        "divider_v": divider,
-        "comparator_v": comparator,
-        "vref_v": vref,
+        "divider_v": float(divider),
+        "comparator_v": float(comparator),
+        "vref_v": float(vref),
         "sigma_v": float(np.sqrt(divider**2 + comparator**2 + vref**2)),
     }

@@ -1,4 +1,4 @@
-"""Writes the test rawfiles in this folder: the RC divider from ngspice, and broken copies of it."""
+"""Writes the test rawfiles in this folder: the RC divider and the RC noise from ngspice, and broken copies."""
 
 import subprocess
 from pathlib import Path
@@ -15,6 +15,10 @@ def main():
     (HERE / "empty.raw").write_bytes(b"")
     ascii_text = (HERE / "rc_divider_ascii.raw").read_text()
     (HERE / "bad_value.raw").write_text(ascii_text.replace("e+00", "e+0x", 3))
+
+    subprocess.run(["ngspice", "-b", "rc_noise.sp"], cwd=HERE, check=True, capture_output=True)
+    noise = (HERE / "rc_noise.raw").read_bytes()
+    (HERE / "rc_noise_cut_off.raw").write_bytes(noise[: len(noise) // 2])
 
 
 if __name__ == "__main__":
