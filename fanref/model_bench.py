@@ -1,0 +1,207 @@
+"""Model benches: block runs at the run's corner, their parameter file, and the model in Icarus."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, lock, measure, mismatch, noise, rawfile, settling
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ["model/fanref_model.sv", "rtl/fanref_ctrl.sv"]
+EDGE_DECK = Path("benches/model_edges.sp")
+LOCK_DECK = Path("benches/lock.sp")
+
+# the edge deck's own times: rising edge at 10 us, falling edge at 70 us, 60 us of each kept
+RISE_START = 10e-6
+FALL_START = 70e-6
+EDGE_SPAN = 60e-6
+EDGE_STEP = 0.25e-6
+EDGE_SIZE = 0.2
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+class ModelError(Exception):
+    pass
+
+
+def dac_path(folder, header, netlist, vdd, wide):
+    """Trip points and divider from the comparator run, then the DAC levels around the lock code."""
+    comparator = mismatch.comparator_trips(folder, header, netlist, vdd)
+    target = comparator["vdiv"] + comparator["trip"]
+    output = mismatch.run(folder, "dac", mismatch.dac_deck(header, netlist, vdd, wide, target))
+    codes, high, low_code, low = mismatch.dac_levels(output, comparator, mismatch.RANGES[wide][0])
+    vp = float(mismatch.REFERENCE.findall(output)[0][0])
+    order = np.argsort(codes)
+    codes, high = codes[order], high[order]
+    nominal_vp, nominal_gain = mismatch.RANGES[wide]
+    if len(codes) >= 2:
+        lsb = (high[-1] - high[0]) / (codes[-1] - codes[0])
+    else:
+        lsb = vp * nominal_gain / 256
+    return {
+        "comparator": comparator,
+        "codes": codes,
+        "high": high,
+        "low_code": int(low_code),
+        "low": float(low),
+        "vp": vp,
+        "gain": float(lsb * 256 / vp),
+    }
+
+
+def edge_tables(folder, header, netlist, ratio, tau_div, vdd, wide, code):
+    """Vref and vdiv after each edge of a 200 mV, 5 us dip, edge copy less twin.
+
+    The vdiv tables hold what is left once the model's own ratio times the lagged supply is taken off.
+    """
+    decks.run(EDGE_DECK, folder, header, netlist, ROOT, {"code": int(code)})
+    plot = rawfile.read_plot(Path(folder) / "edges.raw", "Transient")
+    time = np.real(plot["time"])
+    nominal = mismatch.RANGES[wide][0]
+    for copy in ("edge", "twin"):
+        if measure.false_operating_point(np.real(plot[f"v(vp_{copy})"][0]), np.real(plot[f"v(vp_tap_{copy})"][0]), nominal):
+            raise ModelError(f"the {copy} copy started off its tap, vp {np.real(plot[f'v(vp_{copy})'][0]):.4f} V")
+    if abs(np.real(plot["v(supply_twin)"][0]) - vdd) > 1e-6:
+        raise ModelError("the edge run's supply is not the point's peak")
+    if time[-1] < FALL_START + EDGE_SPAN:
+        raise ModelError("the edge run stopped early")
+    vref = np.real(plot["v(vref_edge)"] - plot["v(vref_twin)"])
+    supply = np.real(plot["v(supply_edge)"] - plot["v(supply_twin)"])
+    lagged = np.interp(time - tau_div, time, supply)
+    vdiv = np.real(plot["v(vdiv_edge)"] - plot["v(vdiv_twin)"]) - ratio * lagged
+    after = np.arange(int(round(EDGE_SPAN / EDGE_STEP))) * EDGE_STEP
+    return {
+        "vref_rise": np.interp(RISE_START + after, time, vref),
+        "vref_fall": np.interp(FALL_START + after, time, vref),
+        "vdiv_rise": np.interp(RISE_START + after, time, vdiv),
+        "vdiv_fall": np.interp(FALL_START + after, time, vdiv),
+    }
+
+
+def parameters(folder, header, netlist, vdd, wide, edges):
+    """Every block figure of the model at this corner, as name to value or table."""
+    path = dac_path(folder, header, netlist, vdd, wide)
+    comparator = path["comparator"]
+    code = path["low_code"]
+    ratio = comparator["vdiv"] / vdd
+    noise_figures = noise.decision_noise(folder, header, netlist, ROOT, vdd, wide, code)
+    tau_div = settling.divider_time_constant(folder, header, netlist, ROOT, vdd, wide, code)
+    values = {
+        "vp": path["vp"],
+        "gain": path["gain"],
+        "level_high": dict(zip(path["codes"].tolist(), path["high"].tolist())),
+        "level_low": {code: path["low"]},
+        "tau_dac": settling.dac_time_constant(folder, header, netlist, ROOT, vdd, wide, code),
+        "ratio": ratio,
+        "tau_div": tau_div,
+        "trip": comparator["trip"],
+        "guard_trip": comparator["guard_trip"],
+        "sigma": noise_figures["sigma_v"],
+    }
+    if edges:
+        values |= {"edge_step": EDGE_STEP, "edge_size": EDGE_SIZE}
+        values |= edge_tables(folder, header, netlist, ratio, tau_div, vdd, wide, code)
+    return values, noise_figures
+
+
+def parameter_text(values):
+    """The model's parameter file: one "name index value" line each."""
+    lines = ["# block runs at this corner (fanref.model_bench)"]
+    for name, value in values.items():
+        if isinstance(value, dict):
+            lines += [f"{name} {index} {level!r}" for index, level in sorted(value.items())]
+        elif isinstance(value, np.ndarray):
+            lines += [f"{name} {index} {float(level)!r}" for index, level in enumerate(value)]
+        else:
+            lines.append(f"{name} 0 {float(value)!r}")
+    return "\n".join(lines) + "\n"
+
+
+def run_model(folder, bench, plusargs):
+    """Compile the model with a bench from benches/ and run it; its figures as printed."""
+    folder = Path(folder)
+    image = folder / f"{bench}.vvp"
+    sources = [str(ROOT / "benches" / f"{bench}.sv")] + [str(ROOT / source) for source in MODEL]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise ModelError(f"iverilog failed on {bench}: {build.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=folder)
+    output = result.stdout + result.stderr
+    (folder / f"{bench}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^(FATAL|ERROR)", output, re.M):
+        raise ModelError(f"the model stopped in {bench}, see {bench}.log")
+    figures = {}
+    for name, value in FIGURE.findall(result.stdout):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ModelError(f"{name} printed as {value!r}") from None
+    return figures
+
+
+def _needed(figures, names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError("the model printed no " + ", ".join(missing))
+    return figures
+
+
+def model_dips(folder, header, netlist, vdd, wide):
+    values, noise_figures = parameters(folder, header, netlist, vdd, wide, edges=True)
+    (Path(folder) / "model.params").write_text(parameter_text(values))
+    figures = run_model(folder, "model_dips", ["+params=model.params", f"+vdd={vdd}", f"+wide={wide}"])
+    _needed(figures, ["code_error_lsb", "lock_time_ms", "not_done", "runs"])
+    return {**figures, "sigma_uv": noise_figures["sigma_v"] * 1e6}
+
+
+def model_agreement(folder, header, netlist, vdd, wide):
+    values, noise_figures = parameters(folder, header, netlist, vdd, wide, edges=False)
+    (Path(folder) / "model.params").write_text(parameter_text(values))
+    figures = run_model(folder, "model_agreement", ["+params=model.params", f"+vdd={vdd}", f"+wide={wide}"])
+    _needed(figures, ["model_code", "model_vref_v", "noisy_code", "noisy_vref_v", "step_margin_mv", "stop_margin_mv"])
+
+    decks.run(LOCK_DECK, folder, header, netlist, ROOT)
+    locked = lock.figures(Path(folder) / "lock.raw")
+    if not locked.get("locked") or "vref_v" not in locked:
+        raise ModelError("the transistor lock did not settle inside its run")
+    return {
+        "vref_diff_mv": (figures["model_vref_v"] - locked["vref_v"]) * 1e3,
+        "noisy_vref_diff_mv": (figures["noisy_vref_v"] - locked["vref_v"]) * 1e3,
+        "model_code": int(figures["model_code"]),
+        "noisy_code": int(figures["noisy_code"]),
+        "transistor_code": int(locked["code"]),
+        "step_margin_mv": figures["step_margin_mv"],
+        "stop_margin_mv": figures["stop_margin_mv"],
+        "sigma_uv": noise_figures["sigma_v"] * 1e6,
+    }
+
+
+BENCHES = {"model_dips": model_dips, "model_agreement": model_agreement}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    wide = int(round(float(os.environ["SIGNOFF_WIDE"])))
+    try:
+        results = BENCHES[args.bench](folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, wide)
+    except (ModelError, decks.DeckError, mismatch.MismatchError, measure.MeasureError,
+            noise.NoiseError, settling.SettlingError, rawfile.RawFileError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

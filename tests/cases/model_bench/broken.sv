@@ -1,0 +1,3 @@
+module broken_bench;
+  this is not verilog
+endmodule

@@ -1,0 +1,3 @@
+module fatal_bench;
+  initial $fatal(1, "model: no parameter file");
+endmodule

@@ -1,0 +1,7 @@
+module figures_bench;
+  initial begin
+    $display("code_error_lsb = 1");
+    $display("lock_time_ms = 8.5");
+    $finish;
+  end
+endmodule
