@@ -14,7 +14,7 @@ Fanref Vref and vdiv responses to both edges of a supply dip, frozen analog path
 * The 1 TOhm shunts help the operating point converge and hang equally on both copies.
 .options reltol=1e-4 abstol=1e-14 vntol=1e-9 rshunt=1e12
 .param rise_start=10u
-.param fall_start=70u
+.param fall_start=45u
 .param edge=5u
 
 * The vp buffer's operating point fails without a hint, and a failed operating
@@ -94,7 +94,7 @@ cwire_below_twin below_twin 0 10f
 
 .control
 save v(vdiv_edge) v(vref_edge) v(vdiv_twin) v(vref_twin) v(vp_edge) v(vp_twin) v(vp_tap_edge) v(vp_tap_twin) v(supply_edge) v(supply_twin)
-tran 10n 130u 0 100n
+tran 10n 80u 0 100n
 write edges.raw
 .endc
 .end

@@ -16,10 +16,10 @@ MODEL = ["model/fanref_model.sv", "rtl/fanref_ctrl.sv"]
 EDGE_DECK = Path("benches/model_edges.sp")
 LOCK_DECK = Path("benches/lock.sp")
 
-# the edge deck's own times: rising edge at 10 us, falling edge at 70 us, 60 us of each kept
+# the edge deck's own times: rising edge at 10 us, falling edge at 45 us, 35 us of each kept
 RISE_START = 10e-6
-FALL_START = 70e-6
-EDGE_SPAN = 60e-6
+FALL_START = 45e-6
+EDGE_SPAN = 35e-6
 EDGE_STEP = 0.25e-6
 EDGE_SIZE = 0.2
 
