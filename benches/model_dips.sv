@@ -19,13 +19,23 @@ module model_dips;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  string params;
+  string params, trace_path;
+  int    trace_file;
+  bit    tracing = 0;
+
+  // strobe values of one dipped search, for the datasheet's plot
+  always @(negedge clk)
+    if (tracing) begin
+      #1;
+      $fwrite(trace_file, "%.9e %.6f %.6f %.6f %0d %0d\n", model.now(), vdd, vdiv, vref, code, done);
+    end
+
   real   peak, depth, frequency, duty, ramp;
   int    phases, margins, seed, noise;
 
   // one search from reset to done, or to the clock limit
-  task automatic search_once(input real margin, input real first_dip, input int draw, output int final_code,
-                             output real lock_ms, output bit finished);
+  task automatic search_once(input real margin, input real first_dip, input int draw, input bit trace,
+                             output int final_code, output real lock_ms, output bit finished);
     int clocks;
     rst_n = 1'b0;
     repeat (3) @(negedge clk);
@@ -37,6 +47,7 @@ module model_dips;
       model.set_dips(0.0, 1.0, 0.0, 0.0, 0.0);
     model.margin = margin;
     model.set_noise(noise != 0, draw);
+    tracing = trace;
     while (model.now() < RELEASE) @(negedge clk);
     rst_n = 1'b1;
     clocks = 0;
@@ -44,6 +55,7 @@ module model_dips;
       @(posedge clk);
       clocks++;
     end
+    tracing = 0;
     finished = done === 1'b1;
     final_code = code;
     lock_ms = (model.now() - RELEASE) * 1e3;
@@ -61,6 +73,8 @@ module model_dips;
     if (!$value$plusargs("margins=%d", margins)) margins = 4;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("noise=%d", noise)) noise = 1;
+    trace_file = 0;
+    if ($value$plusargs("trace=%s", trace_path)) trace_file = $fopen(trace_path, "w");
     depth = 0.2;
     frequency = 217.0;
     duty = 0.125;
@@ -75,18 +89,20 @@ module model_dips;
     for (int m = 0; m < margins; m++) begin
       // The margin moves VDD/2 across one LSB against the code levels.
       offset = lsb * m / margins;
-      search_once(offset, -1.0, seed + runs, undipped, undipped_ms, finished);
+      search_once(offset, -1.0, seed + runs, 1'b0, undipped, undipped_ms, finished);
       runs++;
       if (!finished) not_done++;
       $display("margin %0d undipped code %0d lock %.4f ms", m, undipped, undipped_ms);
       for (int p = 0; p < phases; p++) begin
         // first dip anywhere in one dip period after the release
         first_dip = RELEASE + (1.0 / frequency) * p / phases;
-        search_once(offset, first_dip, seed + runs, dipped, lock_ms, finished);
+        search_once(offset, first_dip, seed + runs, trace_file != 0 && m == 0 && p == 0, dipped, lock_ms, finished);
         runs++;
         if (!finished) not_done++;
-        $display("margin %0d phase %0d code %0d (%+0d) lock %.4f ms%s", m, p, dipped, dipped - undipped, lock_ms,
-                 finished ? "" : " not done");
+        if (finished)
+          $display("margin %0d phase %0d code %0d (%0d) lock %.4f ms", m, p, dipped, dipped - undipped, lock_ms);
+        else
+          $display("margin %0d phase %0d code %0d (%0d) not done at %.4f ms", m, p, dipped, dipped - undipped, lock_ms);
         if ((dipped > undipped ? dipped - undipped : undipped - dipped) > worst_error)
           worst_error = dipped > undipped ? dipped - undipped : undipped - dipped;
         if (lock_ms > worst_ms) worst_ms = lock_ms;
@@ -97,6 +113,7 @@ module model_dips;
     $display("lock_time_ms = %.6f", worst_ms);
     $display("not_done = %0d", not_done);
     $display("runs = %0d", runs);
+    if (trace_file != 0) $fclose(trace_file);
     $finish;
   end
 

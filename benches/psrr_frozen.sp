@@ -36,5 +36,9 @@ op
 write frozen.raw v(frozen7) v(frozen6) v(frozen5) v(frozen4) v(frozen3) v(frozen2) v(frozen1) v(frozen0) v(vref_frozen) v(vp_frozen) v(vp_tap_frozen)
 ac dec 20 10 100k
 write psrr.raw
+
+* Vref of the frozen copy over the temperature range, code held
+dc temp -20 85 15
+write temperature.raw v(vref_frozen) v(vp_frozen) v(vdd_ripple)
 .endc
 .end

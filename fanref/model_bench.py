@@ -155,7 +155,7 @@ def _needed(figures, names):
 def model_dips(folder, header, netlist, vdd, wide):
     values, noise_figures = parameters(folder, header, netlist, vdd, wide, edges=True)
     (Path(folder) / "model.params").write_text(parameter_text(values))
-    figures = run_model(folder, "model_dips", ["+params=model.params", f"+vdd={vdd}", f"+wide={wide}"])
+    figures = run_model(folder, "model_dips", ["+params=model.params", f"+vdd={vdd}", f"+wide={wide}", "+trace=trace.txt"])
     _needed(figures, ["code_error_lsb", "lock_time_ms", "not_done", "runs"])
     return {**figures, "sigma_uv": noise_figures["sigma_v"] * 1e6}
 
