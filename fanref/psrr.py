@@ -36,7 +36,10 @@ def figures(folder):
     offset_mv = (np.real(operating["v(vref_frozen)"][0]) - locked["vref_v"]) * 1e3
     if abs(offset_mv) > FROZEN_TOLERANCE_MV:
         raise measure.MeasureError(f"the frozen copy's Vref lies {offset_mv:.2f} mV from the locked one")
+    # Vref after lock over -20 to 85 C, code held
+    sweep = np.real(rawfile.read_plot(folder / "temperature.raw", "DC")["v(vref_frozen)"])
     return {
+        "temperature_span_mv": float(np.ptp(sweep)) * 1e3,
         "psrr_db": measure.psrr_db(frequency, plot["v(vref_frozen)"], supply, RIPPLE_HZ),
         "tap_psrr_db": measure.psrr_db(frequency, plot["v(vp_tap_frozen)"], supply, RIPPLE_HZ),
         "vp_psrr_db": measure.psrr_db(frequency, plot["v(vp_frozen)"], supply, RIPPLE_HZ),
