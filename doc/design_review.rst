@@ -71,7 +71,8 @@ it is.
        misses any systematic term by that much locks one code away.
      - The model takes the comparator's trip point at the strobe and the DAC's levels with ``search``
        high and low from block runs at the same corner.
-     - ``model_agreement`` (the model is not built yet)
+     - ``model_agreement``: met, −1.95 mV at tt wide (model code 153, transistors 154, stop margin
+       0.17 mV), which is this case
    * - DR-10
      - medium
      - The plan counted too few lock transients, so its CI time was a third of the real one.
@@ -97,8 +98,8 @@ it is.
      - A switched guard of about 0.5 mV in the comparator while the window runs, a 0.1 mV budget for
        the dip-edge excursion, reference nodes decoupled to ``vss`` and the I/V output stage fed
        through a cascoded source.
-     - ``dip_edges`` (project row, frozen transistor path), ``guard_mv``, ``dips_code`` and
-       ``dips_time`` (model, not built yet)
+     - ``dip_edges`` (project row, frozen transistor path), ``guard_mv``, ``dips_code`` (model, met)
+       and ``dips_time`` (model, missed through noise, see DR-15)
    * - DR-14
      - high
      - No row held ``vp`` within ±4 %. With ``vp`` 7 % high in the narrow range at 1.62 V the code-0
@@ -106,20 +107,22 @@ it is.
        19 mV short.
      - Project row ``vp_sigma`` (±4 % at 3σ, both taps, every corner) that sizes the bandgap's pair
        and mirrors, and a 2048-clock limit before the first step.
-     - ``vp_sigma``, and the no-step case of the controller bench (not built yet)
+     - ``vp_sigma``, and the no-step cases of ``controller_bench``
    * - DR-15
      - high
      - Comparator noise was in neither the model nor the budgets. With 0.3 mV rms a false step in a
        2048-clock window is likely, and a late one misses 10 ms.
      - The guard of DR-13, a noise budget of 49 µV per decision from .noise runs, drawn by the model
        with fixed seeds.
-     - ``dips_time`` and ``dips_code`` (model, not built yet), ``guard_mv``
+     - ``dips_code`` (met) and ``dips_time`` (model), ``guard_mv``. The .noise estimate per decision
+       came out at 0.56 to 0.69 mV, mostly from the bandgap, against the 49 µV budget, and
+       ``dips_time`` misses at 14 to 15 ms (pending, with three attempts)
    * - DR-16
      - medium
      - A part whose code-0 level lies above VDD/2 never stepped, so the comparator and divider stayed
        on for good.
      - ``done`` after 2048 quiet clocks before the first step.
-     - Controller bench no-step case (not built yet)
+     - ``controller_bench`` (``never_steps_short`` and ``never_steps_long``)
    * - DR-17
      - low
      - A plain 2 × 200 kΩ divider with 100 pF gives 6.0 dB at 217 Hz, its own division by two, where
@@ -137,7 +140,7 @@ it is.
      - medium
      - The noise figure treated the decision that stops the climb as silent and started at 100 Hz.
      - The guard is judged against σ√2 from 20 Hz.
-     - ``guard_mv``, ``dips_time`` (model, not built yet)
+     - ``guard_mv``, ``dips_time`` (model)
    * - DR-20
      - medium
      - A dip-edge figure taken from a whole-circuit transient at RELTOL 1e-3 carries about 1 mV of
@@ -157,7 +160,7 @@ it is.
      - low
      - A noisy model against a silent transistor transient can disagree by one code by chance.
      - ``model_agreement`` runs with the noise draw off and prints the noisy figure beside it.
-     - ``model_agreement`` (model, not built yet)
+     - ``model_agreement`` (prints ``noisy_vref_diff_mv`` beside ``vref_diff_mv``)
 
 Reading of the first whole circuit
 ----------------------------------

@@ -234,6 +234,50 @@ now a screening n-well under the ladder tied to the summing node. LVS does not c
 bodies, so it still matches, and `iv_pm` falls to 53.0° at ss_cold, code 0, wide.
 
 
+## Real-number model
+
+**The decision noise is twelve times its budget.** The first `.noise` estimates at the decision came
+out at 0.56 to 0.69 mV rms over the model points, against 49 µV in the budget. The divider
+(32 µV) and the comparator's preamplifier (46 µV) are near theirs, and Vref carries the rest, about
+0.6 mV. A breakdown at 100 Hz on the bandgap's tap shows where it comes from: the flicker noise of
+the one-emitter pnp_05v5 (XQ1) and of the eight others, about 58 % of the power, and that of the
+amplifier's NMOS mirror (XM11, XM12), about 38 %. The kit's pnp model has kf = 4.9e-11 with
+af = 1.3. Above a few kHz the tap's own white noise reaches Vref through the buffer and the I/V
+amplifier, because only 3.6 pF decouple the tap. With that noise the 2048-clock window takes a late
+step in most of the model's sweeps, and `dips_time` reads 14.0 to 15.2 ms against 10 ms. `dips_code`
+holds at 1 LSB. A sweep of the model's σ at tt, 1.98 V, narrow shows where the row turns: 0.10 and
+0.12 mV give 8.7 ms, 0.15 mV already 14.0 ms.
+
+Three attempts were made on scratch copies of the bandgap, each judged by `.noise` at tt, 1.8 V,
+narrow, code 126, and by the model at tt, 1.98 V, narrow with that σ in place of the measured one.
+
+| Attempt | σ per decision | Vref part | `dips_time` |
+|---|---|---|---|
+| as built | 0.66 mV (at 1.98 V) | 0.61 mV | 14.9 ms |
+| 100 pF of MIM on the tap | 0.26 mV | 0.26 mV | 12.9 ms |
+| the same, amplifier mirror four times larger (two w=40 l=20 in series) | 0.24 mV | 0.23 mV | 12.0 ms |
+
+The decoupling cuts the white part above a few kHz, but 20 Hz to 2 kHz alone still carries about
+0.2 mV at Vref, and that flicker noise lies far below any corner an on-chip filter can reach without
+slowing the bandgap's start-up. The row stays open with these figures. It needs a quieter reference
+core, for example a chopped amplifier and a core with less pnp flicker noise, or a decision that
+averages several strobes while the window runs. Neither circuit change went into the product.
+
+**The model and the transistors disagree by one code in the wide range at tt.** There the level of
+code 153 lies only 0.17 mV above the decision threshold, and the model stops at 153 while the
+transistor lock steps once more to 154. The model's Vref at the strobe is already 0.11 mV short of
+its final value by the DAC's first-order lag, so the transistor comparator needs another 0.06 mV in
+its favour, for instance from its memory of the larger steps during the climb, which the staircase
+bench does not show. The difference is −1.95 mV against the ±2 mV of `model_agreement`, as the
+design review predicted for this point.
+
+**The guard on the wrong side of the preamplifier moved no model row.** As a planted fault, with
+the guard's switch on the reference side, the guard lowers the threshold by 0.53 mV instead of
+raising it. The window then steps once more in every search, dipped or not, so the final code sits
+one above the undipped lock in both, and `dips_code` does not move. The planted fault is now the
+bandgap pair's well on `vdd`, the slip of the first circuit, which `dips_code` catches with 3 LSB
+(tt, 1.98 V, narrow).
+
 ## CI time
 
 **Two CI runs of the same circuits took 189 and 201 CPU-minutes,** at the edge of the 200 that CI
