@@ -212,6 +212,7 @@ The second runs the tests and the whole sign-off, exactly as CI does:
 | `make layout-plot` | the layout picture |
 | `make tables` | the gm/ID and delay tables of the kit's devices |
 | `make flow` | the controller through the stock OpenROAD flow on sky130_fd_sc_hd, with its slack and violations |
+| `make controller` | the controller bench around the model and the Icarus reset test |
 
 ## Sign-off
 
@@ -221,5 +222,4 @@ signoff/fanref.toml` runs every bench at the corners of the specification and ju
 verdict, and only SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every item
 still open stands in `signoff/pending` with its reason. CI prints that list. Both configurations turn
 the kit's model check back on, which signoff turns off by default, so a device size outside the kit's
-model voids its run. The mismatch bench writes its own ngspice set-up and still runs with the check
-off.
+model voids its run. The mismatch bench writes its own ngspice set-up, also with the check on.
