@@ -9,7 +9,7 @@ CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
-.PHONY: all ctrl controller layout layout-plot extracted tables lock typical corners crossings devices mc dac dips flow test signoff clean
+.PHONY: all ctrl controller dips-model layout layout-plot extracted tables lock typical corners crossings devices mc dac dips flow test signoff clean
 
 all: ctrl layout extracted
 
@@ -20,6 +20,16 @@ $(CTRL_SO): rtl/fanref_ctrl_cosim.v rtl/fanref_ctrl.sv
 	rm -rf build/ctrl && mkdir -p build/ctrl
 	cd build/ctrl && ngspice vlnggen ../../rtl/fanref_ctrl_cosim.v ../../rtl/fanref_ctrl.sv </dev/null >vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	@test -s $@ || (cat build/ctrl/vlnggen.log; echo "vlnggen built no $@"; false)
+
+# the model at the transistor dip runs' points (tt, 1.98 V, narrow), from a model_dips run folder
+DIPS_POINT ?= build/signoff/fanref/spec/model_dips/tt_vdd_1.98_wide_0
+dips-model:
+	mkdir -p build/dips_model
+	iverilog -g2012 -o build/dips_model/model_dips.vvp benches/model_dips.sv model/fanref_model.sv rtl/fanref_ctrl.sv
+	for noise in 0 1; do for dip in 0.6e-3 2.0e-3; do \
+	  echo "noise $$noise:"; vvp -n build/dips_model/model_dips.vvp +params=$(DIPS_POINT)/model.params \
+	    +vdd=1.98 +wide=0 +noise=$$noise +first_dip=$$dip | grep -v finish || exit 1; \
+	done; done
 
 # controller bench around the model and the Icarus reset test
 controller:

@@ -82,6 +82,16 @@ module model_dips;
     model.load_params(params);
     lsb = model.vp * model.gain / 256.0;
 
+    // one dip time instead of the sweep, to set beside a transistor run (make dips)
+    if ($value$plusargs("first_dip=%f", first_dip)) begin
+      search_once(0.0, -1.0, seed, 1'b0, undipped, undipped_ms, finished);
+      search_once(0.0, first_dip, seed + 1, 1'b0, dipped, lock_ms, finished);
+      $display("undipped code %0d lock %.4f ms", undipped, undipped_ms);
+      if (finished) $display("first dip at %.3f ms: code %0d lock %.4f ms", first_dip * 1e3, dipped, lock_ms);
+      else $display("first dip at %.3f ms: code %0d, not done at %.4f ms", first_dip * 1e3, dipped, lock_ms);
+      $finish;
+    end
+
     worst_error = 0;
     worst_ms = 0.0;
     not_done = 0;
