@@ -7,6 +7,7 @@ from pathlib import Path
 TOP = Path("cells/fanref.spice")
 INCLUDE = re.compile(r"^\.include \.\./cells/(\S+)\.spice$", re.M)
 PARAMS = re.compile(r"^\.param (.*)$", re.M)
+FIGURE = re.compile(r"^fig (\w+) = (\S+)$", re.M)
 ENTRY = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 
 # vdd, wide and the corner's own parameters come from signoff's header
@@ -49,15 +50,34 @@ def prepare(source, folder, header, netlist, root, params=None):
     return "\n".join([title, *cells, body])
 
 
-def run(source, folder, header, netlist, root, params=None, name=None):
-    """Run a deck in folder with ngspice, which reads signoff's start-up file, and return its log."""
+def echoed(output, wanted, error=DeckError):
+    """Values a deck echoed as "fig NAME = VALUE"; every wanted name must be there and a number."""
+    values = {}
+    for name, value in FIGURE.findall(output):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise error(f"{name} was not measured ({value!r})") from None
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise error("not measured: " + ", ".join(missing))
+    return values
+
+
+def ngspice(folder, name, text, error=DeckError):
+    """Write text as NAME.sp in folder, run it in batch mode and return its log."""
     folder = Path(folder)
-    name = name or Path(source).stem
-    (folder / f"{name}.sp").write_text(prepare(source, folder, header, netlist, root, params))
+    (folder / f"{name}.sp").write_text(text)
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = log_path.read_text(errors="replace")
     if result.returncode != 0:
-        raise DeckError(f"ngspice exited with {result.returncode} on {name}.sp, see {log_path}")
+        raise error(f"ngspice exited with {result.returncode} on {name}.sp, see {log_path}")
     return output
+
+
+def run(source, folder, header, netlist, root, params=None, name=None):
+    """Run a deck in folder with ngspice, which reads signoff's start-up file, and return its log."""
+    name = name or Path(source).stem
+    return ngspice(folder, name, prepare(source, folder, header, netlist, root, params))

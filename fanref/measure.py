@@ -129,3 +129,9 @@ def worst(values, minimum=None, maximum=None):
         return min(value - minimum if minimum is not None else np.inf, maximum - value if maximum is not None else np.inf)
 
     return min(values, key=margin)
+
+
+def print_figures(results, digits=6):
+    """Figures on stdout as "name = value", as signoff reads them."""
+    for name, value in results.items():
+        print(f"{name} = {float(value):.{digits}g}" if isinstance(value, float) else f"{name} = {value}")

@@ -2,13 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import false_operating_point
+from . import decks, measure
 
 PERIOD = 3.571e-6
 
@@ -38,7 +37,6 @@ MAX_WALK = 12
 # The kit's model check stays on, as in every sign-off run.
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n"
 
-FIGURE = re.compile(r"^fig (\w+) = (\S+)$", re.M)
 LEVEL = re.compile(r"^level (\S+) (\S+)$", re.M)
 LOW = re.compile(r"^low (\S+) (\S+)$", re.M)
 REFERENCE = re.compile(r"^reference (\S+) (\S+)$", re.M)
@@ -357,27 +355,11 @@ echo "low $code $&value"
 
 def run(directory, name, text):
     (directory / ".spiceinit").write_text(SPICEINIT)
-    (directory / f"{name}.sp").write_text(text)
-    log_path = directory / f"{name}.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
-    output = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MismatchError(f"ngspice exited with {result.returncode}, see {log_path}")
-    return output
+    return decks.ngspice(directory, name, text, MismatchError)
 
 
 def _values(output, wanted):
-    values = {}
-    for name, value in FIGURE.findall(output):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise MismatchError(f"{name} was not measured ({value!r})") from None
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise MismatchError("not measured: " + ", ".join(missing))
-    return values
+    return decks.echoed(output, wanted, MismatchError)
 
 
 def _comparator_values(output, vdd):
@@ -432,7 +414,7 @@ def check_reference(output, nominal, runs):
             vp, tap = float(vp), float(tap)
         except ValueError:
             raise MismatchError("vp was not measured at an operating point") from None
-        if false_operating_point(vp, tap, nominal):
+        if measure.false_operating_point(vp, tap, nominal):
             raise MismatchError(f"an operating point settled with vp at {vp:.4f} V and the tap at {tap:.4f} V, a false state")
 
 
@@ -500,8 +482,7 @@ def main():
     except MismatchError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(results)
     return 0
 
 

@@ -198,8 +198,7 @@ def main(argv=None):
             noise.NoiseError, settling.SettlingError, rawfile.RawFileError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(results)
     return 0
 
 

@@ -1,6 +1,5 @@
 """Noise at the comparator's decision, estimated from .noise runs of the search path."""
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +18,6 @@ TAIL_SHARE = 0.01
 # At balance the preamplifier's outputs are equal to within this.
 SPREAD_LIMIT = 1e-3
 
-FIGURE = re.compile(r"^fig (\w+) = (\S+)$", re.M)
 
 
 class NoiseError(Exception):
@@ -109,16 +107,7 @@ def input_referred(frequency, output, gain_density, start=START_HZ):
 
 
 def figures(output):
-    values = {}
-    for name, value in FIGURE.findall(output):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise NoiseError(f"{name} was not measured ({value!r})") from None
-    missing = {"supply", "range", "vp", "vp_tap", "spread", "strobe"} - set(values)
-    if missing:
-        raise NoiseError("not measured: " + ", ".join(sorted(missing)))
-    return values
+    return decks.echoed(output, ["supply", "range", "vp", "vp_tap", "spread", "strobe"], NoiseError)
 
 
 def check_state(values, vdd, wide):

@@ -65,8 +65,7 @@ def main():
     except (measure.MeasureError, decks.DeckError) as error:
         print(f"psrr: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(results)
     return 0
 
 

@@ -1,6 +1,5 @@
 """First-order time constants of Vref after a code step and of vdiv behind vdd."""
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -29,7 +28,6 @@ SETTLED_TAUS = 8
 LAG_PHASE = 0.1
 LAG_POINTS = 3
 
-FIGURE = re.compile(r"^fig (\w+) = (\S+)$", re.M)
 
 
 class SettlingError(Exception):
@@ -106,16 +104,7 @@ def lag_time_constant(frequency, response):
 
 
 def _figures(output, wanted):
-    values = {}
-    for name, value in FIGURE.findall(output):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise SettlingError(f"{name} was not measured ({value!r})") from None
-    missing = set(wanted) - set(values)
-    if missing:
-        raise SettlingError("not measured: " + ", ".join(sorted(missing)))
-    return values
+    return decks.echoed(output, wanted, SettlingError)
 
 
 def _check_supply(values, vdd):
