@@ -157,7 +157,7 @@ def model_dips(folder, header, netlist, vdd, wide):
     (Path(folder) / "model.params").write_text(parameter_text(values))
     figures = run_model(folder, "model_dips", ["+params=model.params", f"+vdd={vdd}", f"+wide={wide}", "+trace=trace.txt"])
     _needed(figures, ["code_error_lsb", "lock_time_ms", "not_done", "runs"])
-    return {**figures, "sigma_uv": noise_figures["sigma_v"] * 1e6}
+    return {**figures, "noise_estimate_uv": noise_figures["sigma_v"] * 1e6}
 
 
 def model_agreement(folder, header, netlist, vdd, wide):
@@ -178,7 +178,7 @@ def model_agreement(folder, header, netlist, vdd, wide):
         "transistor_code": int(locked["code"]),
         "step_margin_mv": figures["step_margin_mv"],
         "stop_margin_mv": figures["stop_margin_mv"],
-        "sigma_uv": noise_figures["sigma_v"] * 1e6,
+        "noise_estimate_uv": noise_figures["sigma_v"] * 1e6,
     }
 
 

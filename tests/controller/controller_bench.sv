@@ -213,6 +213,18 @@ module controller_bench;
     check_value({name, ".frozen"}, frozen_errors + code_falls + search_errors, 0);
   endtask
 
+  task automatic toggled_pins(input string name, input bit wide_pin, input bit long_pin);
+    int expected;
+    reset_for(wide_pin, long_pin);
+    model.set_supply(1.80);
+    expected = lock_code(1.80);
+    toggling = 1;
+    release_reset();
+    run_to_done(4000);
+    toggling = 0;
+    check_search(name, expected, long_pin ? LONG_WINDOW : SHORT_WINDOW, 1'b0, wide_pin);
+  endtask
+
   // outputs at their reset values
   task automatic check_reset_outputs(input string name);
     check(name, code === 8'd0 && search === 1'b1 && guard === 1'b0 && model.wide_q === 1'b0 && done === 1'b0 && clip === 1'b0,
@@ -303,22 +315,8 @@ module controller_bench;
     check_value("saturate_wide_long.guard_clocks", guard_clocks, LONG_WINDOW - 1);
 
     // pins toggled on every clock after release leave range and window as sampled
-    reset_for(1'b0, 1'b0);
-    model.set_supply(1.80);
-    expected = lock_code(1.80);
-    toggling = 1;
-    release_reset();
-    run_to_done(4000);
-    toggling = 0;
-    check_search("pins_narrow_short", expected, SHORT_WINDOW, 1'b0, 1'b0);
-    reset_for(1'b1, 1'b1);
-    model.set_supply(1.80);
-    expected = lock_code(1.80);
-    toggling = 1;
-    release_reset();
-    run_to_done(4000);
-    toggling = 0;
-    check_search("pins_wide_long", expected, LONG_WINDOW, 1'b0, 1'b1);
+    toggled_pins("pins_narrow_short", 1'b0, 1'b0);
+    toggled_pins("pins_wide_long", 1'b1, 1'b1);
 
     // reset in mid-climb, then a clean search in the other range
     reset_for(1'b0, 1'b0);
