@@ -24,6 +24,23 @@ module model_agreement;
   real   supply;
   int    seed;
 
+  // margins of the last step into the lock code and of the first decision after it
+  real   step_margin, stop_margin;
+  bit    stop_pending;
+
+  always @(negedge clk) begin
+    #1;
+    if (search === 1'b1 && rst_n === 1'b1) begin
+      if (below === 1'b1) begin
+        step_margin = model.decision_margin;
+        stop_pending = 1;
+      end else if (stop_pending) begin
+        stop_margin = model.decision_margin;
+        stop_pending = 0;
+      end
+    end
+  end
+
   // Vref is read HOLD_CLOCKS after done, where the lock bench averages it.
   task automatic lock(input bit noise_on, output int final_code, output real locked, output real lock_ms);
     int clocks;
@@ -49,7 +66,7 @@ module model_agreement;
 
   initial begin
     int  quiet_code, noisy_code;
-    real quiet_vref, noisy_vref, quiet_ms, noisy_ms, target;
+    real quiet_vref, noisy_vref, quiet_ms, noisy_ms;
 
     if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=<parameter file>");
     if (!$value$plusargs("vdd=%f", supply)) $fatal(1, "no +vdd=<supply>");
@@ -58,15 +75,13 @@ module model_agreement;
     model.load_params(params);
 
     lock(1'b0, quiet_code, quiet_vref, quiet_ms);
-    lock(1'b1, noisy_code, noisy_vref, noisy_ms);
-
-    // margins of the last two decisions: the step into the lock code and the stop on it
-    target = model.ratio * supply + model.trip;
     $display("model_code = %0d", quiet_code);
     $display("model_vref_v = %.9f", quiet_vref);
     $display("model_time_ms = %.6f", quiet_ms);
-    $display("step_margin_mv = %.6f", (target - model.dac_level(quiet_code - 1, 1'b1)) * 1e3);
-    $display("stop_margin_mv = %.6f", (model.dac_level(quiet_code, 1'b1) - target) * 1e3);
+    $display("step_margin_mv = %.6f", step_margin * 1e3);
+    $display("stop_margin_mv = %.6f", stop_margin * 1e3);
+
+    lock(1'b1, noisy_code, noisy_vref, noisy_ms);
     $display("noisy_code = %0d", noisy_code);
     $display("noisy_vref_v = %.9f", noisy_vref);
     $finish;

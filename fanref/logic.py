@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # nominal model parameters of the controller bench, apart from vp and gain
 NOMINAL = {
     "tau_dac": 1e-6,
+    "delay_dac": 0.4e-6,
     "ratio": 0.5,
     "tau_div": 1.3e-6,
     "trip": 0.2e-3,

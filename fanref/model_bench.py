@@ -92,12 +92,15 @@ def parameters(folder, header, netlist, vdd, wide, edges):
     ratio = comparator["vdiv"] / vdd
     noise_figures = noise.decision_noise(folder, header, netlist, ROOT, vdd, wide, code)
     tau_div = settling.divider_time_constant(folder, header, netlist, ROOT, vdd, wide, code)
+    tau_dac = settling.dac_time_constant(folder, header, netlist, ROOT, vdd, wide, code)
     values = {
         "vp": path["vp"],
         "gain": path["gain"],
         "level_high": dict(zip(path["codes"].tolist(), path["high"].tolist())),
         "level_low": {code: path["low"]},
-        "tau_dac": settling.dac_time_constant(folder, header, netlist, ROOT, vdd, wide, code),
+        "tau_dac": tau_dac,
+        # the strobe comes half a clock after the code changes
+        "delay_dac": settling.dac_delay(folder, tau_dac, mismatch.PERIOD / 2),
         "ratio": ratio,
         "tau_div": tau_div,
         "trip": comparator["trip"],

@@ -75,6 +75,24 @@ def step_time_constant(time, signal, start):
     return float(tau)
 
 
+def step_delay(time, signal, start, tau, at):
+    """Dead time d that makes a first-order response, exp(-(t - start - d) / tau), hold the
+    measured residual at start + at. Zero where the response is already past its final level there.
+    """
+    time = np.real(np.asarray(time, dtype=complex))
+    signal = np.real(np.asarray(signal, dtype=complex))
+    if not (tau > 0 and at > 0) or not time[0] <= start < start + at <= time[-1]:
+        raise SettlingError("the delay needs a positive tau and a point inside the run after the step")
+    initial = float(np.interp(start, time, signal))
+    final = float(np.mean(signal[time >= time[-1] - FINAL_SHARE * (time[-1] - start)]))
+    if final == initial:
+        raise SettlingError("the signal does not move after the step")
+    residual = (final - float(np.interp(start + at, time, signal))) / (final - initial)
+    if residual <= 0:
+        return 0.0
+    return float(min(max(at + tau * np.log(residual), 0.0), at))
+
+
 def lag_time_constant(frequency, response):
     """Low-frequency lag of a response, -phase / (2 pi f), fitted where the phase is small.
 
@@ -139,6 +157,12 @@ def dac_time_constant(folder, header, netlist, root, vdd, wide, code):
         raise SettlingError(f"the operating point has vp at {values['vp']:.4f} V and the tap at {values['vp_tap']:.4f} V, a false state")
     plot = _plot(folder / "dac_step.raw", "Transient")
     return step_time_constant(plot["time"], plot["v(vref)"], STEP_TIME)
+
+
+def dac_delay(folder, tau, at):
+    """Dead time of the step that dac_time_constant ran in folder, matched at `at` after the step."""
+    plot = _plot(Path(folder) / "dac_step.raw", "Transient")
+    return step_delay(plot["time"], plot["v(vref)"], STEP_TIME, tau, at)
 
 
 def divider_time_constant(folder, header, netlist, root, vdd, wide, code):

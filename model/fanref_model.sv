@@ -33,7 +33,8 @@ module fanref_model (
   real level_low[0:255];
   bit  has_high[0:255];
   bit  has_low[0:255];
-  real tau_dac;                     // Vref settling after a code step, s
+  real tau_dac;                     // Vref settling after a code step: dead time, then tau, s
+  real delay_dac;
   real ratio;                       // vdiv / vdd
   real tau_div;                     // divider lag, s
   real trip;                        // Vref - vdiv at the flip, guard low and high, V
@@ -63,6 +64,7 @@ module fanref_model (
 
   logic       wide_q;
   logic       below_q;
+  real        decision_margin;      // Vref - vdiv less the threshold at the last strobe, noise included
 
   fanref_ctrl ctrl (
       .clk     (clk),
@@ -158,7 +160,10 @@ module fanref_model (
   endfunction
 
   function automatic real settled_vref(real t);
-    return settle_to + (settle_from - settle_to) * $exp(-(t - settle_start) / tau_dac);
+    real after;
+    after = t - settle_start - delay_dac;
+    if (after <= 0.0) return settle_from;
+    return settle_to + (settle_from - settle_to) * $exp(-after / tau_dac);
   endfunction
 
   function automatic real vref_at(real t);
@@ -187,6 +192,7 @@ module fanref_model (
     difference = vref - vdiv;
     if (noise_on) difference += sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
     threshold = guard ? guard_trip : trip;
+    decision_margin = difference - threshold;
     below_q <= search && vdd >= vdd_ready && difference < threshold;
   end
 
@@ -236,7 +242,7 @@ module fanref_model (
       has_high[index] = 0;
       has_low[index] = 0;
     end
-    vp = -1; gain = -1; tau_dac = -1; ratio = -1; tau_div = -1; trip = -1e9; guard_trip = -1e9;
+    vp = -1; gain = -1; tau_dac = -1; delay_dac = -1; ratio = -1; tau_div = -1; trip = -1e9; guard_trip = -1e9;
     sigma = -1; edge_step = -1; edge_size = -1; edge_points = 0;
     while ($fgets(line, file)) begin
       if (line[0] == "#" || line[0] == "\n") continue;
@@ -249,6 +255,7 @@ module fanref_model (
         "level_high": begin level_high[index] = value; has_high[index] = 1; end
         "level_low": begin level_low[index] = value; has_low[index] = 1; end
         "tau_dac": tau_dac = value;
+        "delay_dac": delay_dac = value;
         "ratio": ratio = value;
         "tau_div": tau_div = value;
         "trip": trip = value;
@@ -265,7 +272,7 @@ module fanref_model (
       endcase
     end
     $fclose(file);
-    missing = (vp <= 0) + (gain <= 0) + (tau_dac <= 0) + (ratio <= 0) + (tau_div < 0) + (trip < -1.0)
+    missing = (vp <= 0) + (gain <= 0) + (tau_dac <= 0) + (delay_dac < 0) + (ratio <= 0) + (tau_div < 0) + (trip < -1.0)
             + (guard_trip < -1.0) + (sigma < 0);
     if (missing) $fatal(1, "model: %0d parameters missing from %s", missing, path);
     if (edge_points > 0 && (edge_step <= 0 || edge_size <= 0)) $fatal(1, "model: edge tables without their step or size");

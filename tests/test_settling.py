@@ -85,3 +85,22 @@ def test_zero_response_fails():
     response[3] = 0
     with pytest.raises(settling.SettlingError):
         settling.lag_time_constant(frequency, response)
+
+
+def test_step_delay_of_a_delayed_exponential():
+    time = np.linspace(0, 20e-6, 20001)
+    start, tau, delay = 5e-6, 0.6e-6, 0.4e-6
+    after = np.clip(time - start - delay, 0, None)
+    signal = 0.9 + 2e-3 * (1 - np.exp(-after / tau)) * (time > start)
+    assert settling.step_delay(time, signal, start, tau, 1.786e-6) == pytest.approx(delay, abs=5e-9)
+    # a plain exponential has no delay
+    plain = 0.9 + 2e-3 * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    assert settling.step_delay(time, plain, start, tau, 1.786e-6) == pytest.approx(0, abs=5e-9)
+
+
+def test_step_delay_outside_the_run_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(settling.SettlingError):
+        settling.step_delay(time, time, 5e-6, 1e-6, 6e-6)
+    with pytest.raises(settling.SettlingError):
+        settling.step_delay(time, time, 5e-6, 0.0, 1e-6)
