@@ -71,8 +71,8 @@ it is.
        misses any systematic term by that much locks one code away.
      - The model takes the comparator's trip point at the strobe and the DAC's levels with ``search``
        high and low from block runs at the same corner.
-     - ``model_agreement``: met, −1.95 mV at tt wide (model code 153, transistors 154, stop margin
-       0.17 mV), which is this case
+     - ``model_agreement``. The first model locked one code low at tt wide (−1.95 mV), which is
+       this case, until it took the DAC's step response with its dead time (design notes)
    * - DR-10
      - medium
      - The plan counted too few lock transients, so its CI time was a third of the real one.

@@ -263,13 +263,15 @@ slowing the bandgap's start-up. The row stays open with these figures. It needs 
 core, for example a chopped amplifier and a core with less pnp flicker noise, or a decision that
 averages several strobes while the window runs. Neither circuit change went into the product.
 
-**The model and the transistors disagree by one code in the wide range at tt.** There the level of
-code 153 lies only 0.17 mV above the decision threshold, and the model stops at 153 while the
-transistor lock steps once more to 154. The model's Vref at the strobe is already 0.11 mV short of
-its final value by the DAC's first-order lag, so the transistor comparator needs another 0.06 mV in
-its favour, for instance from its memory of the larger steps during the climb, which the staircase
-bench does not show. The difference is −1.95 mV against the ±2 mV of `model_agreement`, as the
-design review predicted for this point.
+**The model locked one code below the transistors in the wide range at tt.** There the level of
+code 153 lies only 0.17 mV above the decision threshold. The first model let Vref settle after a
+code step as a plain exponential with the time constant of the step's tail (0.62 µs), which leaves
+Vref 0.11 mV short at the strobe half a clock later, so the model stopped at 153 while the transistor
+lock stepped once more to 154 (−1.95 mV against the ±2 mV of `model_agreement`). The transistor step
+response starts about 0.43 µs late, and at the strobe it is still 11 % (0.22 mV) short. The model now
+takes a dead time from the same step run, chosen so that its response matches the transistors' at
+the strobe, and locks at 154 (+0.006 mV). The last step into the lock code is decided by only
+0.05 mV, so this point stays the tightest test of the model.
 
 **The guard on the wrong side of the preamplifier moved no model row.** As a planted fault, with
 the guard's switch on the reference side, the guard lowers the threshold by 0.53 mV instead of
