@@ -9,7 +9,7 @@ CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
-.PHONY: all ctrl controller layout layout-plot extracted tables lock typical corners crossings devices mc dac dips flow test signoff clean
+.PHONY: all ctrl controller layout layout-plot extracted tables lock typical corners crossings devices mc dac dips flow datasheet test signoff clean
 
 all: ctrl layout extracted
 
@@ -84,6 +84,10 @@ dips: all
 # controller through the stock OpenROAD flow
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/signoff/flow
+
+# doc/datasheet.md and its plots from the signoff folders of a CI run (COMMIT defaults to HEAD)
+datasheet:
+	$(PYTHON) -m fanref.datasheet build/signoff/fanref --analog build/signoff/fanref_dac_core $(if $(COMMIT),--commit $(COMMIT))
 
 test:
 	$(PYTHON) -m pytest -q tests
