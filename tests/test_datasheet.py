@@ -1,0 +1,360 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fanref import datasheet, measure, rawfile
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+
+def row(name, minimum=None, maximum=None, **extra):
+    return datasheet.Row(name=name, config="models", minimum=minimum, maximum=maximum, unit="mV", about="", **extra)
+
+
+def value(name, corner, number, point=""):
+    return datasheet.Value(name, corner, point, number, "mV", "schematic")
+
+
+def write_raw(path, plotname, names, columns, complex_values=False):
+    """A small ASCII rawfile as ngspice writes it."""
+    points = len(columns[0])
+    lines = [
+        "Title: datasheet test",
+        "Date: none",
+        f"Plotname: {plotname}",
+        f"Flags: {'complex' if complex_values else 'real'}",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {points}",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        for index, column in enumerate(columns):
+            number = column[point]
+            text = f"{float(number.real)!r},{float(number.imag)!r}" if complex_values else repr(float(number))
+            lines.append(f" {point}\t{text}" if index == 0 else f"\t{text}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# values.csv
+
+def test_values_known_answer():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert len(values) == 13
+    first = values[0]
+    assert (first.row, first.corner, first.point, first.value, first.unit) == ("lock_error", "tt", "vdd=1.62 wide=0", 0.5, "mV")
+    sigma = [entry for entry in values if entry.row == "lock_sigma"]
+    assert {entry.corner for entry in sigma} == {"tt"}
+    assert sigma[0].point == "wide=0, 3sigma of 50 samples"
+
+
+@pytest.mark.parametrize("name", ["values_garbled.csv", "values_header.csv", "values_corner.csv", "values_nan.csv", "absent.csv"])
+def test_values_garbled_or_missing_fail(name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(CASES / name)
+
+
+# worst picks and status
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_in_both_orders(order):
+    lock_error = row("lock_error", -4, 4)
+    values = [value("lock_error", "tt", 0.5, "vdd=1.62 wide=0"), value("lock_error", "tt", -1.5, "vdd=1.98 wide=1")][::order]
+    assert datasheet.corner_cell(lock_error, values) == "−1.50 mV (1.98 V, wide)"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_minimum_in_both_orders(order):
+    psrr = row("psrr", 50)
+    values = [value("psrr", "ff_hot", 58.0, "wide=0"), value("psrr", "ff_hot", 55.7, "wide=1")][::order]
+    assert datasheet.corner_cell(psrr, values).startswith("55.7 mV (wide)")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_three_sigma_shows_both_ends(order):
+    sigma = row("lock_sigma", -8, 8, statistic="3sigma", samples=50)
+    values = [value("lock_sigma", "tt", number) for number in (-3.5, 4.0, -4.0, 4.5)][::order]
+    assert datasheet.corner_cell(sigma, values) == "−4 to 4.50 mV"
+
+
+def test_table_of_known_values():
+    values = datasheet.read_values(CASES / "values.csv")
+    lock_error = datasheet.judge(row("lock_error", -4, 4), values)
+    assert lock_error.cells == {
+        "tt": "−1.50 mV (1.98 V, wide)",
+        "ss_cold": "−3 mV (1.98 V, narrow)",
+        "ff_hot": "4.50 mV (1.62 V, narrow)",
+    }
+    assert lock_error.status == "missed at ff_hot"
+    sigma = datasheet.judge(row("lock_sigma", -8, 8, statistic="3sigma", samples=50, corners=("tt",)), values)
+    assert sigma.cells == {"tt": "−4 to 4.50 mV", "ss_cold": "–", "ff_hot": "–"}
+    assert sigma.status == "met"
+    stretch = datasheet.judge(row("psrr_stretch", 60, stretch=True), values)
+    assert stretch.status == "missed at ss_cold and ff_hot (stretch)"
+
+
+def test_row_without_values_is_not_measured():
+    judged = datasheet.judge(row("dips_time", maximum=10), [])
+    assert judged.status == "not measured"
+    assert not judged.measured
+
+
+def test_row_missing_a_corner_is_not_met():
+    judged = datasheet.judge(row("lock_error", -4, 4), [value("lock_error", "tt", 1.0)])
+    assert judged.status == "not run at ss_cold and ff_hot"
+    assert judged.cells["ss_cold"] == "not run"
+
+
+def test_row_without_netlist_entry_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.judge(row("unknown_row", -1, 1), [])
+
+
+def test_every_configured_row_has_a_netlist():
+    for config, label in ((datasheet.MODELS_CONFIG, "models"), (datasheet.ANALOG_CONFIG, "analog")):
+        for entry in datasheet.read_rows(config, label):
+            datasheet.judge(entry, [])
+
+
+def test_rows_of_both_configurations():
+    rows = datasheet.read_rows(datasheet.MODELS_CONFIG, "models")
+    names = [entry.name for entry in rows]
+    assert names[0] == "lock_tt"
+    assert {"dips_code", "dnl_narrow", "dip_edges"} <= set(names)
+    assert not next(entry for entry in rows if entry.name == "lock_tt").own
+    assert next(entry for entry in rows if entry.name == "lock_early").own
+    assert [entry.name for entry in datasheet.read_rows(datasheet.ANALOG_CONFIG, "analog")] == ["iv_pm"]
+
+
+def test_number_and_point_words():
+    assert datasheet.number(0.0381769) == "0.0382"
+    assert datasheet.number(-0.720827) == "−0.721"
+    assert datasheet.number(2674.9) == "2675"
+    assert datasheet.number(65.0005) == "65.0"
+    assert datasheet.point_text("code=255 wide=0") == "code 255, narrow"
+    assert datasheet.point_text("forced=1 ramp_us=10") == "tap held, 10 µs ramp"
+    assert datasheet.folder_text("ss_cold_vdd_1.98_wide_1") == "ss_cold, 1.98 V, wide"
+
+
+# printed figures
+
+def swapped_run(tmp_path):
+    """The case run with the figures of its two tt lock runs exchanged."""
+    copy = tmp_path / "run"
+    shutil.copytree(CASES / "run", copy)
+    first, second = copy / "spec/lock/tt_wide_0/post.log", copy / "spec/lock/tt_wide_1/post.log"
+    texts = first.read_text(), second.read_text()
+    first.write_text(texts[1])
+    second.write_text(texts[0])
+    return copy
+
+
+def test_settling_worst_in_both_orders(tmp_path):
+    found = datasheet.settling(CASES / "run/spec")
+    assert (found["settle_us"], found["settle_run"]) == (1.5, "tt_wide_1")
+    assert (found["done_dip_mv"], found["dip_run"]) == (-0.02, "ss_cold_vdd_1.98_wide_0")
+    assert found["runs"] == 3
+    swapped = datasheet.settling(swapped_run(tmp_path) / "spec")
+    assert (swapped["settle_us"], swapped["settle_run"]) == (1.5, "tt_wide_0")
+
+
+def test_settling_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.settling(tmp_path)
+    copy = swapped_run(tmp_path)
+    (copy / "spec/lock/tt_wide_0/post.log").write_text("settle_us = 1.5x\ndone_dip_mv = -0.001\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.settling(copy / "spec")
+
+
+def test_noise_range():
+    found = datasheet.noise(CASES / "run/spec")
+    assert (found["least_uv"], found["greatest_uv"], found["runs"]) == (580.0, 612.5, 2)
+    assert found["worst_run"] == "`model_dips` at tt, 1.98 V, narrow"
+
+
+def test_noise_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.noise(tmp_path)
+
+
+# model trace
+
+def test_trace_and_dipped_lock_plot(tmp_path):
+    spec = tmp_path / "spec"
+    folder = spec / "model_dips" / datasheet.DIP_POINT
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "trace.txt", folder / "trace.txt")
+    trace = datasheet.read_trace(folder / "trace.txt")
+    assert trace["code"].tolist() == [0, 0, 2, 4, 4, 4]
+    found = datasheet.plot_dips(spec, tmp_path / "dips.png")
+    assert found["done_ms"] == pytest.approx(0.4)
+    assert found["code"] == 4
+    assert 0 < (tmp_path / "dips.png").stat().st_size < datasheet.PNG_LIMIT
+
+
+@pytest.mark.parametrize("name", ["trace_garbled.txt", "absent.txt"])
+def test_trace_garbled_or_missing_fails(name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_trace(CASES / name)
+
+
+def test_trace_that_never_finishes_fails(tmp_path):
+    folder = tmp_path / "spec" / "model_dips" / datasheet.DIP_POINT
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "trace_never_done.txt", folder / "trace.txt")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.plot_dips(tmp_path / "spec", tmp_path / "dips.png")
+
+
+# psrr folders: temperature sweep and AC
+
+TEMPERATURES = np.arange(-20.0, 86.0, 15.0)
+
+
+def psrr_run(tmp_path, slope=None, printed_span=None):
+    """Six psrr folders: Vref rises linearly over temperature (slope in V/K per corner) and rejects 60 dB at every frequency."""
+    spec = tmp_path / "spec"
+    slope = slope or {"tt": 10e-6, "ss_cold": 20e-6, "ff_hot": 30e-6}
+    frequency = np.logspace(1, 5, 41)
+    for corner in datasheet.CORNERS:
+        for wide in (0, 1):
+            folder = spec / "psrr" / f"{corner}_wide_{wide}"
+            vref = 0.9 + slope[corner] * (TEMPERATURES - 25)
+            write_raw(folder / "temperature.raw", "DC transfer characteristic", ["temp-sweep", "v(vref_frozen)"],
+                      [TEMPERATURES, vref])
+            supply = np.ones_like(frequency, dtype=complex)
+            write_raw(folder / "psrr.raw", "AC Analysis", ["frequency", "v(vdd_ripple)", "v(vref_frozen)", "v(plain)"],
+                      [frequency.astype(complex), supply, supply * 1e-3, supply * 0.5], complex_values=True)
+            if printed_span is not None:
+                (folder / "command.log").write_text(f"psrr_db = 60\ntemperature_span_mv = {printed_span}\n")
+    return spec
+
+
+def test_temperature_span_known_answer(tmp_path):
+    spans = datasheet.temperature_spans(psrr_run(tmp_path))
+    assert spans[("tt", 0)] == pytest.approx(1.05, abs=1e-6)
+    assert spans[("ff_hot", 1)] == pytest.approx(3.15, abs=1e-6)
+    assert max(spans, key=spans.get)[0] == "ff_hot"
+
+
+def test_temperature_span_worst_in_both_orders(tmp_path):
+    spans = datasheet.temperature_spans(psrr_run(tmp_path, {"tt": 30e-6, "ss_cold": 20e-6, "ff_hot": 10e-6}))
+    assert max(spans, key=spans.get)[0] == "tt"
+
+
+def test_temperature_span_disagreeing_with_print_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.temperature_spans(psrr_run(tmp_path, {"tt": 10e-6, "ss_cold": 10e-6, "ff_hot": 10e-6}, printed_span=2.1))
+
+
+def test_temperature_span_matching_print_passes(tmp_path):
+    spec = psrr_run(tmp_path, {"tt": 10e-6, "ss_cold": 10e-6, "ff_hot": 10e-6}, printed_span=1.05)
+    assert list(datasheet.temperature_spans(spec).values()) == pytest.approx([1.05] * 6, abs=1e-6)
+
+
+def test_temperature_sweep_short_of_the_range_fails(tmp_path):
+    path = tmp_path / "temperature.raw"
+    write_raw(path, "DC transfer characteristic", ["temp-sweep", "v(vref_frozen)"], [np.array([0.0, 27.0, 85.0]), np.array([0.9, 0.9, 0.9])])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.temperature_sweep(path)
+
+
+def test_psrr_and_temperature_plots(tmp_path):
+    spec = psrr_run(tmp_path)
+    rejection = datasheet.plot_psrr(spec, tmp_path / "psrr.png")
+    assert rejection[("ss_cold", 1)] == pytest.approx(60.0, abs=1e-6)
+    assert rejection["plain"] == pytest.approx(6.02, abs=0.01)
+    datasheet.plot_temperature(spec, tmp_path / "temperature.png")
+    for name in ("psrr.png", "temperature.png"):
+        assert (tmp_path / name).stat().st_size < datasheet.PNG_LIMIT
+
+
+def test_missing_psrr_folder_fails(tmp_path):
+    spec = psrr_run(tmp_path)
+    shutil.rmtree(spec / "psrr" / "ff_hot_wide_1")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.plot_psrr(spec, tmp_path / "psrr.png")
+
+
+def test_missing_temperature_sweep_fails(tmp_path):
+    spec = psrr_run(tmp_path)
+    (spec / "psrr" / "tt_wide_1" / "temperature.raw").unlink()
+    with pytest.raises(rawfile.RawFileError):
+        datasheet.plot_temperature(spec, tmp_path / "temperature.png")
+
+
+# dip edges
+
+def edge_run(path, rise_us=10.0, fall_us=45.0):
+    """Edges of a 200 mV dip with 5 us ramps, vdiv half the supply and Vref a 1 mV bump after each edge."""
+    time = np.linspace(0, 80e-6, 801)
+    up = np.clip((time - rise_us * 1e-6) / 5e-6, 0, 1)
+    down = np.clip((time - fall_us * 1e-6) / 5e-6, 0, 1)
+    supply = 1.78 + 0.2 * up - 0.2 * down
+    bump = 1e-3 * (np.exp(-((time - (rise_us + 6) * 1e-6) / 2e-6) ** 2) - np.exp(-((time - (fall_us + 6) * 1e-6) / 2e-6) ** 2))
+    twin = np.full_like(time, 1.98)
+    names = ["time", "v(supply_edge)", "v(supply_twin)", "v(vdiv_edge)", "v(vdiv_twin)", "v(vref_edge)", "v(vref_twin)"]
+    write_raw(path, "Transient Analysis", names, [time, supply, twin, supply / 2, twin / 2, 0.99 + bump, np.full_like(time, 0.99)])
+
+
+@pytest.mark.parametrize("rise_us, fall_us", [(10.0, 45.0), (20.0, 60.0)])
+def test_edges_known_answer(tmp_path, rise_us, fall_us):
+    spec = tmp_path / "spec"
+    edge_run(spec / "model_dips" / datasheet.DIP_POINT / "edges.raw", rise_us, fall_us)
+    found = datasheet.plot_edges(spec, tmp_path / "edges.png")
+    # the 2 mV threshold lies 1 % into each 5 us ramp
+    assert found["rise_us"] == pytest.approx(rise_us + 0.05, abs=1e-3)
+    assert found["fall_us"] == pytest.approx(fall_us + 0.05, abs=1e-3)
+    assert found["vref_high_mv"] == pytest.approx(1.0, abs=0.01)
+    assert found["vref_low_mv"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_edges_without_an_edge_fail(tmp_path):
+    spec = tmp_path / "spec"
+    edge_run(spec / "model_dips" / datasheet.DIP_POINT / "edges.raw", rise_us=200.0, fall_us=300.0)
+    with pytest.raises(measure.MeasureError):
+        datasheet.plot_edges(spec, tmp_path / "edges.png")
+
+
+def test_edges_missing_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError):
+        datasheet.plot_edges(tmp_path / "spec", tmp_path / "edges.png")
+
+
+# DNL and the whole document
+
+def test_dnl_folder_without_tables_fails(tmp_path):
+    (tmp_path / "model_dnl" / "tt_wide_0_sample_1").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_dnl(tmp_path / "model_dnl")
+
+
+def test_dnl_tables_plot(tmp_path):
+    folder = tmp_path / "model_dnl" / "tt_wide_0_sample_1"
+    folder.mkdir(parents=True)
+    codes = np.arange(1, 256)
+    (folder / "dnl.txt").write_text("".join(f"{code} {0.1 if code != 128 else -0.3}\n" for code in codes))
+    runs = datasheet.read_dnl(tmp_path / "model_dnl")
+    assert datasheet.plot_dnl(runs, tmp_path / "dnl.png") == pytest.approx(0.3)
+
+
+def test_build_fails_on_an_incomplete_run(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run", run)
+    shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    shutil.copy(datasheet.DOC / datasheet.LAYOUT_PICTURE, doc)
+    with pytest.raises(rawfile.RawFileError):
+        datasheet.build(run, None, "0000000", doc=doc)
+    assert not (doc / "datasheet.md").exists()
+
+
+def test_main_reports_a_missing_folder(tmp_path, capsys):
+    assert datasheet.main([str(tmp_path / "absent"), "--commit", "0000000", "--doc", str(tmp_path)]) == 1
+    assert "datasheet:" in capsys.readouterr().err
