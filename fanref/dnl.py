@@ -1,4 +1,4 @@
-"""DAC levels of one mismatch sample by superposition, and the check of superposition against every code."""
+"""DAC levels of one mismatch sample from its carry steps, and the check of that and of superposition against every code."""
 
 import argparse
 import sys
@@ -21,6 +21,33 @@ class DnlError(Exception):
 def superposition_codes():
     """Code 0 and each bit alone."""
     return [0] + [1 << bit for bit in range(BITS)]
+
+
+def carry_codes():
+    """Code 0, both sides of the first carry into each bit, and code 255."""
+    codes = [0, 1]
+    for bit in range(1, BITS):
+        codes += [(1 << bit) - 1, 1 << bit]
+    return sorted(set(codes)) + [CODES - 1]
+
+
+def carry_levels(levels):
+    """Level of every code from the first step into each bit, scaled to the measured span.
+
+    Superposition of single bits misses about 20 uV for every further bit set (tt, narrow), up to
+    0.15 LSB of DNL at code 128, so each step is instead taken as the measured step of its carry.
+    Summed steps drift by up to 2.7 mV at code 255, so the sum is scaled to the measured code 255,
+    which leaves the DNL as it was.
+    """
+    missing = [code for code in carry_codes() if code not in levels]
+    if missing:
+        raise DnlError("no level for code " + ", ".join(str(code) for code in missing))
+    steps = [levels[1] - levels[0]] + [levels[1 << bit] - levels[(1 << bit) - 1] for bit in range(1, BITS)]
+    carries = [(code & -code).bit_length() - 1 for code in range(1, CODES)]
+    summed = np.concatenate(([0.0], np.cumsum([steps[bit] for bit in carries])))
+    if not summed[-1] > 0:
+        raise DnlError("the carry steps do not rise from code 0 to code 255")
+    return levels[0] + summed * (levels[CODES - 1] - levels[0]) / summed[-1]
 
 
 def dac_deck(header, netlist, vdd, wide, codes, table=TABLE):
@@ -147,30 +174,36 @@ def check(folder, out, mismatch_on):
     params = dict(line[len(".param "):].split("=", 1) for line in header.splitlines() if line.startswith(".param "))
     vdd, wide = float(params["vdd"]), int(round(float(params["wide"])))
 
-    # the bench's nine points, then every code, in one run and so one draw
-    nine = superposition_codes()
-    levels, _ = run_levels(out, "header.spice", folder / "cells.spice", vdd, wide, nine + list(range(CODES)), "check")
-    full = levels[len(nine):]
-    superposed = superpose(dict(zip(nine, levels[: len(nine)])))
-    difference = superposed - full
+    # the superposition points, the bench's carry points, then every code, in one run and so one draw
+    nine, carries = superposition_codes(), carry_codes()
+    codes = nine + carries + list(range(CODES))
+    measured, _ = run_levels(out, "header.spice", folder / "cells.spice", vdd, wide, codes, "check")
+    full = measured[len(nine) + len(carries):]
     lsb = (full[-1] - full[0]) / (CODES - 1)
-    worst = int(np.argmax(np.abs(difference)))
     dnl_full, code_full = worst_step(full)
-    dnl_superposed, code_superposed = worst_step(superposed)
-    return {
-        "lsb_uv": lsb * 1e6,
-        "difference_uv": float(difference[worst] * 1e6),
-        "difference_lsb": float(difference[worst] / lsb),
-        "difference_code": worst,
-        "dnl_full_lsb": dnl_full,
-        "dnl_full_code": code_full,
-        "dnl_superposed_lsb": dnl_superposed,
-        "dnl_superposed_code": code_superposed,
+    _, full_steps, _ = dac.linearity(full)
+    results = {"lsb_uv": lsb * 1e6, "dnl_full_lsb": dnl_full, "dnl_full_code": code_full}
+    built = {
+        "superposed": superpose(dict(zip(nine, measured[: len(nine)]))),
+        "carries": carry_levels(dict(zip(carries, measured[len(nine): len(nine) + len(carries)]))),
     }
+    for name, levels in built.items():
+        difference = levels - full
+        worst = int(np.argmax(np.abs(difference)))
+        _, steps, _ = dac.linearity(levels)
+        results |= {
+            f"{name}_level_uv": float(difference[worst] * 1e6),
+            f"{name}_level_lsb": float(difference[worst] / lsb),
+            f"{name}_level_code": worst,
+            f"{name}_dnl_error_lsb": float(np.max(np.abs(steps - full_steps))),
+            f"{name}_dnl_lsb": worst_step(levels)[0],
+            f"{name}_dnl_code": worst_step(levels)[1],
+        }
+    return results
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check superposition on the DAC path against a run of every code.")
+    parser = argparse.ArgumentParser(description="Check the bench's levels and plain superposition against a run of every code.")
     parser.add_argument("sample", help="a sample folder of the model_dnl bench, for its header and netlist")
     parser.add_argument("out", help="folder for the check's deck, log and table")
     parser.add_argument("--no-mismatch", action="store_true", help="the same corner with mismatch off")

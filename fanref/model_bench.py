@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, lock, measure, mismatch, noise, rawfile, settling
+from . import decks, dnl, lock, logic, measure, mismatch, noise, rawfile, settling
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ["model/fanref_model.sv", "rtl/fanref_ctrl.sv"]
@@ -110,9 +110,9 @@ def parameters(folder, header, netlist, vdd, wide, edges):
     return values, noise_figures
 
 
-def parameter_text(values):
+def parameter_text(values, comments=("block runs at this corner (fanref.model_bench)",)):
     """The model's parameter file: one "name index value" line each."""
-    lines = ["# block runs at this corner (fanref.model_bench)"]
+    lines = [f"# {comment}" for comment in comments]
     for name, value in values.items():
         if isinstance(value, dict):
             lines += [f"{name} {index} {level!r}" for index, level in sorted(value.items())]
@@ -182,7 +182,47 @@ def model_agreement(folder, header, netlist, vdd, wide):
     }
 
 
-BENCHES = {"model_dips": model_dips, "model_agreement": model_agreement}
+def dnl_parameters(levels, vp):
+    """Parameter file values from the level of every code with search high.
+
+    Only the levels enter the DNL. vp is the run's own and gain follows from the end codes, and the
+    comparator, lags and noise are the controller bench's nominal values.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (dnl.CODES,) or not np.all(np.isfinite(levels)):
+        raise ModelError(f"the DNL needs a level for each of the {dnl.CODES} codes")
+    gain = (levels[-1] - levels[0]) / (dnl.CODES - 1) * 256 / vp
+    return {"vp": vp, "gain": float(gain), "level_high": dict(enumerate(levels.tolist())), **logic.NOMINAL}
+
+
+DNL_COMMENTS = (
+    "DAC levels of one mismatch sample with search high, from the carry steps into each bit and codes 0 and 255 (fanref.model_bench)",
+    "vp from the run, gain from codes 0 and 255; " + ", ".join(logic.NOMINAL) + " are nominal design values that the DNL does not use",
+)
+
+
+def model_dnl(folder, header, netlist, vdd, wide):
+    codes = dnl.carry_codes()
+    measured, vp = dnl.run_levels(folder, header, netlist, vdd, wide, codes)
+    levels = dnl.carry_levels(dict(zip(codes, measured.tolist())))
+    (Path(folder) / "model.params").write_text(parameter_text(dnl_parameters(levels, vp), DNL_COMMENTS))
+    figures = _needed(run_model(folder, "model_dnl", ["+params=model.params"]), ["dnl_lsb", "dnl_signed_lsb", "dnl_code", "lsb_uv"])
+
+    # the model must read back the DNL of the levels it was given
+    expected, code = dnl.worst_step(levels)
+    if abs(figures["dnl_lsb"] - expected) > 1e-5 or int(figures["dnl_code"]) != code:
+        raise ModelError(f"the model's DNL {figures['dnl_lsb']} LSB at code {int(figures['dnl_code'])} differs from "
+                         f"its levels' {expected:.6f} LSB at code {code}")
+    return {
+        "dnl_lsb": figures["dnl_lsb"],
+        "dnl_signed_lsb": figures["dnl_signed_lsb"],
+        "dnl_code": int(figures["dnl_code"]),
+        "lsb_uv": figures["lsb_uv"],
+        "vp_v": vp,
+    }
+
+
+BENCHES = {"model_dips": model_dips, "model_agreement": model_agreement, "model_dnl": model_dnl}
 
 
 def main(argv=None):
@@ -194,7 +234,7 @@ def main(argv=None):
     wide = int(round(float(os.environ["SIGNOFF_WIDE"])))
     try:
         results = BENCHES[args.bench](folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, wide)
-    except (ModelError, decks.DeckError, mismatch.MismatchError, measure.MeasureError,
+    except (ModelError, dnl.DnlError, decks.DeckError, mismatch.MismatchError, measure.MeasureError,
             noise.NoiseError, settling.SettlingError, rawfile.RawFileError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

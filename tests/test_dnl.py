@@ -32,6 +32,33 @@ def test_superposition_rebuilds_a_linear_ladder(off_bit):
     assert dnl.superpose(points(levels)) == pytest.approx(levels, abs=1e-12)
 
 
+def test_carry_codes():
+    assert dnl.carry_codes() == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255]
+
+
+@pytest.mark.parametrize("off_bit", [0, 3, 7])
+def test_carry_steps_rebuild_a_linear_ladder(off_bit):
+    levels = ladder(off_bit, 0.3)
+    carries = {code: levels[code] for code in dnl.carry_codes()}
+    assert dnl.carry_levels(carries) == pytest.approx(levels, abs=1e-12)
+
+
+def test_carry_levels_meet_both_measured_ends():
+    # a bow of 2 LSB that the steps of the first carries cannot see
+    codes = np.arange(256)
+    levels = ladder() + 2 * LSB * (codes / 255) ** 2
+    carries = {code: levels[code] for code in dnl.carry_codes()}
+    built = dnl.carry_levels(carries)
+    assert built[0] == levels[0] and built[255] == pytest.approx(levels[255], abs=1e-12)
+
+
+def test_carry_levels_need_every_carry():
+    levels = ladder()
+    carries = {code: levels[code] for code in dnl.carry_codes() if code != 63}
+    with pytest.raises(DnlError, match="code 63"):
+        dnl.carry_levels(carries)
+
+
 def test_superposition_needs_every_bit():
     levels = points(ladder())
     del levels[16]
@@ -60,25 +87,27 @@ def test_falling_dac_fails():
 
 
 def test_level_table():
-    codes = dnl.superposition_codes()
+    codes = dnl.carry_codes()
     levels, vp = dnl.read_levels((CASES / "levels_good.txt").read_text(), codes, 0.760)
     assert vp == 0.760
-    assert dnl.worst_step(dnl.superpose(dict(zip(codes, levels))))[1] == 128
+    worst, code = dnl.worst_step(dnl.carry_levels(dict(zip(codes, levels))))
+    assert code == 128
+    assert worst == pytest.approx(1.3 / (255.3 / 255) - 1, abs=1e-6)
 
 
 @pytest.mark.parametrize("case, error", [
     ("levels_garbled.txt", "could not be read"),
-    ("levels_short.txt", "8 operating points"),
-    ("levels_false_state.txt", "code 32 settled"),
+    ("levels_short.txt", "15 operating points"),
+    ("levels_false_state.txt", "code 8 settled"),
 ])
 def test_bad_level_table_fails(case, error):
     with pytest.raises(DnlError, match=error):
-        dnl.read_levels((CASES / case).read_text(), dnl.superposition_codes(), 0.760)
+        dnl.read_levels((CASES / case).read_text(), dnl.carry_codes(), 0.760)
 
 
 def test_table_with_other_codes_fails():
     with pytest.raises(DnlError, match="codes"):
-        dnl.read_levels((CASES / "levels_good.txt").read_text(), list(range(9)), 0.760)
+        dnl.read_levels((CASES / "levels_good.txt").read_text(), list(range(16)), 0.760)
 
 
 def test_deck_sets_each_code_before_its_point():

@@ -28,7 +28,7 @@ def ladder(off_bit, off_lsb):
 
 
 def main():
-    codes = dnl.superposition_codes()
+    codes = dnl.carry_codes()
     levels = ladder(7, 0.3)[codes]
     (HERE / "levels_good.txt").write_text(table(codes, levels))
     garbled = table(codes, levels).splitlines()
