@@ -91,8 +91,28 @@ the ladder tied to the summing node) is caught by `iv_pm`. `signoff run` ends in
 and in SIGNOFF OPEN for the whole reference. Its open items are the model and controller rows of
 release 0.3 (`dips_code`, `dips_time`, `model_agreement`, the controller and flow rows), which are not
 built yet, and the false DC state of the reference path, which we could not make again and whose
-loop is therefore not identified (design notes). All stand in `signoff/pending`. The stretch row
-`dnl_narrow` waits for the model too.
+loop is therefore not identified (design notes). All stand in `signoff/pending`.
+
+The stretch row `dnl_narrow` is judged by `model_dnl`, which runs once for each of 20 mismatch
+samples at tt, narrow. Each sample runs 16 operating points of the bandgap, buffer and DAC core,
+loaded as in the mismatch bench: code 0, both sides of the first carry into each bit, and code 255.
+Every code's level with search high is then built from the step of its carry, scaled to the measured
+span, and written into the model's parameter file with the run's vp and nominal values for the rest.
+The model reads it in Icarus (`benches/model_dnl.sv`) and prints the largest DNL and its code.
+Plain superposition of code 0 and each bit alone would take nine points, but it misses about 20 µV
+for every further bit set. `python3 -m fanref.dnl SAMPLE OUT` runs every code in the draw of a
+bench sample folder and compares (at tt, narrow, sample 1 and without mismatch):
+
+| Levels | Level error | DNL error | Largest DNL |
+|---|---|---|---|
+| every code, 256 points | | | 0.059 LSB at code 32 (sample 1), 0.011 LSB at code 1 (no mismatch) |
+| superposition, 9 points | 241 µV (0.22 LSB), 193 µV (0.17 LSB) | 0.149 LSB, 0.116 LSB | 0.122 LSB, 0.117 LSB, both at code 128 |
+| carry steps, 16 points (the bench) | 66 µV (0.06 LSB), 51 µV (0.05 LSB) | 0.016 LSB, 0.012 LSB | 0.049 LSB at code 32, 0.009 LSB at code 128 |
+
+`signoff sim signoff/fanref.toml model_dnl --corner tt -j 2` (DAC core extracted, not a CI run)
+met the row at 0.386 LSB (sample 19, at code 128), with the 20 samples from 0.038 to 0.386 LSB and
+the largest steps always at the carry into bit 5, 6 or 7. It took 5.3 CPU-minutes (311.6 s user and
+4.4 s system, 164 s on two cores), about 16 s a sample.
 
 A few more figures from the same run. Vref settles within half an LSB of its frozen value within
 1 ns of `done` and never dips more than 0.008 mV below it, where it used to fall 62 mV (`lock`
