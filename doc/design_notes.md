@@ -273,6 +273,13 @@ takes a dead time from the same step run, chosen so that its response matches th
 the strobe, and locks at 154 (+0.006 mV). The last step into the lock code is decided by only
 0.05 mV, so this point stays the tightest test of the model.
 
+**The DAC's levels do not add up bit by bit.** The DNL bench was meant to measure code 0 and each
+bit alone (nine operating points a sample) and build every code by superposition. Against a full
+256-code run at tt, narrow, superposition missed about 20 µV for every further bit set, up to
+241 µV (0.22 LSB) at code 255, so its DNL was off by up to 0.15 LSB. The bench now measures both
+sides of the first carry into each bit and code 255 (16 points), which brings the DNL within
+0.016 LSB of the full run.
+
 **The guard on the wrong side of the preamplifier moved no model row.** As a planted fault, with
 the guard's switch on the reference side, the guard lowers the threshold by 0.53 mV instead of
 raising it. The window then steps once more in every search, dipped or not, so the final code sits
