@@ -28,7 +28,17 @@ cload vref 0 100p
 
 .control
 save v(vdd) v(vref) v(rst_n) v(done) v(clip) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsupply)
+* The run ends 120 us after done, once Vref has settled and been averaged, or at
+* 1.9m for a search that never finishes.
+stop when v(done) > 0.8
 tran 200n 1.9m
+let last = time[length(time) - 1]
+if last < 1.9m - 1u
+  let end_at = last + 120u
+  delete all
+  stop when time > $&end_at
+  resume
+end
 write lock.raw
 .endc
 .end

@@ -82,16 +82,26 @@ typical column is the worst over the row's points at tt, the last column the wor
 | `dip_edges` (own) | at most 0.1 mV | 0.036 mV (1.98 V, wide) | 0.038 mV (ss_cold, 1.98 V, wide) | core extracted | met |
 | `refpath_start` (own) | ±5 % | +0.017 % | −0.31 % (ss_cold, tap held at 1.21 V, 10 µs ramp) | core extracted | met |
 | `silent_below` (own) | no "below" in 10 strobes, 50 samples at 1.40 V | 0 of 50 samples | tt only | core extracted | met |
+| `dips_code` | within 1 LSB of the undipped lock | 1 LSB | 1 LSB at every point | model | met |
+| `dips_time` | at most 10 ms, long window | 14.95 ms (1.82 and 1.98 V, narrow) | 15.20 ms (ff_hot, 1.98 V, narrow) | model | missed, three attempts in the design notes |
+| `model_agreement` | ±2 mV | +0.0004 mV (narrow), +0.006 mV (wide), same codes as the transistors | tt only | model against the transistor lock, core extracted | met |
+| `dnl_narrow` | at most 0.5 LSB (stretch), 20 samples | DNL_FIGURE | tt only | model from transistor levels, core extracted | DNL_STATUS |
+| `ctrl_failures`, `ctrl_checks` | no failure, at least one check | 0 failures in 205 checks, one listed miss | no corners | model with the RTL controller | met |
+| `reset_unknown` | no unknown output | 0 | no corners | RTL in Icarus | met |
+| `flow_violations`, `flow_antenna` | none | 0 and 0 | no corners | routed controller | met |
+| `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` | at least 0 ns, 5 % derate | setup 2674.9 and 2677.1 ns, hold 0.772 and 0.177 ns (slow, fast) | no corners | routed controller, extracted wires | met |
 
 The DAC core's own configuration (`signoff/fanref_dac_core.toml`, kind analog) holds `iv_pm` on the
 extracted core alone: 64.5° at worst (ff_hot, code 0, wide) over its 24 points, where the models
 configuration's merged netlist reads 61.8° at the same point. It is clean in Magic's DRC and the
 kit's KLayout deck, matches the schematic in netgen, and the layout fault (a screening well under
 the ladder tied to the summing node) is caught by `iv_pm`. `signoff run` ends in SIGNOFF PASS there,
-and in SIGNOFF OPEN for the whole reference. Its open items are the model and controller rows of
-release 0.3 (`dips_code`, `dips_time`, `model_agreement`, the controller and flow rows), which are not
-built yet, and the false DC state of the reference path, which we could not make again and whose
-loop is therefore not identified (design notes). All stand in `signoff/pending`.
+and in SIGNOFF OPEN for the whole reference. Its open items are `dips_time`, which the model misses
+because of the decision noise (see the model section below), and the false DC state of the reference
+path, which we could not make again and whose loop is therefore not identified (design notes). Both
+stand in `signoff/pending`. All four planted faults are caught: the controller's short window before
+the first step by `lock_early`, a divider unit's length by `lock_tt`, the bandgap pair's well on
+`vdd` by `dips_code` (3 LSB), and the layout's screening well by `iv_pm`.
 
 The stretch row `dnl_narrow` is judged by `model_dnl`, which runs once for each of 20 mismatch
 samples at tt, narrow. Each sample runs 16 operating points of the bandgap, buffer and DAC core,
@@ -119,7 +129,9 @@ A few more figures from the same run. Vref settles within half an LSB of its fro
 prints `settle_us` and `done_dip_mv`). The `psrr` bench prints the bandgap tap's own rejection beside
 Vref's (59.7 dB at ff_hot, narrow) and the plain 2 x 200 kΩ divider with 100 pF, 6.0 dB. That
 divider's pole lies at 15.9 kHz, so at 217 Hz it rejects only its own division by two, where the
-specification quotes about 11 dB.
+specification quotes about 11 dB. After lock the frozen Vref moves by 4.4 to 7.1 mV over −20 to 85 °C with the code
+held (`temperature_span_mv`, most at ff_hot, wide), which the search takes out only at the next
+start-up.
 
 Runs outside CI, each made with the command named:
 
@@ -210,9 +222,8 @@ derate early and late. The flow repairs timing at two Liberty corners of sky130_
 ss at 100 °C and 1.60 V and ff at −40 °C and 1.95 V. After the flow, `flow/report.tcl` reads the final
 database with its extracted parasitics and our own SDC, and reports the worst slack at each corner
 and the antenna check. The parasitics come from the flow's one extraction at nominal RC and serve
-both corners. The flow's own `make lvs` fails as installed, so it is not run. The bench
-printed the figures below in one `signoff sim` on this machine, not in a CI run, and took 70 s of
-wall time and about 1.5 CPU-minutes on two cores.
+both corners. The flow's own `make lvs` fails as installed, so it is not run. In the CI run
+above the bench printed the figures below and took about 1.2 CPU-minutes.
 
 | Figure | Value |
 |---|---|
