@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import lock, measure, rawfile  # noqa: E402
+from . import dac, lock, measure, rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS_CONFIG = ROOT / "signoff/fanref.toml"
@@ -425,19 +425,28 @@ def read_trace(path):
 
 
 def read_dnl(folder):
-    """DNL of every code (code, dnl in LSB, one line a code) from each run's dnl.txt."""
-    files = sorted(Path(folder).glob("*/dnl.txt"))
+    """DNL of every step (code the step ends on, DNL in LSB) from the levels in each sample's model.params."""
+    files = sorted(Path(folder).glob("*/model.params"))
     if not files:
-        raise DatasheetError(f"{folder} exists but holds no */dnl.txt")
+        raise DatasheetError(f"{folder} exists but holds no */model.params")
     runs = {}
     for path in files:
+        levels = {}
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0] != "level_high":
+                continue
+            try:
+                levels[int(words[1])] = float(words[2])
+            except (IndexError, ValueError):
+                raise DatasheetError(f"{path}: unreadable line {line!r}") from None
+        if sorted(levels) != list(range(256)):
+            raise DatasheetError(f"{path}: a level with search high for every code is needed")
         try:
-            table = np.loadtxt(path, ndmin=2)
-        except ValueError as error:
+            _, steps, _ = dac.linearity([levels[code] for code in range(256)])
+        except measure.MeasureError as error:
             raise DatasheetError(f"{path}: {error}") from None
-        if table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
-            raise DatasheetError(f"{path}: expected two numeric columns, code and DNL")
-        runs[path.parent.name] = table
+        runs[path.parent.name] = np.column_stack([np.arange(1, 256), steps])
     return runs
 
 

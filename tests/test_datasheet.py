@@ -337,10 +337,18 @@ def test_dnl_folder_without_tables_fails(tmp_path):
 def test_dnl_tables_plot(tmp_path):
     folder = tmp_path / "model_dnl" / "tt_wide_0_sample_1"
     folder.mkdir(parents=True)
-    codes = np.arange(1, 256)
-    (folder / "dnl.txt").write_text("".join(f"{code} {0.1 if code != 128 else -0.3}\n" for code in codes))
+    (folder / "model.params").write_text((CASES.parent / "dnl" / "ladder.params").read_text())
     runs = datasheet.read_dnl(tmp_path / "model_dnl")
-    assert datasheet.plot_dnl(runs, tmp_path / "dnl.png") == pytest.approx(0.3)
+    assert datasheet.plot_dnl(runs, tmp_path / "dnl.png") == pytest.approx(0.3, abs=0.01)
+
+
+def test_dnl_levels_missing_a_code_fail(tmp_path):
+    folder = tmp_path / "model_dnl" / "tt_wide_0_sample_1"
+    folder.mkdir(parents=True)
+    text = (CASES.parent / "dnl" / "ladder.params").read_text().replace("level_high 77 ", "level_low 77 ")
+    (folder / "model.params").write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_dnl(tmp_path / "model_dnl")
 
 
 def test_build_fails_on_an_incomplete_run(tmp_path):

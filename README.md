@@ -53,10 +53,14 @@ DAC core (ladder, leg and range switches, their drivers and the I/V amplifier) i
 still simulated from their schematics with estimated wire loads. `doc/design_review.rst` keeps the
 review of the plan and `doc/design_notes.md` the failures met while building it.
 
+The datasheet (`doc/datasheet.md`) gives every row at every corner with its plots. `make datasheet`
+writes it from a CI run's folder.
+
 ## Results
 
 The figures below come from the `signoff run` that `.ci/run` made on a clean clone of commit
-d776e58 with an empty HOME. The DAC core is simulated from Magic's extraction of its layout, with
+e62f4ed with an empty HOME (the rows of release 0.2 printed the same figures in the CI run of
+d776e58, to within 0.05 µV). The DAC core is simulated from Magic's extraction of its layout, with
 the parallel unit devices merged (`make extracted`, design notes), and every other block from its
 schematic. signoff labels every row "on the schematic" because not every block is extracted. The
 typical column is the worst over the row's points at tt, the last column the worst over tt, ss_cold
@@ -85,7 +89,7 @@ typical column is the worst over the row's points at tt, the last column the wor
 | `dips_code` | within 1 LSB of the undipped lock | 1 LSB | 1 LSB at every point | model | met |
 | `dips_time` | at most 10 ms, long window | 14.95 ms (1.82 and 1.98 V, narrow) | 15.20 ms (ff_hot, 1.98 V, narrow) | model | missed, three attempts in the design notes |
 | `model_agreement` | ±2 mV | +0.0004 mV (narrow), +0.006 mV (wide), same codes as the transistors | tt only | model against the transistor lock, core extracted | met |
-| `dnl_narrow` | at most 0.5 LSB (stretch), 20 samples | DNL_FIGURE | tt only | model from transistor levels, core extracted | DNL_STATUS |
+| `dnl_narrow` | at most 0.5 LSB (stretch), 20 samples | 0.386 LSB (sample 19, code 128), 20 samples from 0.038 to 0.386 LSB | tt only | model from transistor levels, core extracted | met (stretch) |
 | `ctrl_failures`, `ctrl_checks` | no failure, at least one check | 0 failures in 205 checks, one listed miss | no corners | model with the RTL controller | met |
 | `reset_unknown` | no unknown output | 0 | no corners | RTL in Icarus | met |
 | `flow_violations`, `flow_antenna` | none | 0 and 0 | no corners | routed controller | met |
@@ -119,10 +123,8 @@ bench sample folder and compares (at tt, narrow, sample 1 and without mismatch):
 | superposition, 9 points | 241 µV (0.22 LSB), 193 µV (0.17 LSB) | 0.149 LSB, 0.116 LSB | 0.122 LSB, 0.117 LSB, both at code 128 |
 | carry steps, 16 points (the bench) | 66 µV (0.06 LSB), 51 µV (0.05 LSB) | 0.016 LSB, 0.012 LSB | 0.049 LSB at code 32, 0.009 LSB at code 128 |
 
-`signoff sim signoff/fanref.toml model_dnl --corner tt -j 2` (DAC core extracted, not a CI run)
-met the row at 0.386 LSB (sample 19, at code 128), with the 20 samples from 0.038 to 0.386 LSB and
-the largest steps always at the carry into bit 5, 6 or 7. It took 5.3 CPU-minutes (311.6 s user and
-4.4 s system, 164 s on two cores), about 16 s a sample.
+In the CI run the bench met the row at 0.386 LSB (sample 19, at code 128), with the 20 samples from
+0.038 to 0.386 LSB and the largest steps always at the carry into bit 5, 6 or 7.
 
 A few more figures from the same run. Vref settles within half an LSB of its frozen value within
 1 ns of `done` and never dips more than 0.008 mV below it, where it used to fall 62 mV (`lock`
@@ -240,39 +242,43 @@ two of them on `rst_n`, whose input delay has no minimum above zero.
 
 ### CI time
 
-That CI run took 18.5 minutes on eight cores, with 122.7 CPU-minutes of user time and 2.4 of
+That CI run took 26.3 minutes on eight cores, with 163.8 CPU-minutes of user time and 3.4 of
 system time (from `/usr/bin/time` around `.ci/run`), against the 200 CPU-minutes that CI's
-120 minutes on a two-core machine allow. Two runs of the circuits of 362fe79 had taken 189 and
-201 CPU-minutes. Three benches were made cheaper without dropping a row, a point or a sample, and
-each kept its figures (design notes):
+120 minutes on a two-core machine allow. These figures move with the host's load. The run before
+it, of the same benches with the lock decks still running to a fixed 1.3 ms, took 227 CPU-minutes,
+with every bench 20 to 80 % slower than in the run before that (171 CPU-minutes without the DNL
+bench). One fixed deck (`dip_edges` at tt, 1.98 V, wide) took 62 s of CPU time right after the slow
+run and 39 s right after this one (design notes). The lock decks now stop 120 µs after `done`.
 
-- `psrr` locks with the lock bench's own deck and sets the code it found on the frozen copy in a
-  second run of an operating point and an AC sweep, so the frozen copy no longer rides the lock
-  transient.
-- The mismatch bench's DAC run predicts the lock code from the nominal code's level and LSB and
-  then measures only the codes next to the bracket, typically three operating points instead of
-  eight.
-- `dip_edges` runs at RELTOL 1e-4 with a 100 ns step instead of 1e-6 and 20 ns. Its twelve figures
-  moved by at most 0.007 µV.
+Release 0.2 brought the run from 412 to 125 CPU-minutes (d776e58): `psrr` locks with the lock
+bench's own deck and runs its frozen copy in a second short run, the mismatch bench's DAC run
+measures only the codes next to the predicted lock code, and `dip_edges` runs at RELTOL 1e-4 with a
+100 ns step. Each kept its figures (design notes).
 
-The table gives each bench's time summed over its runs, from the run folders' file times. Each run
-is one ngspice thread, so these are close to CPU time. The rest of the total goes to the build, the
-tests, the two planted faults of the models configuration (they rerun `lock_tt` and `lock_early`)
-and the DAC core's configuration (DRC, LVS, extraction, `iv_pm` and its fault).
+The table gives each bench's time summed over its runs in that CI run, from the run folders' file
+times. Each run is one ngspice or Icarus process, so these are close to CPU time. The rest of the
+total goes to the build, the tests and the DAC core's configuration (DRC, LVS, extraction, `iv_pm`
+and its fault).
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| `mismatch` | 200 samples | 44.0 min |
-| `lock` | 14 | 30.6 min |
-| `psrr` | 6 | 12.4 min |
-| `vp_sigma` | 300 samples | 10.3 min |
-| `dip_edges` | 12 | 7.6 min |
-| `silent_start` | 50 samples | 5.6 min |
-| `lock_early` | 1 | 2.6 min |
-| `refpath_startup` | 12 | 1.4 min |
+| `mismatch` | 200 samples | 43.8 min |
+| `lock` | 14 | 24.7 min |
+| `model_dips` | 12 | 14.4 min |
+| `vp_sigma` | 300 samples | 13.3 min |
+| `psrr` | 6 | 11.9 min |
+| `dip_edges` | 12 | 7.1 min |
+| `model_dnl` | 20 samples | 5.7 min |
+| `model_agreement` | 2 | 5.5 min |
+| `silent_start` | 50 samples | 4.4 min |
+| `lock_early` | 1 | 2.7 min |
+| `flow` | 1 | 1.5 min |
 | `iv_loop` | 24 | 1.3 min |
-| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 0.8 min |
-| all rows of `signoff/fanref.toml` | | 116.6 min |
+| `refpath_startup` | 12 | 1.1 min |
+| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.0 min |
+| `controller_bench`, `reset_test` | 2 | 0.1 min |
+| all rows of `signoff/fanref.toml` | | 138.5 min |
+| planted faults: bandgap pair's well (`model_dips` again), divider unit (`lock`, 2 runs), short window (`lock_early`) | | 13.1, 3.3 and 0.6 min |
 
 ## Running it
 
@@ -300,6 +306,8 @@ The second runs the tests and the whole sign-off, exactly as CI does:
 | `make tables` | the gm/ID and delay tables of the kit's devices |
 | `make flow` | the controller through the stock OpenROAD flow on sky130_fd_sc_hd, with its slack and violations |
 | `make controller` | the controller bench around the model and the Icarus reset test |
+| `make dips-model` | the model at the points of `make dips`, with the noise draw off and on |
+| `make datasheet` | `doc/datasheet.md` and its plots from the CI run in `build/signoff` |
 
 ## Sign-off
 

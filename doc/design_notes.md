@@ -312,3 +312,14 @@ staircase step (0.05 mV) in 18 of 50 samples. The only change to the comparator'
 mismatch bench's own start-up file, which no longer turns the model check off. tt and ss_cold kept
 every figure. The 3σ span at ff_hot went from
 0.48 to 0.66 mV to 0.50 to 0.64 mV.
+
+**The model benches brought CI back to the budget, and the machine's speed moves the count.** With
+the model, controller and flow benches and the new planted fault, a CI run (f77a68c) took
+171 CPU-minutes, and the next one, with the DNL bench added (9bb0dbd), 227. Every bench was slower
+in the second run by 20 to 80 %, with no other work on the machine. One fixed deck (the
+`dip_edges` run at tt, 1.98 V, wide) took 39 s of CPU time early in the day and 62 s right after
+that run, so the host's own load sets these figures by that much. The lock decks now stop 120 µs
+after `done` instead of at a fixed 1.3 ms (1.9 ms for `lock_early`). Vref has settled by then and the
+lock figures stayed the same to the last printed digit, and the six tt lock runs took 56 to 142 s
+against 85 to 173 s in the CI run of d776e58, on the slower machine. The lock deck also serves `psrr`,
+`model_agreement` and the `lock_tt` fault.
