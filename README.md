@@ -244,7 +244,8 @@ two of them on `rst_n`, whose input delay has no minimum above zero.
 
 That CI run took 26.3 minutes on eight cores, with 163.8 CPU-minutes of user time and 3.4 of
 system time (from `/usr/bin/time` around `.ci/run`), against the 200 CPU-minutes that CI's
-120 minutes on a two-core machine allow. These figures move with the host's load. The run before
+120 minutes on a two-core machine allow. A last run on a clean clone of 0f1afd6, whose benches
+print the same figures to the last digit, took 24.1 minutes and 152.6 CPU-minutes. These figures move with the host's load. The run before
 it, of the same benches with the lock decks still running to a fixed 1.3 ms, took 227 CPU-minutes,
 with every bench 20 to 80 % slower than in the run before that (171 CPU-minutes without the DNL
 bench). One fixed deck (`dip_edges` at tt, 1.98 V, wide) took 62 s of CPU time right after the slow
