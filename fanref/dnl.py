@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import dac, mismatch
-from .measure import MeasureError, false_operating_point
+from .measure import MeasureError, false_operating_point, print_figures
 
 BITS = 8
 CODES = 256
@@ -182,13 +182,14 @@ def check(folder, out, mismatch_on):
         difference = levels - full
         worst = int(np.argmax(np.abs(difference)))
         _, steps, _ = dac.linearity(levels)
+        largest, largest_code = worst_step(levels)
         results |= {
             f"{name}_level_uv": float(difference[worst] * 1e6),
             f"{name}_level_lsb": float(difference[worst] / lsb),
             f"{name}_level_code": worst,
             f"{name}_dnl_error_lsb": float(np.max(np.abs(steps - full_steps))),
-            f"{name}_dnl_lsb": worst_step(levels)[0],
-            f"{name}_dnl_code": worst_step(levels)[1],
+            f"{name}_dnl_lsb": largest,
+            f"{name}_dnl_code": largest_code,
         }
     return results
 
@@ -204,8 +205,7 @@ def main(argv=None):
     except (DnlError, mismatch.MismatchError) as error:
         print(f"dnl check: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(results)
     return 0
 
 

@@ -81,26 +81,34 @@ def figures(text, names):
     return found
 
 
-def run(name, bench, folder):
-    """Compile and simulate one bench in folder, and return its figures and output."""
+def icarus(folder, name, sources, plusargs, error=LogicError):
+    """Compile sources with iverilog into folder, simulate them there with vvp, and return the standard output.
+
+    A compile error, a non-zero exit of vvp or a FATAL or ERROR line raises error.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{name}.vvp"
-    sources = [str(ROOT / source) for source in bench.sources]
 
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0 or not image.exists():
-        raise LogicError(f"iverilog failed on {name}:\n{build.stderr}")
+        raise error(f"iverilog failed on {name}:\n{build.stderr}")
 
-    simulation = subprocess.run(["vvp", "-n", str(image), *bench.plusargs], capture_output=True, text=True, cwd=folder)
+    simulation = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=folder)
     output = simulation.stdout + simulation.stderr
     (folder / f"{name}.log").write_text(output)
     if simulation.returncode != 0:
-        raise LogicError(f"vvp exited with {simulation.returncode} on {name}:\n{output[-2000:]}")
+        raise error(f"the simulation of {name} stopped, vvp exited with {simulation.returncode}:\n{output[-2000:]}")
     if FAILURE.search(output):
-        raise LogicError(f"{name} reported an error:\n{output[-2000:]}")
-    return figures(simulation.stdout, bench.figures), simulation.stdout
+        raise error(f"the simulation of {name} stopped on an error:\n{output[-2000:]}")
+    return simulation.stdout
+
+
+def run(name, bench, folder):
+    """Compile and simulate one bench in folder, and return its figures and output."""
+    stdout = icarus(folder, name, [ROOT / source for source in bench.sources], bench.plusargs)
+    return figures(stdout, bench.figures), stdout
 
 
 def write_nominal():

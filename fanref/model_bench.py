@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -39,7 +38,7 @@ def dac_path(folder, header, netlist, vdd, wide):
     vp = float(mismatch.REFERENCE.findall(output)[0][0])
     order = np.argsort(codes)
     codes, high = codes[order], high[order]
-    nominal_vp, nominal_gain = mismatch.RANGES[wide]
+    nominal_gain = mismatch.RANGES[wide][1]
     if len(codes) >= 2:
         lsb = (high[-1] - high[0]) / (codes[-1] - codes[0])
     else:
@@ -128,19 +127,10 @@ def parameter_text(values, comments=("block runs at this corner (fanref.model_be
 
 def run_model(folder, bench, plusargs):
     """Compile the model with a bench from benches/ and run it; its figures as printed."""
-    folder = Path(folder)
-    image = folder / f"{bench}.vvp"
-    sources = [str(ROOT / "benches" / f"{bench}.sv")] + [str(ROOT / source) for source in MODEL]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], capture_output=True, text=True)
-    if build.returncode != 0:
-        raise ModelError(f"iverilog failed on {bench}: {build.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=folder)
-    output = result.stdout + result.stderr
-    (folder / f"{bench}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^(FATAL|ERROR)", output, re.M):
-        raise ModelError(f"the model stopped in {bench}, see {bench}.log")
+    sources = [ROOT / "benches" / f"{bench}.sv"] + [ROOT / source for source in MODEL]
+    stdout = logic.icarus(folder, bench, sources, plusargs, ModelError)
     figures = {}
-    for name, value in FIGURE.findall(result.stdout):
+    for name, value in FIGURE.findall(stdout):
         try:
             figures[name] = float(value)
         except ValueError:

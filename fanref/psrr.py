@@ -20,9 +20,10 @@ LOCK_DECK = Path("benches/lock.sp")
 FROZEN_DECK = Path("benches/psrr_frozen.sp")
 
 
-def figures(folder):
+def figures(folder, locked=None):
     folder = Path(folder)
-    locked = lock.figures(folder / "lock.raw")
+    if locked is None:
+        locked = lock.figures(folder / "lock.raw")
     if not locked["locked"]:
         return locked
     plot = rawfile.read_plot(folder / "psrr.raw", "AC")
@@ -55,7 +56,7 @@ def bench(folder, header, netlist, root):
     if not locked["locked"]:
         return locked
     decks.run(FROZEN_DECK, folder, header, netlist, root, {"code": locked["code"]})
-    return figures(folder)
+    return figures(folder, locked)
 
 
 def main():
