@@ -21,9 +21,9 @@ cwire_below below vss 10f
 * enters an analog block through that block's own driver on vdd.
 abridge_in [clk rst_n wide long_win below] [clk_d rst_n_d wide_d long_win_d below_d] fanref_input_cell
 actrl [clk_d rst_n_d wide_d long_win_d below_d]
-+ [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d search_d guard_d wide_q_d done_d clip_d] fanref_ctrl_cosim
-abridge_out [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d search_d guard_d wide_q_d done_d clip_d]
-+ [code7 code6 code5 code4 code3 code2 code1 code0 search guard wide_q done clip] fanref_output_cell
++ [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d search_d settling_d guard_d wide_q_d done_d clip_d] fanref_ctrl_cosim
+abridge_out [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d search_d settling_d guard_d wide_q_d done_d clip_d]
++ [code7 code6 code5 code4 code3 code2 code1 code0 search settling guard wide_q done clip] fanref_output_cell
 
 .model fanref_input_cell adc_bridge (in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=150p fall_delay=150p)
 .model fanref_output_cell dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f

@@ -2,10 +2,15 @@
 // After reset it samples the range and window pins, waits 16 clocks for the
 // references to settle, then steps the DAC code up by one on every clock where
 // the comparator reports the DAC below VDD/2. Once the code has stepped, a run
-// of quiet clocks as long as the window (32 or 2048) ends the search, with the
-// comparator's guard raised while the window runs; a part that never steps
-// ends after 2048 quiet clocks at code 0.
-module fanref_ctrl (
+// of quiet clocks as long as the window (32 or 2048) ends the search. The
+// comparator's guard is raised once a step is GUARD_DELAY quiet clocks old, so
+// a climb that noise stopped one strobe short still steps early in the window.
+// A part that never steps ends after 2048 quiet clocks at code 0. `settling`
+// is high through the wait, while the reference filter is bypassed.
+module fanref_ctrl #(
+    parameter int GUARD_DELAY_SHORT = 16,
+    parameter int GUARD_DELAY_LONG = 64
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       wide,
@@ -13,6 +18,7 @@ module fanref_ctrl (
     input  logic       below,
     output logic [7:0] code,
     output logic       search,
+    output logic       settling,
     output logic       guard,
     output logic       wide_q,
     output logic       done,
@@ -37,6 +43,7 @@ module fanref_ctrl (
   logic [10:0] quiet_count;
   logic        window_full;
   logic        can_step;
+  logic        guard_due;
 
   // Until the first step the window is the long one, so a reset released
   // while the supply is still low waits for it instead of locking at code 0.
@@ -44,11 +51,15 @@ module fanref_ctrl (
                                             : (quiet_count == 11'(SHORT_WINDOW - 1));
   assign can_step = below && code != 8'hff;
 
+  // guard delay
+  assign guard_due = stepped && quiet_count >= 11'(long_q ? GUARD_DELAY_LONG : GUARD_DELAY_SHORT);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= SAMPLE;
       code         <= '0;
       search       <= 1'b1;
+      settling     <= 1'b1;
       guard        <= 1'b0;
       wide_q       <= 1'b0;
       long_q       <= 1'b0;
@@ -68,8 +79,12 @@ module fanref_ctrl (
         end
 
         SETTLE: begin
-          if (settle_count == 0) state <= SEARCH;
-          else settle_count <= settle_count - 1'b1;
+          if (settle_count == 0) begin
+            state    <= SEARCH;
+            settling <= 1'b0;
+          end else begin
+            settle_count <= settle_count - 1'b1;
+          end
         end
 
         SEARCH: begin
@@ -88,7 +103,7 @@ module fanref_ctrl (
             clip   <= below && code == 8'hff;
           end else begin
             quiet_count <= quiet_count + 1'b1;
-            guard       <= stepped;
+            guard       <= guard_due;
           end
         end
 

@@ -1,11 +1,12 @@
 // d_cosim wrapper: one input and one output vector, because vlnggen reorders ports
 module fanref_ctrl_cosim (
     input  wire [4:0]  in,
-    output wire [12:0] out
+    output wire [13:0] out
 );
 
   wire [7:0] code;
   wire       search;
+  wire       settling;
   wire       guard;
   wire       wide_q;
   wire       done;
@@ -19,12 +20,13 @@ module fanref_ctrl_cosim (
       .below   (in[0]),
       .code    (code),
       .search  (search),
+      .settling(settling),
       .guard   (guard),
       .wide_q  (wide_q),
       .done    (done),
       .clip    (clip)
   );
 
-  assign out = {code, search, guard, wide_q, done, clip};
+  assign out = {code, search, settling, guard, wide_q, done, clip};
 
 endmodule

@@ -44,7 +44,9 @@ module controller_bench;
   bit    tracking = 0;
   int    cycle;
   int    first_step, last_step, done_cycle, steps;
-  int    guard_errors, guard_clocks, code_falls, frozen_errors, search_errors;
+  int    guard_delay;
+  real   last_step_time;
+  int    guard_errors, guard_clocks, code_falls, frozen_errors, search_errors, settling_errors;
   bit    toggling = 0;
   logic [7:0] previous_code;
   real   vdd_at_first_step;
@@ -60,13 +62,19 @@ module controller_bench;
           vdd_at_first_step = vdd;
         end
         last_step = cycle;
+        last_step_time = model.now();
         steps++;
       end
 
-      // guard high exactly on the quiet clocks of the search after the first step
-      if (guard !== (done_cycle < 0 && !done && code == previous_code && first_step >= 0 && first_step < cycle))
+      // guard high exactly on the quiet clocks of the search after the first step,
+      // from the (guard_delay + 1)th quiet clock after the latest step on
+      if (guard !== (done_cycle < 0 && !done && code == previous_code && first_step >= 0 &&
+                     cycle - last_step > guard_delay))
         guard_errors++;
       if (guard === 1'b1) guard_clocks++;
+
+      // filter bypass through the wait only
+      if (model.ctrl.settling !== (cycle < SETTLE_CLOCKS)) settling_errors++;
 
       if (done === 1'b1 && done_cycle < 0) done_cycle = cycle;
       if (done_cycle >= 0 && (code != previous_code || done !== 1'b1)) frozen_errors++;
@@ -78,8 +86,12 @@ module controller_bench;
   // Listed misses fail for a known reason and are counted apart. direct_21 holds the
   // first reset contract, 19.5 mV/ms narrow, which left out the guard: once the guard is
   // up, each step of a slow ramp needs VDD/2 to rise one LSB plus the guard in 32 clocks.
+  // track_21 kept up before the guard delay, because a step that came with the guard up
+  // left the next one only an LSB to find. With the delay a step comes early in the
+  // window, with the guard still low, and the next one needs the LSB plus the guard.
   function automatic bit listed(input string name);
-    return name == "direct_21.done" || name == "direct_21.code";
+    return name == "direct_21.done" || name == "direct_21.code" ||
+           name == "track_21.done" || name == "track_21.code";
   endfunction
 
   task automatic check(input string name, input bit passed, input string detail);
@@ -127,6 +139,7 @@ module controller_bench;
     model.set_dips(0.0, 1.0, 0.0, 0.0, 0.0);
     wide = wide_pin;
     long_win = long_pin;
+    guard_delay = long_pin ? model.ctrl.GUARD_DELAY_LONG : model.ctrl.GUARD_DELAY_SHORT;
     model.restart();
   endtask
 
@@ -141,6 +154,7 @@ module controller_bench;
     code_falls = 0;
     frozen_errors = 0;
     search_errors = 0;
+    settling_errors = 0;
     previous_code = code;
     vdd_at_first_step = 0.0;
     tracking = 1;
@@ -163,6 +177,7 @@ module controller_bench;
     check_value({name, ".clip"}, clip, expected_clip);
     check_value({name, ".wide_q"}, model.wide_q, wide_pin);
     check_value({name, ".guard"}, guard_errors, 0);
+    check_value({name, ".settling"}, settling_errors, 0);
     check_value({name, ".frozen"}, frozen_errors + code_falls + search_errors, 0);
   endtask
 
@@ -179,18 +194,20 @@ module controller_bench;
     check_search(name, expected, long_pin ? LONG_WINDOW : SHORT_WINDOW, 1'b0, wide_pin);
     check_value({name, ".first_step"}, first_step, SETTLE_CLOCKS + 1);
     check_value({name, ".steps"}, steps, expected);
-    check_value({name, ".guard_clocks"}, guard_clocks, (long_pin ? LONG_WINDOW : SHORT_WINDOW) - 1);
+    check_value({name, ".guard_clocks"}, guard_clocks, (long_pin ? LONG_WINDOW : SHORT_WINDOW) - 1 - guard_delay);
   endtask
 
   // Search on a rising supply, short window. With the 32-clock window a step must follow
-  // within 114.3 us, and after the first quiet clock the guard is up, so VDD/2 must rise
-  // one LSB plus the guard in that time. With the nominal 0.5 mV guard that is 28.3 mV/ms
-  // of supply (narrow) and 42.9 mV/ms (wide); the contract takes the guard's 1.0 mV bound,
-  // 37 and 52 mV/ms.
+  // within 114.3 us. The guard is low for the first 16 quiet clocks, where a step needs
+  // VDD/2 to rise one LSB, and up for the rest, so VDD/2 must rise one LSB plus the guard
+  // in the whole window. With the nominal 0.5 mV guard that is 28.3 mV/ms of supply
+  // (narrow) and 42.9 mV/ms (wide); the contract takes the guard's 1.0 mV bound, 37 and
+  // 52 mV/ms, which the bound cases run with the guard set there.
   task automatic ramp(input string name, input bit wide_pin, input real start, input real knee, input real rate,
-                      input bit keeps_up);
+                      input bit keeps_up, input real guard = 0.0);
     int ramp_end, expected;
     reset_for(wide_pin, 1'b0);
+    if (guard > 0.0) model.guard_trip = model.trip - guard;
     model.set_supply(start);
     if (knee > start) model.add_supply_point((knee - start) / 40.0, knee);
     else knee = start;
@@ -213,6 +230,49 @@ module controller_bench;
     check_value({name, ".frozen"}, frozen_errors + code_falls + search_errors, 0);
   endtask
 
+  // A 200 mV dip falls just after the first quiet clock and has risen again inside
+  // quiet clock guard_delay + extra, so the strobe after the rising edge sees the guard
+  // low (extra 0) or up (extra 1). The lock code's level lies well above VDD/2, so the
+  // edge must not step the code either way.
+  bit  watching = 0;
+  real rise_end;
+  int  guard_at_rise;
+
+  always @(negedge clk)
+    if (watching && model.now() > rise_end) begin
+      guard_at_rise = guard;
+      watching = 0;
+    end
+
+  task automatic dip_after_climb(input string name, input int extra);
+    int  expected, step_clock;
+    real step_time, fall_start, clock;
+    clock = PERIOD * 1e-9;
+
+    // undipped search for the time of the last step
+    reset_for(1'b0, 1'b1);
+    model.set_supply(1.98);
+    expected = lock_code(1.98);
+    release_reset();
+    run_to_done(4000);
+    step_clock = last_step;
+    step_time = last_step_time;
+
+    reset_for(1'b0, 1'b1);
+    model.set_supply(1.98);
+    fall_start = step_time + 1.1 * clock;
+    rise_end = step_time + (guard_delay + extra) * clock + 0.1 * clock;
+    model.set_dips(0.2, 1.0, rise_end - fall_start, 5e-6, fall_start);
+    guard_at_rise = -1;
+    watching = 1;
+    release_reset();
+    run_to_done(4000);
+    watching = 0;
+    check_search(name, expected, LONG_WINDOW, 1'b0, 1'b0);
+    check_value({name, ".last_step"}, last_step, step_clock);
+    check_value({name, ".guard_at_rise"}, guard_at_rise, extra > 0);
+  endtask
+
   task automatic toggled_pins(input string name, input bit wide_pin, input bit long_pin);
     int expected;
     reset_for(wide_pin, long_pin);
@@ -227,8 +287,10 @@ module controller_bench;
 
   // outputs at their reset values
   task automatic check_reset_outputs(input string name);
-    check(name, code === 8'd0 && search === 1'b1 && guard === 1'b0 && model.wide_q === 1'b0 && done === 1'b0 && clip === 1'b0,
-          $sformatf("code %0d search %b guard %b wide_q %b done %b clip %b", code, search, guard, model.wide_q, done, clip));
+    check(name, code === 8'd0 && search === 1'b1 && model.ctrl.settling === 1'b1 && guard === 1'b0 &&
+                model.wide_q === 1'b0 && done === 1'b0 && clip === 1'b0,
+          $sformatf("code %0d search %b settling %b guard %b wide_q %b done %b clip %b", code, search,
+                    model.ctrl.settling, guard, model.wide_q, done, clip));
   endtask
 
   // Pins toggle on every clock once sampled.
@@ -300,19 +362,30 @@ module controller_bench;
     ramp("wide_direct_46", 1'b1, 1.50, 0.0, 46.0, 1'b1);
     ramp("wide_direct_52", 1'b1, 1.50, 0.0, 52.0, 1'b1);
 
+    // the reset contract at the guard's 1.0 mV bound, on both sides
+    ramp("bound_direct_33", 1'b0, 1.50, 0.0, 33.0, 1'b0, 1.0e-3);
+    ramp("bound_direct_37", 1'b0, 1.50, 0.0, 37.0, 1'b1, 1.0e-3);
+    ramp("bound_wide_direct_47", 1'b1, 1.50, 0.0, 47.0, 1'b0, 1.0e-3);
+    ramp("bound_wide_direct_52", 1'b1, 1.50, 0.0, 52.0, 1'b1, 1.0e-3);
+
+    // short dips whose rising edge ends guard_delay and guard_delay + 1 quiet clocks
+    // after the last climb step, long window
+    dip_after_climb("dip_rise_at_delay", 0);
+    dip_after_climb("dip_rise_after_delay", 1);
+
     // saturation: VDD/2 above the top level of the range
     reset_for(1'b0, 1'b0);
     model.set_supply(2.20);
     release_reset();
     run_to_done(4000);
     check_search("saturate_narrow", 255, SHORT_WINDOW, 1'b1, 1'b0);
-    check_value("saturate_narrow.guard_clocks", guard_clocks, SHORT_WINDOW - 1);
+    check_value("saturate_narrow.guard_clocks", guard_clocks, SHORT_WINDOW - 1 - guard_delay);
     reset_for(1'b1, 1'b1);
     model.set_supply(2.40);
     release_reset();
     run_to_done(4000);
     check_search("saturate_wide_long", 255, LONG_WINDOW, 1'b1, 1'b1);
-    check_value("saturate_wide_long.guard_clocks", guard_clocks, LONG_WINDOW - 1);
+    check_value("saturate_wide_long.guard_clocks", guard_clocks, LONG_WINDOW - 1 - guard_delay);
 
     // pins toggled on every clock after release leave range and window as sampled
     toggled_pins("pins_narrow_short", 1'b0, 1'b0);

@@ -11,7 +11,7 @@ module reset_test;
   logic       long_win = 1'b0;
   logic       below = 1'bx;
   logic [7:0] code;
-  logic       search, guard, wide_q, done, clip;
+  logic       search, settling, guard, wide_q, done, clip;
 
   fanref_ctrl ctrl (
       .clk     (clk),
@@ -21,6 +21,7 @@ module reset_test;
       .below   (below),
       .code    (code),
       .search  (search),
+      .settling(settling),
       .guard   (guard),
       .wide_q  (wide_q),
       .done    (done),
@@ -41,16 +42,16 @@ module reset_test;
   end
 
   task automatic check_outputs(input string name);
-    logic [12:0] outputs;
+    logic [13:0] outputs;
     int count;
-    outputs = {code, search, guard, wide_q, done, clip};
+    outputs = {code, search, settling, guard, wide_q, done, clip};
     count = 0;
-    for (int bit_index = 0; bit_index < 13; bit_index++)
+    for (int bit_index = 0; bit_index < 14; bit_index++)
       if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) count++;
     unknown += count;
     checkpoints++;
-    $display("checked %s: %0d unknown of 13 output bits (code %b search %b guard %b wide_q %b done %b clip %b)",
-             name, count, code, search, guard, wide_q, done, clip);
+    $display("checked %s: %0d unknown of 14 output bits (code %b search %b settling %b guard %b wide_q %b done %b clip %b)",
+             name, count, code, search, settling, guard, wide_q, done, clip);
   endtask
 
   // Release at a falling edge and check after the first rising one.
@@ -94,13 +95,13 @@ module reset_test;
     reset_and_check("mid_search_below_unknown");
     release_and_check("mid_search_below_unknown.first_clock");
 
-    // in the quiet window, long window
+    // in the quiet window; long_win rises after the release, so the short window runs
     toggling = 1;
     long_win = 1'b1;
     repeat (25) @(posedge clk);
     toggling = 0;
     below = 1'b0;
-    repeat (10) @(posedge clk);
+    repeat (ctrl.GUARD_DELAY_SHORT + 2) @(posedge clk);
     if (guard !== 1'b1) $fatal(1, "reset_test: the guard is not up in the quiet window");
     reset_and_check("quiet_window");
     release_and_check("quiet_window.first_clock");
