@@ -38,11 +38,11 @@ XR1 first_div div_foot vss sky130_fd_pr__res_high_po w=0.69 l=530 $ 250 k, 0.5 V
 XR2 first_ref ref_foot vss sky130_fd_pr__res_high_po w=0.69 l=530 $ 250 k, 0.5 V drop
 
 * guard
-* While guard is high XM53 opens and XR5 adds 1.1 % to the vdiv side's load. Referred to the input
-* that is 1.1 % of Id/gm of the pair, which weak inversion holds at 50 to 59 mV over corners.
-XR5 div_foot vss vss sky130_fd_pr__res_high_po w=0.69 l=4.5 $ 2.8 k for 0.52 mV
-XR6 ref_foot vss vss sky130_fd_pr__res_high_po w=0.69 l=4.5 $ matches XR5
-XM53 div_foot guard_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 200 ohm, 7 % of XR5
+* While guard is high XM53 opens and XR5 adds 1.4 % to the vdiv side's load. Referred to the input
+* that is 1.4 % of Id/gm of the pair, which weak inversion holds at 50 to 59 mV over corners.
+XR5 div_foot vss vss sky130_fd_pr__res_high_po w=0.69 l=5.6 $ 3.5 k for 0.65 mV, so 3 sigma low stays above 0.45 mV
+XR6 ref_foot vss vss sky130_fd_pr__res_high_po w=0.69 l=5.6 $ matches XR5
+XM53 div_foot guard_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 200 ohm, 6 % of XR5
 XM54 ref_foot vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches XM53
 
 * second stage, 4 uA
