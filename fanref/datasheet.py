@@ -77,6 +77,7 @@ NETLIST = {
     "refpath_start": CORE,
     "silent_below": CORE,
     "dip_edges": CORE,
+    "lock_noisy": "model",
 }
 ANALOG_NETLIST = "extracted layout"
 

@@ -20,7 +20,9 @@ NOMINAL = {
     "tau_div": 1.3e-6,
     "trip": 0.2e-3,
     "guard_trip": -0.3e-3,
-    "sigma": 49e-6,
+    # one process with its pole at 1 MHz, so every decision draws afresh
+    "noise_sigma": {0: 49e-6},
+    "noise_pole": {0: 1e6},
 }
 
 FIGURE = re.compile(r"^(\w+) = (.*)$", re.M)
@@ -61,7 +63,10 @@ def nominal_params(wide):
     vp, gain = RANGES[wide]
     values = {"vp": vp, "gain": gain, **NOMINAL}
     lines = ["# nominal design values for the controller bench, not block runs (fanref.logic.nominal_params)\n"]
-    return "".join(lines + [f"{name} 0 {value!r}\n" for name, value in values.items()])
+    for name, value in values.items():
+        entries = value.items() if isinstance(value, dict) else [(0, value)]
+        lines += [f"{name} {index} {entry!r}\n" for index, entry in entries]
+    return "".join(lines)
 
 
 def figures(text, names):

@@ -24,6 +24,11 @@ EDGE_SIZE = 0.2
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
+# The guard's 3-sigma low (mV, wide range) at each corner, from the mismatch bench's guard_mv
+# samples. Benches share no results, so model_dips takes these recorded figures for its
+# second sweep, and they must be renewed whenever the comparator changes.
+GUARD_LOW_MV = {"tt": 0.585, "ss_cold": 0.0, "ff_hot": 0.0}
+
 
 class ModelError(Exception):
     pass
@@ -89,7 +94,8 @@ def parameters(folder, header, netlist, vdd, wide, edges):
     comparator = path["comparator"]
     code = path["low_code"]
     ratio = comparator["vdiv"] / vdd
-    noise_figures = noise.decision_noise(folder, header, netlist, ROOT, vdd, wide, code)
+    estimate = noise.decision_noise(folder, header, netlist, ROOT, vdd, wide)
+    noise.write_spectrum(Path(folder) / "decision_noise.txt", estimate.frequency, estimate.referred)
     tau_div = settling.divider_time_constant(folder, header, netlist, ROOT, vdd, wide, code)
     tau_dac = settling.dac_time_constant(folder, header, netlist, ROOT, vdd, wide, code)
     values = {
@@ -104,12 +110,21 @@ def parameters(folder, header, netlist, vdd, wide, edges):
         "tau_div": tau_div,
         "trip": comparator["trip"],
         "guard_trip": comparator["guard_trip"],
-        "sigma": noise_figures["sigma_v"],
+        **noise.model_values(estimate.frequency, estimate.referred),
     }
     if edges:
         values |= {"edge_step": EDGE_STEP, "edge_size": EDGE_SIZE}
         values |= edge_tables(folder, header, netlist, ratio, tau_div, vdd, wide, code)
-    return values, noise_figures
+    return values, noise_printout(estimate.figures)
+
+
+def noise_printout(figures):
+    """The noise estimate's parts beside a model bench's own figures."""
+    return {
+        "noise_estimate_uv": figures["total_uv"],
+        "noise_flicker_uv": figures["flicker_uv"],
+        "noise_white_uv": figures["white_uv"],
+    }
 
 
 def parameter_text(values, comments=("block runs at this corner (fanref.model_bench)",)):
@@ -145,15 +160,46 @@ def _needed(figures, names):
     return figures
 
 
-def model_dips(folder, header, netlist, vdd, wide):
+def guard_low(corner):
+    """The guard's 3-sigma low at a corner in V, from GUARD_LOW_MV."""
+    if corner not in GUARD_LOW_MV:
+        raise ModelError(f"no 3-sigma low guard is recorded for corner {corner}")
+    return GUARD_LOW_MV[corner] * 1e-3
+
+
+def model_dips(folder, header, netlist, vdd, wide, corner):
     values, noise_figures = parameters(folder, header, netlist, vdd, wide, edges=True)
     (Path(folder) / "model.params").write_text(parameter_text(values))
-    figures = run_model(folder, "model_dips", ["+params=model.params", f"+vdd={vdd}", f"+wide={wide}", "+trace=trace.txt"])
-    _needed(figures, ["code_error_lsb", "lock_time_ms", "not_done", "runs"])
-    return {**figures, "noise_estimate_uv": noise_figures["sigma_v"] * 1e6}
+    names = ["code_error_lsb", "lock_time_ms", "not_done", "runs", "guard_used_mv"]
+    common = ["+params=model.params", f"+vdd={vdd}", f"+wide={wide}"]
+    own = _needed(run_model(folder, "model_dips", common + ["+trace=trace.txt"]), names)
+    low = _needed(run_model(Path(folder) / "guard_low", "model_dips",
+                            [f"+params={Path(folder).resolve() / 'model.params'}", *common[1:],
+                             f"+guard_mv={guard_low(corner) * 1e3}"]), names)
+    return {
+        "code_error_lsb": max(own["code_error_lsb"], low["code_error_lsb"]),
+        "lock_time_ms": max(own["lock_time_ms"], low["lock_time_ms"]),
+        "not_done": own["not_done"] + low["not_done"],
+        "runs": own["runs"] + low["runs"],
+        "guard_mv": own["guard_used_mv"],
+        "own_guard_code_error_lsb": own["code_error_lsb"],
+        "own_guard_lock_time_ms": own["lock_time_ms"],
+        "low_guard_mv": low["guard_used_mv"],
+        "low_guard_code_error_lsb": low["code_error_lsb"],
+        "low_guard_lock_time_ms": low["lock_time_ms"],
+        **noise_figures,
+    }
 
 
-def model_agreement(folder, header, netlist, vdd, wide):
+def model_lock(folder, header, netlist, vdd, wide, corner):
+    values, noise_figures = parameters(folder, header, netlist, vdd, wide, edges=False)
+    (Path(folder) / "model.params").write_text(parameter_text(values))
+    figures = run_model(folder, "model_lock", ["+params=model.params", f"+vdd={vdd}", f"+wide={wide}"])
+    _needed(figures, ["lock_noisy_mv", "lock_noisy_mean_mv", "lowest_code", "highest_code"])
+    return {**figures, **noise_figures}
+
+
+def model_agreement(folder, header, netlist, vdd, wide, corner):
     values, noise_figures = parameters(folder, header, netlist, vdd, wide, edges=False)
     (Path(folder) / "model.params").write_text(parameter_text(values))
     figures = run_model(folder, "model_agreement", ["+params=model.params", f"+vdd={vdd}", f"+wide={wide}"])
@@ -171,7 +217,7 @@ def model_agreement(folder, header, netlist, vdd, wide):
         "transistor_code": int(locked["code"]),
         "step_margin_mv": figures["step_margin_mv"],
         "stop_margin_mv": figures["stop_margin_mv"],
-        "noise_estimate_uv": noise_figures["sigma_v"] * 1e6,
+        **noise_figures,
     }
 
 
@@ -194,7 +240,7 @@ DNL_COMMENTS = (
 )
 
 
-def model_dnl(folder, header, netlist, vdd, wide):
+def model_dnl(folder, header, netlist, vdd, wide, corner):
     codes = dnl.carry_codes()
     measured, vp = dnl.run_levels(folder, header, netlist, vdd, wide, codes)
     levels = dnl.carry_levels(dict(zip(codes, measured.tolist())))
@@ -215,7 +261,7 @@ def model_dnl(folder, header, netlist, vdd, wide):
     }
 
 
-BENCHES = {"model_dips": model_dips, "model_agreement": model_agreement, "model_dnl": model_dnl}
+BENCHES = {"model_dips": model_dips, "model_agreement": model_agreement, "model_dnl": model_dnl, "model_lock": model_lock}
 
 
 def main(argv=None):
@@ -226,7 +272,8 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     wide = int(round(float(os.environ["SIGNOFF_WIDE"])))
     try:
-        results = BENCHES[args.bench](folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, wide)
+        results = BENCHES[args.bench](folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, wide,
+                                      os.environ.get("SIGNOFF_CORNER", ""))
     except (ModelError, dnl.DnlError, decks.DeckError, mismatch.MismatchError, measure.MeasureError,
             noise.NoiseError, settling.SettlingError, rawfile.RawFileError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)

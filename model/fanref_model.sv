@@ -2,7 +2,7 @@
 // The analog path is evaluated at the events that matter to the search: a code
 // or search change starts Vref's first-order settling toward the DAC level, and
 // every falling clock edge strobes the comparator on Vref - vdiv, with the supply
-// edges' transistor responses, the guard and a Gaussian noise draw. The block
+// edges' transistor responses, the guard and the decision noise. The block
 // figures come from a parameter file that the model benches write from block runs
 // at the same corner (load_params), and the controller is rtl/fanref_ctrl.sv.
 `timescale 1ns / 1ps
@@ -25,6 +25,8 @@ module fanref_model (
 
   localparam int MAX_POINTS = 16;
   localparam int MAX_TABLE = 1024;
+  localparam int MAX_PROCESSES = 12;
+  localparam real PI = 3.14159265358979;
 
   // block parameters
   real vp;                          // buffer output, V
@@ -39,7 +41,11 @@ module fanref_model (
   real tau_div;                     // divider lag, s
   real trip;                        // Vref - vdiv at the flip, guard low and high, V
   real guard_trip;
-  real sigma;                       // noise per decision, V rms
+  real noise_sigma[0:MAX_PROCESSES-1];  // decision noise: rms (V) and pole (Hz) of one process a decade
+  real noise_pole[0:MAX_PROCESSES-1];
+  bit  has_sigma[0:MAX_PROCESSES-1];
+  bit  has_pole[0:MAX_PROCESSES-1];
+  int  noise_processes;
   real vdd_ready;                   // below this the ready signal holds not below (design value)
   real edge_step;                   // edge tables: sample spacing (s) and edge size (V)
   real edge_size;
@@ -57,6 +63,8 @@ module fanref_model (
   real margin;                      // added to vdiv, to sweep the lock margin
   bit  noise_on;
   int  seed;
+  real noise_state[0:MAX_PROCESSES-1];
+  real noise_time;                  // time of the last draw, negative before the first
   real origin;                      // time of the last restart, s
 
   // settling state
@@ -182,6 +190,29 @@ module fanref_model (
     settle_start = now();
   end
 
+  // Decision noise: a sum of first-order processes, each advanced from the last draw by
+  //   x = a x + sigma sqrt(1 - a^2) n,  a = exp(-2 pi pole dt),  n ~ N(0, 1)
+  // and drawn from its stationary spread at the first strobe after a restart.
+  function automatic real normal_draw();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  function automatic real noise_draw(real t);
+    real decay, sum;
+    sum = 0.0;
+    for (int k = 0; k < noise_processes; k++) begin
+      if (noise_time < 0.0) begin
+        noise_state[k] = noise_sigma[k] * normal_draw();
+      end else begin
+        decay = $exp(-2.0 * PI * noise_pole[k] * (t - noise_time));
+        noise_state[k] = decay * noise_state[k] + noise_sigma[k] * $sqrt(1.0 - decay * decay) * normal_draw();
+      end
+      sum += noise_state[k];
+    end
+    noise_time = t;
+    return sum;
+  endfunction
+
   // comparator, strobed on the falling clock edge
   always @(negedge clk) begin
     real t, difference, threshold;
@@ -190,7 +221,7 @@ module fanref_model (
     vdiv = vdiv_at(t);
     vref = vref_at(t);
     difference = vref - vdiv;
-    if (noise_on) difference += sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    if (noise_on) difference += noise_draw(t);
     threshold = guard ? guard_trip : trip;
     decision_margin = difference - threshold;
     below_q <= search && vdd >= vdd_ready && difference < threshold;
@@ -202,6 +233,7 @@ module fanref_model (
     settle_to = dac_level(0, 1'b1);
     settle_from = settle_to;
     settle_start = 0.0;
+    noise_time = -1.0;
     below_q = 1'b0;
   endtask
 
@@ -228,6 +260,7 @@ module fanref_model (
   task automatic set_noise(input bit on, input int draw_seed);
     noise_on = on;
     seed = draw_seed;
+    noise_time = -1.0;
   endtask
 
   // Parameter file: one "name index value" line each, index 0 for a single value; # starts a comment line.
@@ -242,8 +275,12 @@ module fanref_model (
       has_high[index] = 0;
       has_low[index] = 0;
     end
+    for (index = 0; index < MAX_PROCESSES; index++) begin
+      has_sigma[index] = 0;
+      has_pole[index] = 0;
+    end
     vp = -1; gain = -1; tau_dac = -1; delay_dac = -1; ratio = -1; tau_div = -1; trip = -1e9; guard_trip = -1e9;
-    sigma = -1; edge_step = -1; edge_size = -1; edge_points = 0;
+    noise_processes = 0; edge_step = -1; edge_size = -1; edge_points = 0;
     while ($fgets(line, file)) begin
       if (line[0] == "#" || line[0] == "\n") continue;
       count = $sscanf(line, "%s %d %f", name, index, value);
@@ -260,7 +297,12 @@ module fanref_model (
         "tau_div": tau_div = value;
         "trip": trip = value;
         "guard_trip": guard_trip = value;
-        "sigma": sigma = value;
+        "noise_sigma", "noise_pole": begin
+          if (index >= MAX_PROCESSES) $fatal(1, "model: noise process %0d beyond the model's %0d in %s", index, MAX_PROCESSES, path);
+          if (name == "noise_sigma") begin noise_sigma[index] = value; has_sigma[index] = 1; end
+          else begin noise_pole[index] = value; has_pole[index] = 1; end
+          if (index + 1 > noise_processes) noise_processes = index + 1;
+        end
         "vdd_ready": vdd_ready = value;
         "edge_step": edge_step = value;
         "edge_size": edge_size = value;
@@ -273,7 +315,9 @@ module fanref_model (
     end
     $fclose(file);
     missing = (vp <= 0) + (gain <= 0) + (tau_dac <= 0) + (delay_dac < 0) + (ratio <= 0) + (tau_div < 0) + (trip < -1.0)
-            + (guard_trip < -1.0) + (sigma < 0);
+            + (guard_trip < -1.0) + (noise_processes == 0);
+    for (index = 0; index < noise_processes; index++)
+      missing += !has_sigma[index] || !has_pole[index] || noise_sigma[index] < 0.0 || noise_pole[index] <= 0.0;
     if (missing) $fatal(1, "model: %0d parameters missing from %s", missing, path);
     if (edge_points > 0 && (edge_step <= 0 || edge_size <= 0)) $fatal(1, "model: edge tables without their step or size");
   endtask
@@ -286,6 +330,8 @@ module fanref_model (
     margin = 0.0;
     noise_on = 0;
     seed = 1;
+    noise_time = -1.0;
+    noise_processes = 0;
     origin = 0.0;
     edge_points = 0;
     vdd_ready = 1.45;

@@ -1,4 +1,4 @@
-"""Writes the test rawfiles in this folder: the RC divider and the RC noise from ngspice, and broken copies."""
+"""Writes the test rawfiles in this folder: the RC divider, the RC noise and the noise parts from ngspice, and broken copies."""
 
 import subprocess
 from pathlib import Path
@@ -19,6 +19,8 @@ def main():
     subprocess.run(["ngspice", "-b", "rc_noise.sp"], cwd=HERE, check=True, capture_output=True)
     noise = (HERE / "rc_noise.raw").read_bytes()
     (HERE / "rc_noise_cut_off.raw").write_bytes(noise[: len(noise) // 2])
+
+    subprocess.run(["ngspice", "-b", "noise_parts.sp"], cwd=HERE, check=True, capture_output=True)
 
 
 if __name__ == "__main__":
