@@ -1,4 +1,4 @@
-// Share of model searches done within 10 ms under dips, over seeded dip phases and lock margins
+// Share of model searches done in_time 10 ms under dips, over seeded dip phases and lock margins
 `timescale 1ns / 1ps
 
 module model_share;
@@ -66,8 +66,8 @@ module model_share;
   endtask
 
   initial begin
-    int  inside, final_code, clean_code, draw, phase_seed;
-    real lsb, margin, first_dip, lock_ms, clean_ms, climb_end, unused;
+    int  in_time, final_code, clean_code, draw, phase_seed;
+    real lsb, margin, first_dip, lock_ms, clean_ms, climb_end, unused, share;
     bit  finished;
 
     if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=<parameter file>");
@@ -80,8 +80,7 @@ module model_share;
     if ($value$plusargs("guard_mv=%f", guard_mv)) model.guard_trip = model.trip - guard_mv * 1e-3;
     lsb = model.vp * model.gain / 256.0;
 
-    inside = 0;
-    stepped_late = 0;
+    in_time = 0;
     phase_seed = seed;
     for (int run = 0; run < searches; run++) begin
       draw = seed * 100003 + run;
@@ -93,14 +92,16 @@ module model_share;
         first_dip = RELEASE + ($dist_uniform(phase_seed, 0, 999999) / 1.0e6) / 217.0;
       end
       search_once(margin, first_dip, draw, final_code, lock_ms, finished, unused);
-      if (finished && lock_ms <= LIMIT_MS) inside++;
+      if (finished && lock_ms <= LIMIT_MS) in_time++;
       $display("search %0d margin %.4f mV dip %.4f ms code %0d lock %.4f ms%s", run, margin * 1e3, first_dip * 1e3,
                final_code, lock_ms, finished ? "" : " not done");
     end
 
     $display("guard_used_mv = %.6f", (model.trip - model.guard_trip) * 1e3);
     $display("searches = %0d", searches);
-    $display("share_within_10ms = %.6f", 1.0 * inside / searches);
+    share = in_time;
+    share = share / searches;
+    $display("share_within_10ms = %.6f", share);
     $finish;
   end
 

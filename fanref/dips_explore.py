@@ -68,7 +68,7 @@ def main(argv=None):
     parser.add_argument("--budget", help="FLICKER,WHITE in uV: the exploration-only noise override")
     args = parser.parse_args(argv)
 
-    out = Path(args.out)
+    out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     budget = tuple(float(value) for value in args.budget.split(",")) if args.budget else None
     params = out / "model.params"

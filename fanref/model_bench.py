@@ -24,10 +24,10 @@ EDGE_SIZE = 0.2
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
-# The guard's 3-sigma low (mV, wide range) at each corner, from the mismatch bench's guard_mv
-# samples. Benches share no results, so model_dips takes these recorded figures for its
-# second sweep, and they must be renewed whenever the comparator changes.
-GUARD_LOW_MV = {"tt": 0.585, "ss_cold": 0.0, "ff_hot": 0.0}
+# The guard's 3-sigma low (mV, wide range) at each corner, from the mismatch bench's 50 guard_mv
+# samples on the comparator of commit 3409481. Benches share no results, so model_dips takes
+# these recorded figures for its second sweep, and they must be renewed with the comparator.
+GUARD_LOW_MV = {"tt": 0.585, "ss_cold": 0.521, "ff_hot": 0.595}
 
 
 class ModelError(Exception):

@@ -258,10 +258,49 @@ narrow, code 126, and by the model at tt, 1.98 V, narrow with that σ in place o
 | the same, amplifier mirror four times larger (two w=40 l=20 in series) | 0.24 mV | 0.23 mV | 12.0 ms |
 
 The decoupling cuts the white part above a few kHz, but 20 Hz to 2 kHz alone still carries about
-0.2 mV at Vref, and that flicker noise lies far below any corner an on-chip filter can reach without
-slowing the bandgap's start-up. The row stays open with these figures. It needs a quieter reference
-core, for example a chopped amplifier and a core with less pnp flicker noise, or a decision that
-averages several strobes while the window runs. Neither circuit change went into the product.
+0.2 mV at Vref. Neither circuit change went into the product. The band split below shows that these
+notes first called the whole figure flicker noise, which it is not: most of its power lies above
+2 kHz, where a filter between the tap and the buffer does reach it.
+
+**The decision noise is now estimated as the latch sees it.** The first estimate added three
+separate `.noise` runs as powers: the divider at `vdiv`, Vref at its pin, and the preamplifier's own
+noise referred to its input. Vref and `vdiv` were integrated up to their own roll-off, as if the
+latch saw them without the preamplifier in between. The `decision_noise` deck now solves the
+connected search path once (bandgap, buffer, DAC core into 100 pF, divider, comparator with its
+latch in reset) and takes one `.noise` run at the preamplifier's differential output. A 0 V source
+in the wire from Vref to the comparator carries the AC input, so ngspice's `inoise` is the output
+referred to the comparator's input. The output is integrated from 20 Hz to the sweep's end, where
+its top decade must hold under 1 % of the power, and divided by the gain at 20 Hz. The deck finds
+its own code, the first one whose level with `search` high lies above `vdiv`, so the preamplifier
+sits at the operating point of the decisions in the quiet window. One summary a point makes ngspice
+write every device's density beside the total, and `fanref.noise` adds them up by the block they
+belong to. The sum must match the total within 1 % at every point, or the bench fails.
+
+At tt, 1.98 V, narrow (code 206, commit ddc9d50, `decision_noise` bench, schematic with the DAC
+core extracted) the new method gives 652 µV, against 658 µV from the three separate runs:
+
+| Part, referred to the input | 20 Hz to 2 kHz | above 2 kHz | total |
+|---|---|---|---|
+| Vref (bandgap, buffer, DAC core) | 161 µV | 630 µV | |
+| divider | | | 27 µV |
+| comparator | | | 45 µV |
+| all | 161 µV | 632 µV | 652 µV |
+
+The preamplifier's gain is 59.8 and its −3 dB frequency 2.8 MHz. Vref's white noise rolls off well
+below that, so the preamplifier takes under 1 % off the figure, and the circuit itself has to change
+to meet the budget of 192 µV. By block, the bandgap carries 639 µV (157 µV below 2 kHz), the DAC core
+with the I/V amplifier 113 µV and the buffer 34 µV. The bench is a command bench of its own,
+judged by no row, so that the reference path can be checked against the budget at any corner with
+one `.noise` run (`signoff sim signoff/fanref.toml decision_noise --corner tt --at vdd=1.98 --at wide=0`).
+
+**A white draw hid the noise's colour.** The model drew one Gaussian value of the total σ at every
+strobe, independent from the last. On silicon the flicker part drifts over many strobes, so a climb
+that stopped short stays short for a while, and noise that beat the guard once tends to beat it
+again. The model now draws a sum of first-order processes, one a decade from 1 Hz up, fitted to the
+same input-referred spectrum (model README). At tt, 1.98 V, narrow the fit puts 87, 78 and 101 µV
+on the processes at 1, 10 and 100 Hz, 227 µV at 10 kHz and 600 µV at 100 kHz. The strobe-to-strobe
+correlation of that sum is 0.24, against 0.21 for the spectrum itself, and it stays within
+0.02 of the spectrum's over 4 to 1024 strobes.
 
 **The model locked one code below the transistors in the wide range at tt.** There the level of
 code 153 lies only 0.17 mV above the decision threshold. The first model let Vref settle after a
