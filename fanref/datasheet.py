@@ -710,7 +710,9 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         "the ladder's resistor ratios and the I/V amplifier's feedback resistors. A half-LSB search leg sits "
         "on the summing node during the climb and leaves with `done`, so the frozen Vref lands within about "
         "half an LSB of the peak VDD/2. While the quiet window runs, the comparator's guard offset (about "
-        "0.5 mV) is switched in, so noise or a supply edge after the climb cannot add a late step.",
+        "0.65 mV) is switched in from the 17th quiet clock after a step (the 65th with the long window), so "
+        "noise or a supply edge after the climb cannot add a late step, while a climb that noise stopped one "
+        "strobe short still steps early in the window.",
         "",
         "The analog blocks are SPICE subcircuits on the kit's devices. The controller is SystemVerilog and runs "
         "inside ngspice through d_cosim in the transistor benches. The DAC core (ladder, switches, their "
@@ -735,12 +737,11 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         "",
         "### Reset contract",
         "",
-        "Release `rst_n` on a settled supply inside 1.62 to 1.98 V, or on one that keeps rising at least "
-        "37 mV/ms in the narrow range and 52 mV/ms in the wide range until it settles. Once the first step has "
-        "come, 32 quiet clocks (114 µs) end the search, and with the guard up each further step needs VDD/2 "
-        "to rise one LSB plus the guard in that time. The slopes above hold for the guard's 1.0 mV bound. "
-        "A release while VDD/2 is still below the code-0 level is safe, because the short window only starts "
-        "after the first step.",
+        "The slopes in the `rst_n` row follow from the short window. Once the first step has come, 32 quiet "
+        "clocks (114 µs) end the search. The guard stays low for the first 16 of them and is up for the rest, "
+        "so each further step needs VDD/2 to rise one LSB plus the guard within the window. The slopes hold "
+        "for the guard's 1.0 mV bound. A release while VDD/2 is still below the code-0 level is safe, because "
+        "the short window only starts after the first step.",
         "",
         "## Operating conditions",
         "",

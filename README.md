@@ -26,25 +26,23 @@ with 100 pF rejects 6 dB).
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `clk` | in | 280 kHz search clock |
-| `rst_n` | in | low resets the search; release it on a settled supply (1.62 to 1.98 V), or on one that keeps rising at least 37 mV/ms (narrow) or 52 mV/ms (wide) until it settles |
+| `rst_n` | in | low resets the search; release it as the datasheet's pin table says |
 | `wide` | in | 1 selects 0.60 to 1.10 V (vp 0.600 V), 0 selects 0.76 to 1.04 V (vp 0.760 V) |
 | `long_win` | in | 1 selects the 2048-clock quiet window, 0 the 32-clock one |
 | `vref` | out | the reference, into the driver's 100 pF |
 | `done`, `clip`, `code[7:0]` | out | search finished, search ended at code 255, the frozen code (for test) |
 
-The reset contract follows from the short window. Once the first step has come, 32 quiet clocks
-(114 µs) end the search. From the first quiet clock on the guard is up, so each further step needs
-VDD/2 to rise one LSB plus the guard in that time, or the code freezes where it is. With the guard at
-its 1.0 mV bound this asks for a supply that rises at least 37 mV/ms in the narrow range and 52 mV/ms
-in the wide range (28 and 43 mV/ms with the nominal 0.5 mV guard). Release `rst_n` on a settled
-supply inside 1.62 to 1.98 V, or on one that keeps rising at least that fast until it settles. A
-release on a supply that is still below the code-0 level is safe, because the window only starts
-after the first step. The controller bench shows the limit on the model: released at 1.50 V
-(narrow) on supplies rising at 15, 18, 21 and 26 mV/ms the search ends early (at code 1 for 15 and
-21 mV/ms), while at 30 and 37 mV/ms it keeps up and ends at code 125 or 126, the lock code at 1.80 V
-or one below it. In the wide range 40 mV/ms ends early and 46 and 52 mV/ms keep up. The first form
-of the contract, 19.5 mV/ms narrow and 34 mV/ms wide, left the guard out. The bench keeps its
-21 mV/ms case as a listed miss.
+The reset contract is given once, in the datasheet's pin table. It follows from the short window.
+Once the first step has come, 32 quiet clocks (114 µs) end the search. The guard is low for the
+first 16 of them and up for the rest, so each further step needs VDD/2 to rise one LSB plus the guard
+within the window, and the contract's slopes take the guard at its 1.0 mV bound. The controller bench
+shows the limit on the model, released at 1.50 V. With the guard at that bound, narrow supplies
+rising at 33 mV/ms end the search early and 37 mV/ms keep up, and in the wide range 47 mV/ms end early
+and 52 mV/ms keep up. With the nominal guard the narrow search ends early at 15 to 26 mV/ms and keeps
+up at 30 and 37 mV/ms, and the wide one ends early at 40 mV/ms and keeps up at 46 and 52 mV/ms. Two
+cases are listed misses: the first contract's 21 mV/ms ramp, which left the guard out, and a ramp
+that reaches 1.62 V at 40 mV/ms and then rises at 21 mV/ms. That one kept up before the guard delay,
+because a step taken with the guard up left the next step only one LSB to find.
 
 The cells are hand-written SPICE subcircuits under `cells/`, one block a file, and the controller
 is synthesisable SystemVerilog under `rtl/`, run inside ngspice through d_cosim and Verilator. The
@@ -196,13 +194,14 @@ noise of the bandgap's pnp core and of its amplifier's NMOS mirror.
 `tests/controller/controller_bench.sv` runs the model with nominal parameters
 (`model/controller_nominal_*.txt`, written by `python3 -m fanref.logic nominal`) through the normal
 climb in both ranges and windows, an early release on a rising supply, a part that never steps,
-slow supply ramps of 15 to 52 mV/ms, saturation at 255, pins toggled after release and resets in
-mid-search and in the quiet window. It checks the code, `done`, the window, `clip`, `wide_q`, the
-guard on every clock and the frozen outputs. `tests/controller/reset_test.sv` checks every
+slow supply ramps of 15 to 52 mV/ms (also with the guard at its 1.0 mV bound), two short dips whose
+rising edge ends 64 and 65 quiet clocks after the last climb step, saturation at 255, pins toggled
+after release and resets in mid-search and in the quiet window. It checks the code, `done`, the
+window, `clip`, `wide_q`, the guard's delay on every clock, `settling` and the frozen outputs. `tests/controller/reset_test.sv` checks every
 controller output for X or Z on the first clock after reset and after resets in mid-search, with
-`below` unknown at reset. One check is a listed miss, printed as such and not counted as a
-failure: the first reset contract's 21 mV/ms ramp (`direct_21`), which ends at code 1 because that
-contract left out the guard.
+`below` unknown at reset. Two cases are listed misses, printed as such and not counted as failures:
+the first reset contract's 21 mV/ms ramp (`direct_21`), which ends at code 1 because that contract
+left out the guard, and `track_21`, which ends at code 45 since the guard delay (above).
 
 ### DAC core layout
 

@@ -38,6 +38,23 @@ contract now states. A ramp that keeps up ends at the settled lock code or one b
 last steps come with the guard up. The guard cannot be dropped for ramps, because a slow ramp and a
 quiet window look alike to the controller.
 
+**A climb that noise stopped one strobe short stepped late in the window.** With the guard up from
+the first quiet clock, a search whose last step was lost to noise leaves Vref just under `vdiv`, and
+the step that should follow waits until noise beats the guard, often deep in the 2048-clock window,
+which then restarts. The controller now holds the guard low for the first 16 (short window) or 64
+(long window) quiet clocks after each step and raises it from the next one, so a search that stopped
+short steps while the window is still young. A false step in those clocks costs one code instead of
+a restarted window. The controller bench checks the guard on every clock against that rule, and two
+short dips whose rising edge ends 64 and 65 quiet clocks after the last climb step show the guard
+low and up at the first strobe after the edge, with the code and the window unchanged (nominal
+parameters, noise off, commit a1b82d1). The guard delay changed one ramp case. A supply that reaches
+1.62 V at 40 mV/ms and then rises at 21 mV/ms kept up before, because a step that came with the
+guard up left the next step one LSB to find. Now a step comes in the guard-low clocks and the next
+one needs one LSB plus the guard, so the search ends at code 45. That rate lies below the reset
+contract, and the case stays in the bench as a listed miss. The bench also runs the contract's
+slopes with the guard at its 1.0 mV bound, where 33 and 47 mV/ms end early and 37 and 52 mV/ms keep
+up (narrow and wide).
+
 **The search stepped on a silent comparator while the supply was still low.** With the reset
 released at 1.40 V on the slow ramp of the `lock_early` bench, the code climbed to 3 at 1.44 V
 although Vref stood 80 mV above `vdiv`, and the search ended 136 mV low (tt). The bandgap drops out
