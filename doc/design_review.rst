@@ -239,3 +239,106 @@ benches, and none eased a limit.
      - ``iv_loop`` drove ``vp`` from an ideal source through 5 Ω.
      - ``vp`` and the bias come from the real bandgap and buffer.
      - ``iv_pm``
+
+Reading of release 0.3
+----------------------
+
+Release 0.3 was read in a fresh clone as netlists and waveforms: the decision-noise spectrum and its
+sources from ``.noise``, a Monte Carlo of the quiet window with that spectrum, the raw and merged
+extractions of the DAC core, the lock waveforms after ``done``, and points and seeds that CI never
+runs. The changed plan (guard delay, noise budget, re-adjustment during silence) was then read by
+arithmetic and by stepping the controller clock by clock. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-32
+     - high
+     - The decision noise is 0.66 mV rms from 20 Hz (tt, 1.98 V, narrow) against the plan's first
+       49 µV, and 94 % of its power lies above 2 kHz. The bandgap amplifier's NMOS mirror, the tap
+       resistors, the pair and the sinks reach Vref through the buffer and the I/V amplifier.
+       ``dips_time`` reads 14.0 to 15.2 ms against 10 ms.
+     - The noise is estimated at the preamplifier's output and drawn in the model as a coloured
+       process, and the reference path is designed to a budget of 192 µV with the guard delay.
+     - ``dips_time``, ``lock_noisy``, ``decision_noise``
+   * - DR-33
+     - high
+     - The merged extraction writes each group of parallel fingers as one finger of the summed
+       width, so the I/V output stage runs about 8 µA short: ``iv_pm`` 63.05° merged against 68.66°
+       raw (tt, code 255, narrow), and the wide lock ends at code 154 merged against 153 raw.
+     - Each group is written as m = N at the finger width with the kit's ``mult``, and each finger's
+       junctions stay on their own nets. A test compares the merge with the raw extraction.
+     - ``iv_pm``, ``lock_tt``, the merge's test
+   * - DR-34
+     - medium
+     - With the noise on the model ends at code 208 where the transistors lock at 206 (tt, 1.98 V,
+       narrow), and no row judges the lock error with noise.
+     - Own row of the model's lock error with noise on, at every corner.
+     - ``lock_noisy``
+   * - DR-35
+     - medium
+     - With the guard up from the first quiet clock, a climb that noise stopped one strobe early
+       waits for noise to beat the guard, often late in the window.
+     - The guard stays low for the first 16 (short window) or 64 (long window) quiet clocks after
+       each step.
+     - ``controller_bench``, ``dips_time``
+   * - DR-36
+     - medium
+     - ``settle_us`` measured settling to half an LSB, which the half leg's own step meets by
+       construction (0 to 0.7 ns).
+     - Settling to 0.05 LSB of the frozen value, with the half-LSB step checked before ``done``.
+     - ``lock`` (``settle_us``)
+   * - DR-37
+     - medium
+     - With a seed CI never ran (1223), one narrow mismatch sample's DAC walk started from the
+       nominal code, ran out of its points and left ``lock_sigma`` unmeasured.
+     - The walk brackets the lock code from the prediction in both directions.
+     - ``lock_sigma``, tests of the walk with a low and a high prediction
+   * - DR-38
+     - low
+     - The notes and the pending list called the decision noise flicker that no filter reaches.
+     - The text gives the spectrum by band.
+     - design notes, ``signoff/pending``
+   * - DR-39
+     - low
+     - The divider's comment gave 0.3 µs of settling with 62 kΩ. It sees about 245 kΩ and 5 pF, and
+       its own run gives 1.38 µs.
+     - Comment corrected.
+     - ``divider_lag``
+   * - DR-40, DR-41, DR-46
+     - high, high, medium
+     - Re-adjustment during silence as first planned lets the driver leave its mute while Vref still
+       steps, needs 2^18 silent clocks in every transistor run, and drops too few codes.
+     - Release 0.5.
+     - not built in release 0.4
+   * - DR-42
+     - high
+     - The plan's reset contract of 19.5 and 34 mV/ms left out the guard.
+     - 37 and 52 mV/ms at the guard's 1.0 mV bound, stated once in the datasheet's pin table. The
+       guard delay does not change them.
+     - ``controller_bench`` (ramps at the bound on both sides)
+   * - DR-43
+     - medium
+     - A guard at the old 0.3 mV floor is only 1.5σ of the new noise budget.
+     - Guard raised to about 0.65 mV, own row at 0.45 to 1.0 mV at 3σ, and ``model_dips`` also run
+       with the guard at its 3σ-low value.
+     - ``guard_mv``, ``dips_time``
+   * - DR-44
+     - medium
+     - A dip whose falling edge comes a few clocks after the climb stops spends the guard-low clocks
+       inside the dip.
+     - The model's dip sweep includes falling edges 1 to 8 clocks after the last climb step.
+     - ``dips_time``
+   * - DR-45
+     - medium
+     - A tap filter sized for code 45 at 0.33 ms is too slow, because the lowest lock codes are
+       reached 0.12 to 0.14 ms after release.
+     - The filter's resistor is shorted until the search starts, with its switch charge under 20 µV
+       at ``vp``.
+     - ``lock_time``, ``lock_error`` at 1.62 V, ``refpath_start``
