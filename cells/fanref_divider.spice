@@ -24,5 +24,5 @@ XR7 lower2 lower3 vss sky130_fd_pr__res_high_po w=1.41 l=540 $ unit
 XR8 lower3 bottom vss sky130_fd_pr__res_high_po w=1.41 l=540 $ unit
 
 * kT/C
-XC1 vdiv vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF for 29 uV, settles in 0.3 us with 62 k
+XC1 vdiv vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF for 29 uV; with the halves in parallel, about 245 k, the lag is 1.4 us (divider_lag at tt)
 .ends
