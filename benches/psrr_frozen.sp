@@ -32,10 +32,16 @@ xplain_bottom plain 0 0 sky130_fd_pr__res_high_po w=1.41 l=866
 cplain plain 0 100p
 
 .control
+unset sqrnoise
 op
 write frozen.raw v(frozen7) v(frozen6) v(frozen5) v(frozen4) v(frozen3) v(frozen2) v(frozen1) v(frozen0) v(vref_frozen) v(vp_frozen) v(vp_tap_frozen)
 ac dec 20 10 100k
 write psrr.raw
+
+* Vref's noise as the driver hears it after lock, in V/sqrt(Hz)
+noise v(vref_frozen) vripple dec 20 10 100k
+setplot noise1
+write vref_noise.raw onoise_spectrum
 
 * Vref of the frozen copy over the temperature range, code held
 dc temp -20 85 15

@@ -11,10 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, lock, measure, rawfile
+from . import decks, lock, measure, noise, rawfile
 
 RIPPLE_HZ = 217.0
 FROZEN_TOLERANCE_MV = 5.0
+
+# the driver's audio band
+AUDIO_HZ = (20.0, 20e3)
+DENSITY_HZ = 1e3
 
 LOCK_DECK = Path("benches/lock.sp")
 FROZEN_DECK = Path("benches/psrr_frozen.sp")
@@ -39,6 +43,7 @@ def figures(folder, locked=None):
         raise measure.MeasureError(f"the frozen copy's Vref lies {offset_mv:.2f} mV from the locked one")
     # Vref after lock over -20 to 85 C, code held
     sweep = np.real(rawfile.read_plot(folder / "temperature.raw", "DC")["v(vref_frozen)"])
+    density, audio = vref_noise(folder)
     return {
         "temperature_span_mv": float(np.ptp(sweep)) * 1e3,
         "psrr_db": measure.psrr_db(frequency, plot["v(vref_frozen)"], supply, RIPPLE_HZ),
@@ -47,7 +52,21 @@ def figures(folder, locked=None):
         "plain_divider_psrr_db": measure.psrr_db(frequency, plot["v(plain)"], supply, RIPPLE_HZ),
         "code": locked["code"],
         "frozen_offset_mv": offset_mv,
+        "vref_density_1k_uv": density * 1e6,
+        "vref_noise_audio_uv": audio * 1e6,
     }
+
+
+def vref_noise(folder):
+    """Frozen Vref's noise density at 1 kHz and its rms over the audio band, estimates from .noise."""
+    plot = rawfile.read_plot(Path(folder) / "vref_noise.raw", "Noise Spectral")
+    frequency = np.real(plot["frequency"])
+    spectrum = np.real(plot["onoise_spectrum"])
+    rms = noise.integrate(frequency, spectrum, *AUDIO_HZ)
+    if not frequency[0] < DENSITY_HZ < frequency[-1] or not np.all(spectrum > 0):
+        raise noise.NoiseError("the frozen Vref's noise spectrum does not cover 1 kHz")
+    density = np.exp(np.interp(np.log(DENSITY_HZ), np.log(frequency), np.log(spectrum)))
+    return float(density), float(rms)
 
 
 def bench(folder, header, netlist, root):
@@ -63,7 +82,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         results = bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd())
-    except (measure.MeasureError, decks.DeckError) as error:
+    except (measure.MeasureError, decks.DeckError, noise.NoiseError, rawfile.RawFileError) as error:
         print(f"psrr: {error}", file=sys.stderr)
         return 1
     measure.print_figures(results)
