@@ -182,6 +182,37 @@ def test_noise_missing_fails(tmp_path):
         datasheet.noise(tmp_path)
 
 
+def psrr_logs(spec, figures):
+    for (corner, wide), text in figures.items():
+        folder = spec / "psrr" / f"{corner}_wide_{wide}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+
+
+def test_vref_noise_table(tmp_path):
+    spec = tmp_path / "spec"
+    figures = {(corner, wide): f"vref_density_1k_uv = {1 + wide}\nvref_noise_audio_uv = {100 * (index + 1)}\n"
+               for index, corner in enumerate(datasheet.CORNERS) for wide in (0, 1)}
+    psrr_logs(spec, figures)
+    found = datasheet.vref_noise(spec)
+    assert found[("ss_cold", 1)] == (2.0, 200.0)
+    table = datasheet.noise_table(found).splitlines()
+    assert len(table) == 8
+    assert table[2].startswith("| tt | narrow |") and table[-1].startswith("| ff_hot | wide |")
+
+
+def test_vref_noise_missing_fails(tmp_path):
+    spec = tmp_path / "spec"
+    figures = {(corner, wide): "vref_density_1k_uv = 1\nvref_noise_audio_uv = 100\n"
+               for corner in datasheet.CORNERS for wide in (0, 1)}
+    figures[("tt", 1)] = "vref_density_1k_uv = 1\n"
+    psrr_logs(spec, figures)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.vref_noise(spec)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.vref_noise(tmp_path / "absent")
+
+
 # model trace
 
 def test_trace_and_dipped_lock_plot(tmp_path):
