@@ -186,8 +186,8 @@ point):
 With noise on, the model shows what the transistor transient cannot: the estimated noise per
 decision is 0.56 to 0.69 mV over the points, against 49 µV in the budget, and the 2048-clock window
 then takes late steps. `dips_code` holds at 1 LSB, but `dips_time` reads 14.0 to 15.2 ms against
-10 ms and stays open with three recorded attempts (design notes). Most of that noise is flicker
-noise of the bandgap's pnp core and of its amplifier's NMOS mirror.
+10 ms and stays open with three recorded attempts (design notes). Most of that noise is white
+noise above 2 kHz from the bandgap amplifier's mirror and tap resistors.
 
 ### Controller bench and reset test
 

@@ -280,6 +280,14 @@ slowing the bandgap's start-up. The row stays open with these figures. It needs 
 core, for example a chopped amplifier and a core with less pnp flicker noise, or a decision that
 averages several strobes while the window runs. Neither circuit change went into the product.
 
+**That reading of the noise was wrong.** A breakdown by band over the whole spectrum (dee459b, tt,
+1.98 V, narrow, code 206) puts 161 µV of Vref's 656 µV below 2 kHz and 636 µV above it, so 94 % of
+the power is white noise, not flicker. Above 2 kHz it comes from the bandgap amplifier's NMOS mirror
+(43 %, thermal), the tap resistors (20 %), the amplifier's pair (11 %) and its master sinks (10 %),
+which the 3.6 pF on the tap cannot hold back. The 100 pF attempt above cut exactly that band. The
+breakdown at 100 Hz had only looked at the flicker end. A filter between the tap and the buffer does
+reach the white band, and the reference path's redesign below takes that lever.
+
 **The model locked one code below the transistors in the wide range at tt.** There the level of
 code 153 lies only 0.17 mV above the decision threshold. The first model let Vref settle after a
 code step as a plain exponential with the time constant of the step's tail (0.62 µs), which leaves
