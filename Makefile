@@ -9,7 +9,7 @@ CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
-.PHONY: all ctrl controller dips-model layout layout-plot extracted tables lock typical corners crossings devices mc dac dips flow datasheet test signoff clean
+.PHONY: all ctrl controller dips-model layout layout-plot extracted tables lock typical corners crossings devices mc dac dips homotopy flow datasheet test signoff clean
 
 all: ctrl layout extracted
 
@@ -90,6 +90,12 @@ DIPS := build/signoff/dips
 dips: all
 	$(SIGNOFF) sim $(CONFIG) lock_dips --corner tt --at vdd=1.98 --at wide=0 --at dip_ms=0,0.6,2.0 --out $(DIPS) -j $(JOBS)
 	$(PYTHON) -m fanref.lock_dips --summary $(DIPS)/spec/lock_dips
+
+# reference path released in DC from vp and the tap at 1.21 V, at every corner
+homotopy: all
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) dc_homotopy --corner $$corner --out build/signoff/homotopy -j $(JOBS) || exit 1; \
+	done
 
 # controller through the stock OpenROAD flow
 flow:
