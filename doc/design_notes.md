@@ -38,6 +38,23 @@ contract now states. A ramp that keeps up ends at the settled lock code or one b
 last steps come with the guard up. The guard cannot be dropped for ramps, because a slow ramp and a
 quiet window look alike to the controller.
 
+**A climb that noise stopped one strobe short stepped late in the window.** With the guard up from
+the first quiet clock, a search whose last step was lost to noise leaves Vref just under `vdiv`, and
+the step that should follow waits until noise beats the guard, often deep in the 2048-clock window,
+which then restarts. The controller now holds the guard low for the first 16 (short window) or 64
+(long window) quiet clocks after each step and raises it from the next one, so a search that stopped
+short steps while the window is still young. A false step in those clocks costs one code instead of
+a restarted window. The controller bench checks the guard on every clock against that rule, and two
+short dips whose rising edge ends 64 and 65 quiet clocks after the last climb step show the guard
+low and up at the first strobe after the edge, with the code and the window unchanged (nominal
+parameters, noise off, commit a1b82d1). The guard delay changed one ramp case. A supply that reaches
+1.62 V at 40 mV/ms and then rises at 21 mV/ms kept up before, because a step that came with the
+guard up left the next step one LSB to find. Now a step comes in the guard-low clocks and the next
+one needs one LSB plus the guard, so the search ends at code 45. That rate lies below the reset
+contract, and the case stays in the bench as a listed miss. The bench also runs the contract's
+slopes with the guard at its 1.0 mV bound, where 33 and 47 mV/ms end early and 37 and 52 mV/ms keep
+up (narrow and wide).
+
 **The search stepped on a silent comparator while the supply was still low.** With the reset
 released at 1.40 V on the slow ramp of the `lock_early` bench, the code climbed to 3 at 1.44 V
 although Vref stood 80 mV above `vdiv`, and the search ended 136 mV low (tt). The bandgap drops out
@@ -301,6 +318,14 @@ same input-referred spectrum (model README). At tt, 1.98 V, narrow the fit puts 
 on the processes at 1, 10 and 100 Hz, 227 µV at 10 kHz and 600 µV at 100 kHz. The strobe-to-strobe
 correlation of that sum is 0.24, against 0.21 for the spectrum itself, and it stays within
 0.02 of the spectrum's over 4 to 1024 strobes.
+
+**That reading of the noise was wrong.** A breakdown by band over the whole spectrum (dee459b, tt,
+1.98 V, narrow, code 206) puts 161 µV of Vref's 656 µV below 2 kHz and 636 µV above it, so 94 % of
+the power is white noise, not flicker. Above 2 kHz it comes from the bandgap amplifier's NMOS mirror
+(43 %, thermal), the tap resistors (20 %), the amplifier's pair (11 %) and its master sinks (10 %),
+which the 3.6 pF on the tap cannot hold back. The 100 pF attempt above cut exactly that band. The
+breakdown at 100 Hz had only looked at the flicker end. A filter between the tap and the buffer does
+reach the white band, and the reference path's redesign below takes that lever.
 
 **The model locked one code below the transistors in the wide range at tt.** There the level of
 code 153 lies only 0.17 mV above the decision threshold. The first model let Vref settle after a
