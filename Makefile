@@ -9,7 +9,7 @@ CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
-.PHONY: all ctrl controller dips-model layout layout-plot extracted tables lock typical corners crossings devices mc dac dips homotopy flow datasheet test signoff clean
+.PHONY: all ctrl controller dips-model dips-explore layout layout-plot extracted tables lock typical corners crossings devices mc dac dips homotopy flow datasheet test signoff clean
 
 all: ctrl layout extracted
 
@@ -30,6 +30,20 @@ dips-model:
 	  echo "noise $$noise:"; vvp -n build/dips_model/model_dips.vvp +params=$(DIPS_POINT)/model.params \
 	    +vdd=1.98 +wide=0 +noise=$$noise +first_dip=$$dip | grep -v finish || exit 1; \
 	done; done
+
+# Exploration for the guard delay, from a model_dips run folder: the share of dipped searches done
+# within 10 ms for several GUARD_DELAY_LONG values, with the noise as estimated and scaled to the
+# budget (70 uV flicker, 179 uV white), and the dip sweep at the budget. The budget is an override
+# for these runs only.
+EXPLORE_POINT ?= build/signoff/fanref/spec/model_dips/tt_vdd_1.98_wide_0
+dips-explore:
+	$(PYTHON) -m fanref.dips_explore $(EXPLORE_POINT) --out build/explore/as_built --delays 0,16,32,64 --searches 300
+	$(PYTHON) -m fanref.dips_explore $(EXPLORE_POINT) --out build/explore/budget --budget 70,179 --delays 0,16,32,48,64 --searches 1000
+	for late in 1 4 8; do \
+	  $(PYTHON) -m fanref.dips_explore $(EXPLORE_POINT) --out build/explore/budget_late_$$late --budget 70,179 --late $$late \
+	    --delays 0,16,64 --searches 200 || exit 1; \
+	done
+	$(PYTHON) -m fanref.dips_explore $(EXPLORE_POINT) --out build/explore/budget_dips --bench model_dips --budget 70,179 --delays 64
 
 # controller bench around the model and the Icarus reset test
 controller:

@@ -275,9 +275,15 @@ narrow, code 126, and by the model at tt, 1.98 V, narrow with that σ in place o
 | the same, amplifier mirror four times larger (two w=40 l=20 in series) | 0.24 mV | 0.23 mV | 12.0 ms |
 
 The decoupling cuts the white part above a few kHz, but 20 Hz to 2 kHz alone still carries about
-0.2 mV at Vref. Neither circuit change went into the product. The band split below shows that these
-notes first called the whole figure flicker noise, which it is not: most of its power lies above
-2 kHz, where a filter between the tap and the buffer does reach it.
+0.2 mV at Vref. Neither circuit change went into the product.
+
+**That reading of the noise was wrong.** A breakdown by band over the whole spectrum (dee459b, tt,
+1.98 V, narrow, code 206) puts 161 µV of Vref's 656 µV below 2 kHz and 636 µV above it, so 94 % of
+the power is white noise, not flicker. Above 2 kHz it comes from the bandgap amplifier's NMOS mirror
+(43 %, thermal), the tap resistors (20 %), the amplifier's pair (11 %) and its master sinks (10 %),
+which the 3.6 pF on the tap cannot hold back. The 100 pF attempt above cut exactly that band. The
+breakdown at 100 Hz had only looked at the flicker end. A filter between the tap and the buffer does
+reach the white band, and the reference path's redesign below takes that lever.
 
 **The decision noise is now estimated as the latch sees it.** The first estimate added three
 separate `.noise` runs as powers: the divider at `vdiv`, Vref at its pin, and the preamplifier's own
@@ -318,14 +324,6 @@ same input-referred spectrum (model README). At tt, 1.98 V, narrow the fit puts 
 on the processes at 1, 10 and 100 Hz, 227 µV at 10 kHz and 600 µV at 100 kHz. The strobe-to-strobe
 correlation of that sum is 0.24, against 0.21 for the spectrum itself, and it stays within
 0.02 of the spectrum's over 4 to 1024 strobes.
-
-**That reading of the noise was wrong.** A breakdown by band over the whole spectrum (dee459b, tt,
-1.98 V, narrow, code 206) puts 161 µV of Vref's 656 µV below 2 kHz and 636 µV above it, so 94 % of
-the power is white noise, not flicker. Above 2 kHz it comes from the bandgap amplifier's NMOS mirror
-(43 %, thermal), the tap resistors (20 %), the amplifier's pair (11 %) and its master sinks (10 %),
-which the 3.6 pF on the tap cannot hold back. The 100 pF attempt above cut exactly that band. The
-breakdown at 100 Hz had only looked at the flicker end. A filter between the tap and the buffer does
-reach the white band, and the reference path's redesign below takes that lever.
 
 **The model locked one code below the transistors in the wide range at tt.** There the level of
 code 153 lies only 0.17 mV above the decision threshold. The first model let Vref settle after a
