@@ -120,11 +120,7 @@ def parameters(folder, header, netlist, vdd, wide, edges):
 
 def noise_printout(figures):
     """The noise estimate's parts beside a model bench's own figures."""
-    return {
-        "noise_estimate_uv": figures["total_uv"],
-        "noise_flicker_uv": figures["flicker_uv"],
-        "noise_white_uv": figures["white_uv"],
-    }
+    return {name: figures[name] for name in ("noise_estimate_uv", "flicker_estimate_uv", "white_estimate_uv")}
 
 
 def parameter_text(values, comments=("block runs at this corner (fanref.model_bench)",)):

@@ -243,13 +243,13 @@ def parts(frequency, output, referred, by_source):
     total = band_rms(frequency, output)
     vref = by_source["vref"]
     return {
-        "total_uv": total / found * 1e6,
-        "flicker_uv": integrate(frequency, output, START_HZ, FLICKER_TOP_HZ) / found * 1e6,
-        "white_uv": integrate(frequency, output, FLICKER_TOP_HZ, top) / found * 1e6,
-        "vref_flicker_uv": integrate(frequency, vref, START_HZ, FLICKER_TOP_HZ) / found * 1e6,
-        "vref_white_uv": integrate(frequency, vref, FLICKER_TOP_HZ, top) / found * 1e6,
-        "divider_uv": integrate(frequency, by_source["divider"], START_HZ, top) / found * 1e6,
-        "comparator_uv": integrate(frequency, by_source["comparator"], START_HZ, top) / found * 1e6,
+        "noise_estimate_uv": total / found * 1e6,
+        "flicker_estimate_uv": integrate(frequency, output, START_HZ, FLICKER_TOP_HZ) / found * 1e6,
+        "white_estimate_uv": integrate(frequency, output, FLICKER_TOP_HZ, top) / found * 1e6,
+        "vref_flicker_estimate_uv": integrate(frequency, vref, START_HZ, FLICKER_TOP_HZ) / found * 1e6,
+        "vref_white_estimate_uv": integrate(frequency, vref, FLICKER_TOP_HZ, top) / found * 1e6,
+        "divider_estimate_uv": integrate(frequency, by_source["divider"], START_HZ, top) / found * 1e6,
+        "comparator_estimate_uv": integrate(frequency, by_source["comparator"], START_HZ, top) / found * 1e6,
         "preamp_gain": found,
         "preamp_bandwidth_mhz": bandwidth(frequency, output, referred) / 1e6,
     }

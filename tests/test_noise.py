@@ -167,9 +167,9 @@ def test_printed_parts_add_up():
     figures = noise.parts(frequency, output, output / gain, by_source)
     assert figures["preamp_gain"] == pytest.approx(60, rel=1e-4)
     assert figures["preamp_bandwidth_mhz"] == pytest.approx(3.0, rel=0.02)
-    assert figures["flicker_uv"] ** 2 + figures["white_uv"] ** 2 == pytest.approx(figures["total_uv"] ** 2, rel=1e-6)
-    assert figures["vref_flicker_uv"] == pytest.approx(np.sqrt(1e-12 * np.log(100)) * 1e6, rel=1e-3)
-    assert figures["divider_uv"] ** 2 + figures["comparator_uv"] ** 2 == pytest.approx(
+    assert figures["flicker_estimate_uv"] ** 2 + figures["white_estimate_uv"] ** 2 == pytest.approx(figures["noise_estimate_uv"] ** 2, rel=1e-6)
+    assert figures["vref_flicker_estimate_uv"] == pytest.approx(np.sqrt(1e-12 * np.log(100)) * 1e6, rel=1e-3)
+    assert figures["divider_estimate_uv"] ** 2 + figures["comparator_estimate_uv"] ** 2 == pytest.approx(
         noise.integrate(frequency, white * gain, 20, 1e9) ** 2 / 3600 * 1e12, rel=1e-6)
 
 
