@@ -57,16 +57,18 @@ vprobe vref vref_input dc 0 ac 1
 * Spectra are read in V/sqrt(Hz).
 unset sqrnoise
 
-* lock code
-* The first code whose level with search high lies above vdiv, from vp at code 0
-* and the range's nominal k, then a step at a time on the measured levels. Vectors
-* live in the plot of one op, so shell variables carry them across each op.
+* decision code
+* The code whose level with search high lies nearest vdiv, within half an LSB, as at
+* the decisions of the quiet window, from vp at code 0 and the range's nominal k and
+* then a step at a time on the measured levels. The preamplifier then sits near
+* balance even in the wide range. Vectors live in the plot of one op, so shell
+* variables carry them across each op.
 op
 let supply = v(vdd)
 let range = v(wide_q)/supply
 let k = range*5/6 + (1 - range)*3/8
 let lsb = v(vp)*k/256
-let code = ceil((v(vdiv)/v(vp) - 1)/k*256 - 0.5)
+let code = floor((v(vdiv)/v(vp) - 1)/k*256)
 if code lt 0
   let code = 0
 end
@@ -96,11 +98,11 @@ while ($settled eq 0) and ($pass lt 4)
   let pass = $pass + 1
   let settled = 1
   let above = v(vref) - v(vdiv)
-  if (above lt 0) and (code lt 255)
+  if (above lt -$lsb/2) and (code lt 255)
     let code = code + 1
     let settled = 0
   end
-  if (above gt $lsb) and (code gt 0)
+  if (above gt $lsb/2) and (code gt 0)
     let code = code - 1
     let settled = 0
   end

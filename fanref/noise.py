@@ -179,9 +179,9 @@ def check_state(values, vdd, wide):
     if values["settled"] != 1:
         raise NoiseError(f"the deck found no lock code, it stopped at code {values['code']:g}")
     above = values["vref"] - values["vdiv"]
-    if not -1e-6 <= above <= values["lsb"] * 1.05:
-        raise NoiseError(f"Vref lies {above * 1e3:.3f} mV above vdiv at code {values['code']:g}, not within one LSB "
-                         f"({values['lsb'] * 1e3:.3f} mV) as after the climb")
+    if abs(above) > values["lsb"] * 0.55:
+        raise NoiseError(f"Vref lies {above * 1e3:.3f} mV above vdiv at code {values['code']:g}, not within half an LSB "
+                         f"({values['lsb'] * 1e3:.3f} mV) as at the decisions of the quiet window")
     if abs(values["spread"]) > SPREAD_LIMIT:
         raise NoiseError(f"the preamplifier's outputs differ by {values['spread'] * 1e3:.1f} mV, so it is not near balance")
 

@@ -115,8 +115,8 @@ def test_operating_point_figures_pass():
         ("fig supply = 1.98", "fig supply = 1.8"),
         ("fig range = 0", "fig range = 1"),
         ("fig settled = 1", "fig settled = 0"),
-        ("fig vref = 0.990065", "fig vref = 0.989900"),
-        ("fig vref = 0.990065", "fig vref = 0.991300"),
+        ("fig vref = 0.990065", "fig vref = 0.989300"),
+        ("fig vref = 0.990065", "fig vref = 0.990700"),
     ],
 )
 def test_bad_operating_point_fails(old, new):
