@@ -325,6 +325,52 @@ on the processes at 1, 10 and 100 Hz, 227 µV at 10 kHz and 600 µV at 100 kHz. 
 correlation of that sum is 0.24, against 0.21 for the spectrum itself, and it stays within
 0.02 of the spectrum's over 4 to 1024 strobes.
 
+**The long window's guard delay is 64 quiet clocks.** The guard delay M was chosen on the model
+with the `model_share` bench, which runs dipped searches with the long window at seeded dip phases
+and lock margins spread over one LSB, and counts those done within 10 ms. Each run took the
+parameter file of a `model_dips` run at 1.98 V, narrow (commit ddc9d50 with the controller of
+a1b82d1), and set `GUARD_DELAY_LONG` by a `defparam` (`make dips-explore`). The noise was taken as
+estimated and, for exploration only, scaled to the budget (70 µV from 20 Hz to 2 kHz and 179 µV
+above, 192 µV in all). The guard was the comparator's own at that corner or its 3σ low.
+
+| Noise | Corner, guard | Searches | M = 0 | 16 | 32 | 48 | 64 |
+|---|---|---|---|---|---|---|---|
+| as estimated, 652 µV | tt, 0.643 mV | 300 | 75.3 % | 81.7 % | 86.3 % | | 91.0 % |
+| budget, 192 µV | tt, 0.643 mV | 1000 | 96.5 % | 99.9 % | 100 % | 100 % | 100 % |
+| budget | tt, 0.585 mV (3σ low) | 1000 | 96.5 % | 99.8 % | 100 % | 100 % | 100 % |
+| budget | ss_cold, 0.605 mV | 500 | 96.0 % | 100 % | 100 % | | 100 % |
+| budget | ff_hot, 0.739 mV | 500 | 97.2 % | 100 % | 100 % | | 100 % |
+| budget, falling edge 1, 4 or 8 clocks after the climb | tt, 0.643 mV | 200 each | 97.0 % | 100 % | | | 100 % |
+
+At the budget every M from 32 up leaves no search late, and at the noise as estimated the share
+still rises all the way to 64, so 64 keeps the most margin for a reference path that ends up above
+its budget. The cost is a step in the guard-low clocks where the search level sits only a little
+above `vdiv`: the mean final code over the 1000 budget searches at tt rose from 206.89 (M = 0) to
+207.10 (16), 207.14 (32) and 207.18 (64). The late-edge searches reproduce the undipped search's
+draws up to the dip, and at this noise none of them stepped late, so the dip sweep keeps those
+phases as a check rather than as the case that sets M.
+
+**The guard's 3σ low is a recorded figure.** `model_dips` sweeps twice, with the comparator's own
+guard from the block run and with the guard at its 3σ low, and its figures are the worse of the
+two. Benches share no results and the mismatch bench's 50 samples a corner are too slow to repeat
+inside `model_dips`, so the 3σ lows are parameters in `fanref.model_bench` taken from the mismatch
+bench on the comparator of commit 3409481 (wide range, 50 samples): 0.585 mV at tt, 0.521 mV at
+ss_cold and 0.595 mV at ff_hot, with the mean plus 3σ at 0.686, 0.676 and 0.782 mV. They must be
+taken again whenever the comparator changes.
+
+**The dip rows on today's reference path.** With the noise as estimated, `model_dips` at 1.98 V,
+narrow (commit ddc9d50, guard delay 64) reads `dips_code` 1 LSB at every corner and `dips_time`
+15.0 ms (tt), 12.8 ms (ss_cold) and 15.3 ms (ff_hot), so the row stays missed until the reference
+path meets its noise budget. With the noise scaled to the budget the same sweeps read 8.69, 8.69
+and 8.68 ms with the comparator's own guard, and 1 LSB.
+
+**The noisy lock stays within 3 mV.** The own row `lock_noisy` runs the model's lock on a
+settled supply with the noise on, 16 fixed seeds with each window, and judges the error furthest
+from VDD/2. With the noise as estimated (commit ddc9d50) the worst is 2.98 mV at ss_cold, 1.98 V,
+narrow, where the code ends between 210 and 212 over the seeds, and every corner, range and supply
+end stays within the specification's 4 mV (tt, 1.98 V, wide after commit b15a999: 2.91 mV). `model_agreement` stays at 0.0005 mV (narrow) and 0.006 mV (wide) with the
+noise off (tt, commit b15a999), while its noisy lock ends one code higher in the narrow range.
+
 **The model locked one code below the transistors in the wide range at tt.** There the level of
 code 153 lies only 0.17 mV above the decision threshold. The first model let Vref settle after a
 code step as a plain exponential with the time constant of the step's tail (0.62 µs), which leaves
