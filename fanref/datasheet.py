@@ -795,9 +795,10 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         "",
         f"The noise at the comparator's decision is {number(noisy['least_uv'] / 1e3)} to "
         f"{number(noisy['greatest_uv'] / 1e3)} mV rms over {noisy['runs']} model runs "
-        f"(largest in {noisy['worst_run']}). It is an estimate from .noise runs of the divider, the "
-        "comparator and the reference path, integrated from 20 Hz, because ngspice has no periodic noise "
-        "analysis and its devices are silent in a transient. The model draws it at every strobe.",
+        f"(largest in {noisy['worst_run']}). It is an estimate from one .noise run of the connected search "
+        "path at the comparator preamplifier's output, integrated from 20 Hz and referred to the input, "
+        "because ngspice has no periodic noise analysis and its devices are silent in a transient. The model "
+        "draws it at every strobe as a sum of first-order processes, one a decade, fitted to its spectrum.",
         "",
         "After lock the driver hears the frozen Vref's own noise, with the comparator and divider powered "
         "down. The table gives it at the lock code of each `psrr` run, as an estimate from .noise of the "

@@ -152,7 +152,8 @@ The lock plot shows the two tt lock runs of the CI run above, drawn by `python3 
 an analog model evaluated at the events that matter to the search. A code or `search` change starts
 Vref toward the DAC level of the new code, after a dead time and with a time constant, and every
 falling clock edge strobes the comparator on Vref − `vdiv` against its trip point, the guard's trip
-point while `guard` is high, plus a Gaussian noise draw. `vdiv` is the divider's ratio times the
+point while `guard` is high, plus the decision noise, a sum of seeded first-order processes that
+follows the estimated spectrum (model README). `vdiv` is the divider's ratio times the
 supply a lag earlier. A dip's edges add the Vref and `vdiv` responses that a transistor run
 measured for a 200 mV, 5 µs edge. It runs in Icarus (`iverilog -g2012`), which reads real
 parameters from a file and draws `$dist_normal` with a fixed seed, so every run repeats exactly.
@@ -166,27 +167,31 @@ corner and point, writes `model.params` in its run folder and then runs the mode
 | `vp` and the DAC levels around the lock code, `search` high and low | bandgap, buffer and DAC core, a few operating points around the predicted lock code |
 | Vref's dead time and time constant after a one-code step | bandgap, buffer and DAC core, transient step |
 | divider lag | divider with the comparator as load, AC |
-| noise per decision | `.noise` of the divider, the comparator's preamplifier and the Vref path from 20 Hz, an estimate, because ngspice has no periodic noise analysis |
+| decision noise, rms and pole of one process a decade from 1 Hz | one `.noise` run of the connected search path at the preamplifier's differential output, referred to the input by its gain at 20 Hz, an estimate, because ngspice has no periodic noise analysis |
 | Vref and `vdiv` after both dip edges | the frozen path and its undisturbed twin, 200 mV edges of 5 µs |
 
-`model_dips` sweeps 16 dip phases and four lock margins across one LSB (68 searches a point, noise
-on) and prints the worst final code against the undipped lock and the worst time from release to
-`done`. `model_agreement` locks the model with the noise draw off and with it on, runs the
+`model_dips` sweeps four lock margins across one LSB, and at each margin 16 dip phases and falling
+edges 1 to 8 clocks after the climb's last step (100 searches, noise on). It sweeps once with the
+comparator's own guard and once with the guard at its 3σ low from the mismatch bench, and prints the
+worst final code against the undipped lock and the worst time from release to `done`. `model_lock`
+locks the model on a settled supply with the noise on, 16 fixed seeds with each window, and prints
+the error furthest from VDD/2 (own row `lock_noisy`). `model_agreement` locks the model with the noise draw off and with it on, runs the
 transistor lock bench in the same folder, and prints the difference of the locked Vref and the
 margins of the last two decisions. With the noise draw off the model repeats the transistor runs
 of `make dips` exactly (`make dips-model`, on the parameters of the CI run's tt, 1.98 V, narrow
 point):
 
-| Tt, narrow, 1.98 V peak, long window | Transistors (`make dips`) | Model, noise off | Model, noise on |
+| Tt, narrow, 1.98 V peak, long window | Transistors (`make dips`) | Model, noise off | Model, noise on (white draw of release 0.3) |
 |---|---|---|---|
 | undipped | code 206, 8.105 ms | code 206, 8.112 ms | code 208, 10.230 ms |
 | first dip at 0.60 ms | code 206, 8.673 ms | code 206, 8.677 ms | code 208, 10.895 ms |
 | first dip at 2.00 ms | code 206, 8.105 ms | code 206, 8.112 ms | code 208, 10.895 ms |
 
 With noise on, the model shows what the transistor transient cannot: the estimated noise per
-decision is 0.56 to 0.69 mV over the points, against 49 µV in the budget, and the 2048-clock window
-then takes late steps. `dips_code` holds at 1 LSB, but `dips_time` reads 14.0 to 15.2 ms against
-10 ms and stays open with three recorded attempts (design notes). Most of that noise is white
+decision is 0.56 to 0.69 mV over the points, against 192 µV in the budget, and the 2048-clock
+window then takes late steps. `dips_code` holds at 1 LSB, but `dips_time` reads 9.1 to 15.3 ms
+against 10 ms and stays open with three recorded attempts (design notes). With the noise scaled to
+the budget, as an exploration only, the same sweeps end by 8.7 ms. Most of that noise is white
 noise above 2 kHz from the bandgap amplifier's mirror and tap resistors.
 
 ### Controller bench and reset test

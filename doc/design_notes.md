@@ -358,11 +358,19 @@ bench on the comparator of commit 3409481 (wide range, 50 samples): 0.585 mV at 
 ss_cold and 0.595 mV at ff_hot, with the mean plus 3σ at 0.686, 0.676 and 0.782 mV. They must be
 taken again whenever the comparator changes.
 
-**The dip rows on today's reference path.** With the noise as estimated, `model_dips` at 1.98 V,
-narrow (commit ddc9d50, guard delay 64) reads `dips_code` 1 LSB at every corner and `dips_time`
-15.0 ms (tt), 12.8 ms (ss_cold) and 15.3 ms (ff_hot), so the row stays missed until the reference
-path meets its noise budget. With the noise scaled to the budget the same sweeps read 8.69, 8.69
-and 8.68 ms with the comparator's own guard, and 1 LSB.
+**The dip rows on today's reference path.** With the noise as estimated, `model_dips` (commit
+b15a999, guard delay 64, worse of the own and the 3σ-low guard) reads 1 LSB for `dips_code` at all
+twelve points and misses `dips_time`, so that row stays open until the reference path meets its
+noise budget. For exploration, the same parameter files with the noise scaled to the budget
+(`make dips-explore`, 192 µV) meet both rows at every point with either guard:
+
+| `dips_time` | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.82 V, narrow | 14.06 ms | 12.32 ms | 15.00 ms |
+| 1.82 V, wide | 12.01 ms | 14.06 ms | 13.52 ms |
+| 1.98 V, narrow | 15.00 ms | 12.77 ms | 15.28 ms |
+| 1.98 V, wide | 12.01 ms | 15.00 ms | 14.45 ms |
+| every point, noise scaled to 192 µV | 8.48 to 8.69 ms | 8.46 to 8.69 ms | 8.42 to 8.68 ms |
 
 **The noisy lock stays within 3 mV.** The own row `lock_noisy` runs the model's lock on a
 settled supply with the noise on, 16 fixed seeds with each window, and judges the error furthest
