@@ -294,8 +294,10 @@ latch in reset) and takes one `.noise` run at the preamplifier's differential ou
 in the wire from Vref to the comparator carries the AC input, so ngspice's `inoise` is the output
 referred to the comparator's input. The output is integrated from 20 Hz to the sweep's end, where
 its top decade must hold under 1 % of the power, and divided by the gain at 20 Hz. The deck finds
-its own code, the first one whose level with `search` high lies above `vdiv`, so the preamplifier
-sits at the operating point of the decisions in the quiet window. One summary a point makes ngspice
+its own code, the one whose level with `search` high lies nearest `vdiv`, so the preamplifier sits
+within half an LSB of balance as at the decisions in the quiet window. The first version took the
+first code above `vdiv`, which in the wide range at tt, 1.98 V lay 1.94 mV up (code 200), and the
+preamplifier's outputs then stood 116 mV apart, so the bench refused the point. One summary a point makes ngspice
 write every device's density beside the total, and `fanref.noise` adds them up by the block they
 belong to. The sum must match the total within 1 % at every point, or the bench fails.
 
