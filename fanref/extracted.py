@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 MOSFET_FIELDS = 12
-SIZES = ("ad", "pd", "as", "ps", "w")
+SIZES = ("ad", "pd", "as", "ps", "w", "l")
+JUNCTIONS = ("ad", "pd", "as", "ps")
 
 
 class NetlistError(Exception):
@@ -22,7 +23,7 @@ def _mosfet(fields):
             sizes[name] = float(value)
         except ValueError:
             raise NetlistError(f"{fields[0]}: {field} is not a size") from None
-    missing = [name for name in SIZES + ("l",) if name not in sizes]
+    missing = [name for name in SIZES if name not in sizes]
     if missing:
         raise NetlistError(f"{fields[0]} has no " + ", ".join(missing))
     return fields[1:5], fields[5], sizes
@@ -30,14 +31,19 @@ def _mosfet(fields):
 
 # Magic extracts every finger and unit switch of the DAC core as a device of its own (657 MOSFETs
 # against about 100 in the schematic), and a lock transient on that netlist takes eight times as
-# long. Fingers that share all four nets, the model and the length become one device with the
-# summed width and junction sizes. It is written as a single finger, because ngspice picks the
-# kit's model bin from the total width, and a w=5 nf=4 switch fails the model check (Pclm) where
-# w=5 as one finger passes. Every other line, the parasitic capacitors among them, is kept. A
-# device with all four terminals on one net carries no current and is dropped.
+# long. Fingers that share all four nets, the model, the width and the length become one device
+# with m set to their count, so the kit's model bins and evaluates each one at the drawn finger
+# width. A single finger of the summed width lands in another bin (the I/V amplifier's output
+# stage ran 8 uA short that way). Every other line, the parasitic capacitors among them, is kept.
+# A device with all four terminals on one net carries no current and is dropped.
+#
+# The kit's MOSFETs are subcircuits that use mult only in their mismatch terms (sigma over
+# sqrt(l w mult)) and never pass it to the device, while m multiplies the device. The m copies
+# share one draw, so mult is set to the count as well, which narrows that draw to the spread of
+# the mean of N independent fingers. Parallel fingers show nothing but that mean outside.
 def merge(text):
     """The netlist with parallel MOSFETs merged; returns the text and the device counts before and after."""
-    lines, groups, order = [], {}, []
+    lines, groups = [], {}
     before = 0
     subcircuit = None
     for line in text.splitlines():
@@ -52,29 +58,39 @@ def merge(text):
         (drain, gate, source, body), model, sizes = device
         if drain == gate == source == body:
             continue
-        key = (subcircuit, tuple(sorted((drain, source))), gate, body, model, sizes["l"])
+        key = (subcircuit, tuple(sorted((drain, source))), gate, body, model, sizes["w"], sizes["l"])
         if key not in groups:
-            groups[key] = {"name": fields[0], "drain": drain, "source": source, **{n: 0.0 for n in SIZES}}
-            order.append(key)
+            groups[key] = {"name": fields[0], "drain": drain, "source": source, "count": 0, **{n: 0.0 for n in JUNCTIONS}}
             lines.append(key)
         group = groups[key]
-        for name in SIZES:
-            group[name] += sizes[name]
+        group["count"] += 1
+
+        # junction sizes stay on the net they were drawn on
+        if drain == group["drain"]:
+            junctions = zip(JUNCTIONS, (sizes["ad"], sizes["pd"], sizes["as"], sizes["ps"]))
+        else:
+            junctions = zip(JUNCTIONS, (sizes["as"], sizes["ps"], sizes["ad"], sizes["pd"]))
+        for name, value in junctions:
+            group[name] += value
     if not before:
         raise NetlistError("the netlist holds no extracted MOSFET")
+
     out = []
     for line in lines:
-        if isinstance(line, tuple):
-            group = groups[line]
-            _, _, gate, body, model, length = line
-            out.append(
-                f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model}"
-                f" ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} ps={group['ps']:.6g}"
-                f" w={group['w']:.6g} l={length:.6g}"
-            )
-        else:
+        if not isinstance(line, tuple):
             out.append(line)
-    return "\n".join(out) + "\n", before, len(order)
+            continue
+        group = groups[line]
+        _, _, gate, body, model, width, length = line
+        count = group["count"]
+        finger = {name: group[name] / count for name in JUNCTIONS}
+        written = (
+            f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model}"
+            f" ad={finger['ad']:.6g} pd={finger['pd']:.6g} as={finger['as']:.6g} ps={finger['ps']:.6g}"
+            f" w={width:.6g} l={length:.6g}"
+        )
+        out.append(written + (f" m={count} mult={count}" if count > 1 else ""))
+    return "\n".join(out) + "\n", before, len(groups)
 
 
 def main(argv=None):
