@@ -279,8 +279,9 @@ alter vbalance dc = $&centre
 def dac_deck(header, netlist, vdd, wide, target):
     """Levels of the DAC path with search high until the lock code is bracketed, then with search low.
 
-    The nominal code comes first; the first code above the target is predicted from it and the
-    nominal LSB, then each step measures the code next to the bracket [below, above] found so far.
+    The nominal code comes first, and the first code above the target is predicted from it and the
+    nominal LSB. The walk then steps one code at a time from the last code measured toward the
+    target, so a prediction that lands on either side of the lock code is bracketed from there.
     """
     code = nominal_code(vdd, wide)
     vp, k = RANGES[wide]
@@ -314,6 +315,11 @@ if predicted > 255
 end
 set predicted = $&predicted
 
+* rising: the last code measured lay at or under the target, so the walk goes up
+set rising = 0
+if value <= {target:.9f}
+  set rising = 1
+end
 set searching = 1
 repeat {MAX_WALK}
   if ($above - $below eq 1) | ($above eq 0) | ($below eq 255)
@@ -321,7 +327,7 @@ repeat {MAX_WALK}
   end
   if $searching eq 1
     let next = $above - 1
-    if $above eq 256
+    if $rising eq 1
       let next = $below + 1
     end
     if ($predicted > $below) & ($predicted < $above)
@@ -335,8 +341,10 @@ repeat {MAX_WALK}
     echo "level $code $&value"
     if value > {target:.9f}
       set above = $code
+      set rising = 0
     else
       set below = $code
+      set rising = 1
     end
   end
 end

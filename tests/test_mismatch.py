@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from fanref import mismatch
+from fanref import decks, mismatch
 from fanref.mismatch import MismatchError
 
 
@@ -270,3 +272,45 @@ def test_shifted_deck_moves_both_centres():
     deck = mismatch.comparator_deck("header.spice", "netlist.spice", -1.5e-3, 0.0)
     assert "let centre = $balance + -1.500000e-03" in deck
     assert "let centre = $guard_balance + 0.000000e+00" in deck
+
+
+WALK_CASES = Path(__file__).resolve().parent / "cases" / "mismatch_walk"
+
+
+def walk_level(code, gain, vdd=1.8, wide=0):
+    vp, k = mismatch.RANGES[wide]
+    return vp * (1 + gain * k * (code + 0.5) / 256)
+
+
+def run_walk(folder, gain, target, vdd=1.8, wide=0):
+    header = folder / "header.spice"
+    header.write_text(f".param vdd={vdd} wide={wide} dac_gain={gain}\n.include {WALK_CASES / 'kit.spice'}\n")
+    output = mismatch.run(folder, "dac", mismatch.dac_deck(header, WALK_CASES / "cells.spice", vdd, wide, target))
+    values = decks.echoed(output, ["vdiv", "check_first"])
+    comparator = {"vdiv": values["vdiv"], "check_first": values["check_first"]}
+    return mismatch.dac_levels(output, comparator, mismatch.RANGES[wide][0])
+
+
+# DAC steps 10 % off the nominal LSB, so the prediction from the nominal code misses by a code or two
+@pytest.mark.parametrize(
+    "gain, target, lock, side",
+    [(1.1, 0.8985, 113, "low"), (1.1, 0.9315, 140, "high"), (0.9, 0.8732, 113, "high"), (0.9, 0.9003, 140, "low")],
+)
+def test_walk_brackets_the_lock_from_the_prediction(tmp_path, gain, target, lock, side):
+    nominal = mismatch.nominal_code(1.8, 0)
+    lsb = 0.760 * 3 / 8 / 256
+    predicted = nominal + int(np.ceil((target - walk_level(nominal, gain)) / lsb))
+    assert walk_level(lock - 1, gain) <= target < walk_level(lock, gain)
+    assert (predicted < lock) if side == "low" else (predicted > lock)
+
+    # from the prediction one code at a time to the bracket, never back from the nominal code
+    if side == "low":
+        walk = list(range(predicted + 1, lock + 1))
+    else:
+        walk = list(range(predicted - 1, lock - 2, -1))
+    codes, high, low_code, low = run_walk(tmp_path, gain, target)
+    assert codes.tolist() == [nominal, predicted] + walk
+    assert high == pytest.approx([walk_level(code, gain) for code in codes], abs=1e-6)
+    code, error = mismatch.lock_error(codes, high, low_code, low, target, 1.8)
+    assert code == lock
+    assert error == pytest.approx(walk_level(lock, gain) - 0.760 * gain * 3 / 8 / 512 - 0.9, abs=1e-6)
