@@ -116,7 +116,7 @@ vb_{copy} b_{copy} 0 dc 0.4 ac 2"""
 
 
 def test_merged_fingers_simulate_as_drawn(tmp_path):
-    library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
+    library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     assert library.is_file(), f"no SKY130 library at {library}"
     drawn = (CASES / "extracted_fingers.spice").read_text()
     merged = extracted.merge(drawn)[0].replace(".subckt fingers ", ".subckt fingers_merged ")
