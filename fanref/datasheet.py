@@ -341,7 +341,7 @@ def printed(path):
 
 
 def settling(spec):
-    """Worst settling to half an LSB after done, and the deepest dip below the final Vref."""
+    """Worst settling to 0.05 LSB after done, and the deepest dip below the final Vref."""
     logs = sorted((Path(spec) / "lock").glob("*/post.log"))
     figures = {log.parent.name: printed(log) for log in logs}
     figures = {name: found for name, found in figures.items() if "settle_us" in found and "done_dip_mv" in found}
@@ -767,7 +767,7 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         "",
         "### Further figures",
         "",
-        f"Vref settles within half an LSB of its frozen value {duration(settled['settle_us'])} after `done` "
+        f"Vref settles within 0.05 LSB of its frozen value {duration(settled['settle_us'])} after `done` "
         f"at worst ({folder_text(settled['settle_run'])}), and dips at most {number(-settled['done_dip_mv'])} mV "
         f"below it ({folder_text(settled['dip_run'])}), over {settled['runs']} lock runs of the `lock` bench "
         f"({CORE}).",

@@ -17,6 +17,27 @@ WINDOW = 50e-6
 
 LSB = {wide: vp * k / 256 for wide, (vp, k) in RANGES.items()}
 
+# Vref is settled within 0.05 LSB of its frozen value. The half leg leaves the summing node at done
+# and moves Vref by exactly half an LSB, so a half-LSB band would be met at once.
+SETTLE_BAND = 0.05
+
+# Vref over the microsecond that ends 50 ns before done, less the frozen value, must be that
+# half-LSB step within a quarter LSB, or the settling is timed from the wrong event.
+STEP_WINDOW = 1e-6
+STEP_GAP = 50e-9
+STEP_LIMITS = (0.25, 0.75)
+
+
+def settling(time, vref, done, final, lsb):
+    """Settling time after done to SETTLE_BAND of final, and the step before done in LSB."""
+    time, vref = np.real(time), np.real(vref)
+    before = measure.average(time, vref, done - STEP_GAP - STEP_WINDOW, done - STEP_GAP)
+    step = (before - final) / lsb
+    low, high = STEP_LIMITS
+    if not low <= step <= high:
+        raise measure.MeasureError(f"Vref lies {step:.3f} LSB above its frozen value before done, not half an LSB")
+    return measure.settling_time(time, vref, done, final, SETTLE_BAND * lsb), step
+
 
 def code_at(plot, time):
     level = np.interp(time, np.real(plot["time"]), np.real(plot["v(vdd)"])) / 2
@@ -53,10 +74,10 @@ def figures(path, supply_source="vsupply", wide=None):
         "clip": int(np.interp(stop, time, np.real(plot["v(clip)"])) > half),
     }
     if wide is not None:
-        # Vref after done, against half an LSB of its final value
         done = release + lock
-        settle = measure.settling_time(time, np.real(plot["v(vref)"]), done, vref, LSB[wide] / 2)
+        settle, step = settling(time, plot["v(vref)"], done, vref, LSB[wide])
         results["settle_us"] = settle * 1e6
+        results["done_step_lsb"] = step
         after = time >= done
         results["done_dip_mv"] = (float(np.min(np.real(plot["v(vref)"])[after])) - vref) * 1e3
     return results
@@ -66,9 +87,14 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"]) / "lock.raw"
     wide = int(round(float(os.environ["SIGNOFF_WIDE"]))) if "SIGNOFF_WIDE" in os.environ else None
-    for name, value in figures(path, wide=wide).items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    try:
+        results = figures(path, wide=wide)
+    except (measure.MeasureError, rawfile.RawFileError) as error:
+        print(f"lock: {error}", file=sys.stderr)
+        return 1
+    measure.print_figures(results)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
