@@ -126,9 +126,12 @@ bench sample folder and compares (at tt, narrow, sample 1 and without mismatch):
 In the CI run the bench met the row at 0.386 LSB (sample 19, at code 128), with the 20 samples from
 0.038 to 0.386 LSB and the largest steps always at the carry into bit 5, 6 or 7.
 
-A few more figures from the same run. Vref settles within half an LSB of its frozen value within
-1 ns of `done` and never dips more than 0.008 mV below it, where it used to fall 62 mV (`lock`
-prints `settle_us` and `done_dip_mv`). The `psrr` bench prints the bandgap tap's own rejection beside
+A few more figures from the same run. Vref never dips more than 0.008 mV below its frozen value
+after `done`, where it used to fall 62 mV (`lock` prints `done_dip_mv`). The search leg leaving at
+`done` moves Vref down by half an LSB, and Vref then settles within 0.05 LSB of the frozen value in
+1.39 to 2.07 µs (`settle_us`, slowest at 1.98 V, wide). That range comes from the six tt runs of the
+`lock` bench on commit 039b035 (core extracted), not from the CI run, and the bench fails a run
+whose half-LSB step is missing before `done`. The `psrr` bench prints the bandgap tap's own rejection beside
 Vref's (59.7 dB at ff_hot, narrow) and the plain 2 x 200 kΩ divider with 100 pF, 6.0 dB. That
 divider's pole lies at 15.9 kHz, so at 217 Hz it rejects only its own division by two, where the
 specification quotes about 11 dB. After lock the frozen Vref moves by 4.4 to 7.1 mV over −20 to 85 °C with the code

@@ -71,6 +71,15 @@ now moves by the expected 1.0 mV, its largest dip below the final value after `d
 and the `lock` bench prints the settling time to half an LSB (`settle_us`) and that dip (`done_dip_mv`).
 The dump adds 2 µA to the locked supply current (78.1 to 80.2 µA at tt, wide).
 
+**`settle_us` could not fail.** The `lock` bench timed Vref after `done` to half an LSB of its
+frozen value, but the half leg that leaves the summing node at `done` moves Vref by exactly half an
+LSB, so the figure read 0 to 0.7 ns by construction. The band is now 0.05 LSB, and the post script
+fails the run unless Vref stands 0.25 to 0.75 LSB above the frozen value over the microsecond before
+`done`, so the time is counted from that step. In the `lock` runs at tt on commit 039b035 (core
+extracted, merged as m copies) the step read 0.501 to 0.508 LSB, and Vref settled within 0.05 LSB in
+1.40 µs (narrow) and 1.95 µs (wide) at 1.8 V, and in 1.60 and 2.07 µs at 1.98 V. On the 1.98 V wide
+waveform it is within 0.1 LSB after 1.61 µs and within 0.01 LSB after 3.07 µs.
+
 ## Bandgap and vp buffer
 
 **The bandgap amplifier's tail fell into triode at the slow corner.** Its tail was a copy of the
@@ -156,6 +165,14 @@ and guard-high runs, so the sample failed and `guard_mv` was not measured in tha
 samples the trip point sat 0.6 mV under to 0.1 mV over the balance there. A staircase that misses now
 runs once more, moved 1.5 mV toward the side it missed on, and that sample gives a guard of 0.563 mV.
 
+**One narrow sample's DAC walk ran out of operating points.** With seed 1223 (tt, 50 samples) the
+walk measured the nominal code 126 above the target and the predicted code 112 below it, then stepped
+down from 125 instead of up from 112, and after its 12 points at code 115 the sample failed with
+"code 115 lies above the target but code 114 was not measured", so `lock_sigma` was not measured.
+The walk now steps one code at a time from the last code measured toward the target, so a prediction
+on either side of the lock code is bracketed from there. Tests run the deck on ideal blocks whose
+LSB is 10 % off the nominal one, with the prediction landing one code low and one code high.
+
 ## DAC core and the dip-edge bench
 
 **The dip-edge bench started from a transient.** At RELTOL 1e-6 the vp buffer's operating point did
@@ -233,6 +250,28 @@ first-metal run on the summing node, which cannot reach the roughly 3 pF that mo
 now a screening n-well under the ladder tied to the summing node. LVS does not compare resistor
 bodies, so it still matches, and `iv_pm` falls to 53.0° at ss_cold, code 0, wide.
 
+
+**The merged extraction ran the I/V amplifier's output stage 8 µA short.** The kit's MOSFET models
+are binned by width, so the 22 fingers of 4 µm that the layout draws for the output stage became
+one device of 88 µm in another bin. The merge also put every finger's drain area on the first
+finger's drain net, which moved 6.3 µm² onto `out`. `make extracted` now writes each group as m
+copies at the finger width, with the kit's `mult` set to the same count. The kit uses `mult` only in
+its mismatch terms (sigma over the square root of l w mult), so the group's single draw has the
+spread of the mean of its fingers. Each finger's junction area and perimeter stay on the net it was
+drawn on. The merged and raw netlists now print the same figures to the last digit at tt
+(commit c9e8684, the raw one through a scratch copy of the configuration), where the CI run of
+e62f4ed had the old merge:
+
+| Run | Magic's netlist | Merged as m copies | Merged as one finger (e62f4ed) |
+|---|---|---|---|
+| `iv_loop`, code 255, narrow | 68.66° | 68.66° | 63.05° |
+| `iv_loop`, ff_hot, code 0, wide | 64.46° | 64.46° | 61.84° |
+| `lock`, narrow | code 125, −0.491 mV, 82.77 µA | code 125, −0.491 mV, 82.77 µA | code 126, +0.49 mV, 74.6 µA |
+| `lock`, wide | code 153, −0.648 mV, 78.96 µA | code 153, −0.648 mV, 78.96 µA | code 154, +1.10 mV, 70.8 µA |
+
+A test merges a small extracted case (four fingers with shared diffusions, a switch pair with
+swapped drain and source) and checks the sizes and, at tt, the DC currents and the 1 MHz charge of
+each net against the fingers as drawn.
 
 ## Real-number model
 
