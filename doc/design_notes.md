@@ -171,7 +171,10 @@ down from 125 instead of up from 112, and after its 12 points at code 115 the sa
 "code 115 lies above the target but code 114 was not measured", so `lock_sigma` was not measured.
 The walk now steps one code at a time from the last code measured toward the target, so a prediction
 on either side of the lock code is bracketed from there. Tests run the deck on ideal blocks whose
-LSB is 10 % off the nominal one, with the prediction landing one code low and one code high.
+LSB is 10 % off the nominal one, with the prediction landing one code low and one code high. The
+same seed on commit 039b035 (core merged as m copies, which moves every sample's levels) measured
+all 100 samples, with 6 predictions one or more codes low, 3 high and at most four operating points
+a sample, and `lock_sigma` read −3.13 to 2.83 mV (narrow) and −3.41 to 3.03 mV (wide).
 
 ## DAC core and the dip-edge bench
 
@@ -258,16 +261,17 @@ finger's drain net, which moved 6.3 µm² onto `out`. `make extracted` now write
 copies at the finger width, with the kit's `mult` set to the same count. The kit uses `mult` only in
 its mismatch terms (sigma over the square root of l w mult), so the group's single draw has the
 spread of the mean of its fingers. Each finger's junction area and perimeter stay on the net it was
-drawn on. The merged and raw netlists now print the same figures to the last digit at tt
-(commit c9e8684, the raw one through a scratch copy of the configuration), where the CI run of
-e62f4ed had the old merge:
+drawn on. The merged and raw netlists now give the same codes, currents and phase margins, and
+lock errors within 0.001 µV (commit
+c9e8684, the raw netlist and the old merge's output through scratch copies of the configuration).
+The old merge gives the figures of the CI run of e62f4ed again:
 
-| Run | Magic's netlist | Merged as m copies | Merged as one finger (e62f4ed) |
+| Run (tt unless named) | Magic's netlist | Merged as m copies | Merged as one finger |
 |---|---|---|---|
 | `iv_loop`, code 255, narrow | 68.66° | 68.66° | 63.05° |
 | `iv_loop`, ff_hot, code 0, wide | 64.46° | 64.46° | 61.84° |
-| `lock`, narrow | code 125, −0.491 mV, 82.77 µA | code 125, −0.491 mV, 82.77 µA | code 126, +0.49 mV, 74.6 µA |
-| `lock`, wide | code 153, −0.648 mV, 78.96 µA | code 153, −0.648 mV, 78.96 µA | code 154, +1.10 mV, 70.8 µA |
+| `lock`, narrow | code 125, −0.491 mV, 82.77 µA | code 125, −0.491 mV, 82.77 µA | code 126, +0.489 mV, 74.59 µA |
+| `lock`, wide | code 153, −0.648 mV, 78.96 µA | code 153, −0.648 mV, 78.96 µA | code 154, +1.098 mV, 70.79 µA |
 
 A test merges a small extracted case (four fingers with shared diffusions, a switch pair with
 swapped drain and source) and checks the sizes and, at tt, the DC currents and the 1 MHz charge of
