@@ -361,15 +361,24 @@ def main(argv=None):
     parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    wide = int(round(float(os.environ.get("SIGNOFF_WIDE", "1"))))
+    header = os.environ["SIGNOFF_HEADER"]
+
+    # No row names a range for this bench, so without --at wide it takes the narrow range,
+    # where the budget is set, and gives the header the parameter the deck needs.
+    if "SIGNOFF_WIDE" in os.environ:
+        wide = int(round(float(os.environ["SIGNOFF_WIDE"])))
+    else:
+        wide = 0
+        header = folder / "header_narrow.spice"
+        header.write_text(f".include {os.environ['SIGNOFF_HEADER']}\n.param wide=0\n")
     try:
-        estimate = decision_noise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT, vdd, wide)
+        estimate = decision_noise(folder, header, os.environ["SIGNOFF_NETLIST"], ROOT, vdd, wide)
         write_spectrum(folder / "decision_noise.txt", estimate.frequency, estimate.referred)
     except (NoiseError, decks.DeckError) as error:
         print(f"decision_noise: {error}", file=sys.stderr)
         return 1
-    print(f"estimates from .noise at code {estimate.code}, referred to the comparator's input; "
-          f"flicker 20 Hz to 2 kHz, white above 2 kHz")
+    print(f"estimates from .noise at {vdd:g} V, {'wide' if wide else 'narrow'} range, code {estimate.code}, referred "
+          f"to the comparator's input; flicker 20 Hz to 2 kHz, white above 2 kHz")
     measure.print_figures(estimate.figures)
     return 0
 
