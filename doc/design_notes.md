@@ -224,6 +224,15 @@ that drives the bits through behavioural sources takes about 0.6 s a code at tt,
 the previous code's solution fails nearly every time and ngspice falls back to gmin stepping. The
 bench takes about 5 CPU-minutes a range and corner, so it runs from `make dac`, outside CI, for now.
 
+**The dip-edge bench lost its operating point on the core merged as m copies.** At tt, 1.98 V,
+narrow, the first operating point (code 0) failed gmin and source stepping, and the transient
+operating point that ngspice falls back to left vp at 0.61 and 0.52 V in the two copies, so the
+run voided itself. Magic's own netlist converged there through true gmin stepping, and so did the
+old merge. The solution is the same, only the path differs, because gmin stepping adds its
+conductance per device and the merged core has 77 devices against 657. The deck now also sets
+Vref's node to vp, where code 0 puts it, and every one of the 12 points at tt, ss_cold and ff_hot
+converges, with the three tt points that converged before unchanged to the last digit.
+
 ## DAC core layout
 
 **Unit switch fingers in the schematic failed the model check.** Writing the leg switches in the
