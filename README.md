@@ -66,29 +66,36 @@ schematic. signoff labels every row "on the schematic" because not every block i
 typical column is the worst over the row's points at tt, the last column the worst over tt, ss_cold
 (ss, −20 °C, 1.62 V) and ff_hot (ff, 85 °C, 1.98 V).
 
+Release 0.4 merges the extracted core's fingers as m copies at the drawn width (design notes), which
+moves every figure on the extracted core. The typical column of those rows was therefore rerun with
+`signoff sim signoff/fanref.toml BENCH --corner tt` on commits 039b035 to 2ebdfaa, which differ
+only in the dip-edge deck's start value for Vref. `iv_pm` at ff_hot, code 0, wide and `dip_edges` at
+every corner were rerun as well. The other worst-corner figures on the extracted core, `dnl_narrow`
+and the dip rows still come from e62f4ed and will come from the next CI run.
+
 | Row | Limit | Typical (tt) | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| `lock_tt` | ±4 mV | 0.49 mV (narrow), 1.10 mV (wide) | tt only | core extracted | met |
-| `lock_error` | ±4 mV at 1.62 and 1.98 V | 0.97 mV (1.98 V, wide) | 0.99 mV (ff_hot, 1.62 V, wide) | core extracted | met |
+| `lock_tt` | ±4 mV | −0.49 mV (narrow), −0.65 mV (wide) | tt only | core extracted | met |
+| `lock_error` | ±4 mV at 1.62 and 1.98 V | −0.74 mV (1.98 V, wide) | 0.99 mV (ff_hot, 1.62 V, wide) | core extracted | met |
 | `lock_time` | at most 1.1 ms | 0.905 ms (1.98 V, narrow) | 0.916 ms (ss_cold, 1.98 V, narrow) | core extracted | met |
-| `idd_locked` | at most 140 µA | 74.6 µA (narrow) | tt only | core extracted | met |
-| `lock_sigma` | ±8 mV at 3σ, 50 samples | −3.53 to 3.96 mV (narrow), −4.05 to 4.56 mV (wide) | tt only | core extracted | met |
-| `psrr` | at least 50 dB at 217 Hz | 65.0 dB (narrow) | 55.7 dB (ff_hot, wide) | core extracted | met |
-| `psrr_stretch` | at least 60 dB (stretch) | 65.0 dB (narrow) | 55.7 dB (ff_hot, wide), 57.9 dB (ss_cold, wide) | core extracted | missed at ss_cold and ff_hot |
-| `iv_pm` | at least 55° | 63.0° (code 255, narrow) | 61.8° (ff_hot, code 0, wide) | core extracted, vp from the bandgap and buffer | met |
+| `idd_locked` | at most 140 µA | 82.8 µA (narrow) | tt only | core extracted | met |
+| `lock_sigma` | ±8 mV at 3σ, 50 samples | −3.35 to 3.86 mV (narrow), −3.89 to 4.35 mV (wide) | tt only | core extracted | met |
+| `psrr` | at least 50 dB at 217 Hz | 64.8 dB (narrow) | 55.7 dB (ff_hot, wide) | core extracted | met |
+| `psrr_stretch` | at least 60 dB (stretch) | 64.8 dB (narrow) | 55.7 dB (ff_hot, wide), 57.9 dB (ss_cold, wide) | core extracted | missed at ss_cold and ff_hot |
+| `iv_pm` | at least 55° | 66.2° (code 0, wide) | 64.5° (ff_hot, code 0, wide) | core extracted, vp from the bandgap and buffer | met |
 | `buf_pm` | at least 45° | 93.9° (code 255, narrow) | 88.2° (ff_hot, code 255, narrow) | core extracted | met |
 | `bg_pm` | at least 45° | 76.0° | 74.3° (ss_cold) | schematic | met |
 | `bg_startup` | at most 50 µs | 16.3 µs (10 µs ramp) | 19.3 µs (ss_cold, 10 µs ramp) | schematic | met |
 | `bg_tap` | ±5 % | +0.002 % | −0.32 % (ss_cold) | schematic | met |
-| `lock_early` (own) | ±4 mV | 0.49 mV, narrow | tt only | core extracted | met |
+| `lock_early` (own) | ±4 mV | −0.49 mV, narrow | tt only | core extracted | met |
 | `vp_sigma` (own) | ±4 % at 3σ, 50 samples | −2.39 to 3.10 % (wide) | −2.84 % (ss_cold, wide), 3.25 % (ff_hot, wide) | core extracted | met |
 | `guard_mv` (own) | 0.3 to 1.0 mV at 3σ, 50 samples | 0.50 to 0.56 mV | 0.42 mV (ss_cold), 0.64 mV (ff_hot) | schematic comparator | met |
-| `dip_edges` (own) | at most 0.1 mV | 0.036 mV (1.98 V, wide) | 0.038 mV (ss_cold, 1.98 V, wide) | core extracted | met |
+| `dip_edges` (own) | at most 0.1 mV | 0.034 mV (1.98 V, wide) | 0.036 mV (ss_cold, 1.98 V, wide) | core extracted | met |
 | `refpath_start` (own) | ±5 % | +0.017 % | −0.31 % (ss_cold, tap held at 1.21 V, 10 µs ramp) | core extracted | met |
 | `silent_below` (own) | no "below" in 10 strobes, 50 samples at 1.40 V | 0 of 50 samples | tt only | core extracted | met |
 | `dips_code` | within 1 LSB of the undipped lock | 1 LSB | 1 LSB at every point | model | met |
 | `dips_time` | at most 10 ms, long window | 14.95 ms (1.82 and 1.98 V, narrow) | 15.20 ms (ff_hot, 1.98 V, narrow) | model | missed, three attempts in the design notes |
-| `model_agreement` | ±2 mV | +0.0004 mV (narrow), +0.006 mV (wide), same codes as the transistors | tt only | model against the transistor lock, core extracted | met |
+| `model_agreement` | ±2 mV | −0.0004 mV (narrow), −0.00006 mV (wide), same codes as the transistors | tt only | model against the transistor lock, core extracted | met |
 | `dnl_narrow` | at most 0.5 LSB (stretch), 20 samples | 0.386 LSB (sample 19, code 128), 20 samples from 0.038 to 0.386 LSB | tt only | model from transistor levels, core extracted | met (stretch) |
 | `ctrl_failures`, `ctrl_checks` | no failure, at least one check | 0 failures in 205 checks, one listed miss | no corners | model with the RTL controller | met |
 | `reset_unknown` | no unknown output | 0 | no corners | RTL in Icarus | met |
@@ -96,8 +103,9 @@ typical column is the worst over the row's points at tt, the last column the wor
 | `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` | at least 0 ns, 5 % derate | setup 2674.9 and 2677.1 ns, hold 0.772 and 0.177 ns (slow, fast) | no corners | routed controller, extracted wires | met |
 
 The DAC core's own configuration (`signoff/fanref_dac_core.toml`, kind analog) holds `iv_pm` on the
-extracted core alone: 64.5° at worst (ff_hot, code 0, wide) over its 24 points, where the models
-configuration's merged netlist reads 61.8° at the same point. It is clean in Magic's DRC and the
+extracted core alone: 64.5° at worst (ff_hot, code 0, wide) over its 24 points. The models
+configuration's merged netlist read 61.8° at the same point in that run, and now reads 64.5° there
+as well (`iv_loop` at ff_hot on commit 039b035), because the merge keeps each finger's width. It is clean in Magic's DRC and the
 kit's KLayout deck, matches the schematic in netgen, and the layout fault (a screening well under
 the ladder tied to the summing node) is caught by `iv_pm`. `signoff run` ends in SIGNOFF PASS there,
 and in SIGNOFF OPEN for the whole reference. Its open items are `dips_time`, which the model misses
@@ -149,7 +157,8 @@ Runs outside CI, each made with the command named:
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock plot shows the two tt lock runs of the CI run above, drawn by `python3 -m fanref.lock_plot`.
+The lock plot shows the two tt lock runs at 1.8 V of the `lock` bench on commit 039b035 (core
+extracted), drawn by `python3 -m fanref.lock_plot`.
 
 ### Real-number model
 

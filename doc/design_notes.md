@@ -228,10 +228,12 @@ bench takes about 5 CPU-minutes a range and corner, so it runs from `make dac`, 
 narrow, the first operating point (code 0) failed gmin and source stepping, and the transient
 operating point that ngspice falls back to left vp at 0.61 and 0.52 V in the two copies, so the
 run voided itself. Magic's own netlist converged there through true gmin stepping, and so did the
-old merge. The solution is the same, only the path differs, because gmin stepping adds its
-conductance per device and the merged core has 77 devices against 657. The deck now also sets
+old merge. Where both converge they agree, so only the path to the solution differs, and we have
+not traced which of the 77 merged devices (657 in Magic's netlist) turns it. The deck now also sets
 Vref's node to vp, where code 0 puts it, and every one of the 12 points at tt, ss_cold and ff_hot
-converges, with the three tt points that converged before unchanged to the last digit.
+converges, with the three tt points that converged before unchanged to the last digit. At the
+failing point the excursion now reads 0.013245 mV, and 0.013248 mV on Magic's own netlist with the
+same deck.
 
 ## DAC core layout
 
