@@ -328,7 +328,7 @@ def build_amp(devices):
                              (["first_diode", "tail", "first_out", "tail", "first_diode"],
                               ["inn", "inp", "inp", "inn"]),
                              dummy("tail")], "tail", lvt=True)
-    amp.fingers("n", 4, 4, [dummy("vss"),
+    amp.fingers("n", 4, 16, [dummy("vss"),
                             (["first_diode", "vss", "first_out", "vss", "first_diode"],
                              ["first_diode"] * 4),
                             dummy("vss")], "vss")
