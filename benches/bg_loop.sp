@@ -5,6 +5,7 @@ bg_loop: bandgap amplifier loop gain by Tian's probe
 
 Vdd vdd 0 {vdd}
 Rwide vdd wide_q 1k
+Vsettling settling 0 0
 
 * loop broken between the amplifier output and the sink gates
 Xcore vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp amplifier_out drive fanref_bandgap_core
@@ -12,7 +13,8 @@ Vprobe amplifier_out drive dc 0 ac 0
 Iprobe 0 amplifier_out dc 0 ac 0
 
 * buffer and bias loads as in the reference path
-Xbuffer vdd 0 vp_tap ibias_buf vp fanref_vp_buffer
+Xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+Xbuffer vdd 0 vp_filtered ibias_buf vp fanref_vp_buffer
 Cwire_tap vp_tap 0 20f
 Cwire_vp vp 0 50f
 XRladder vp 0 0 sky130_fd_pr__res_high_po w=1.41 l=173

@@ -12,9 +12,14 @@ Rsupply supply vdd 2
 Rwide vdd wide_q 1k
 Cwide wide_q 0 10f
 
+* The filter stays shorted, as it is until the settle wait after reset
+* release ends, so its capacitance loads the tap throughout.
+Rsettling vdd settling 1k
+
 * bandgap and buffer, loaded as in the reference path
 Xbandgap vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
-Xbuffer vdd 0 vp_tap ibias_buf vp fanref_vp_buffer
+Xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+Xbuffer vdd 0 vp_filtered ibias_buf vp fanref_vp_buffer
 Cwire_tap vp_tap 0 20f
 Cwire_vp vp 0 50f
 

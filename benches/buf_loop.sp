@@ -1,5 +1,6 @@
 Fanref vp buffer loop gain by Tian's probe, ladder and I/V amplifier as load
 .include ../cells/fanref_vp_buffer.spice
+.include ../cells/fanref_tap_filter.spice
 .param wide=1 code=0
 
 * code bits
@@ -25,6 +26,7 @@ vcode1 code1_source 0 {bit1*vdd}
 vcode0 code0_source 0 {bit0*vdd}
 vsearch search_source 0 0
 vwide wide_source 0 {wide*vdd}
+vsettling settling 0 0
 rcode7 code7_source code7 1k
 rcode6 code6_source code6 1k
 rcode5 code5_source code5 1k
@@ -42,7 +44,8 @@ xmcmp ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.
 cwire_tap vp_tap 0 20f
 
 * buffer with its loop broken at the inverting input
-xamplifier vdd 0 vp_tap minus ibias_buf vp fanref_vp_buffer_amplifier
+xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+xamplifier vdd 0 vp_filtered minus ibias_buf vp fanref_vp_buffer_amplifier
 vprobe vp minus dc 0 ac 0
 iprobe 0 vp dc 0 ac 0
 cwire_vp vp 0 50f

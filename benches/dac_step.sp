@@ -1,6 +1,7 @@
 Fanref Vref settling after a one-code step with search high, into 100 pF and the comparator
 .include ../cells/fanref_bandgap.spice
 .include ../cells/fanref_vp_buffer.spice
+.include ../cells/fanref_tap_filter.spice
 .include ../cells/fanref_iv_amp.spice
 .include ../cells/fanref_dac_core.spice
 .include ../cells/fanref_divider.spice
@@ -36,6 +37,7 @@ vcode0 code0_source 0 pwl(0 {before0*vdd} {step} {before0*vdd} {step+2n} {after0
 vsearch search_source 0 {vdd}
 vguard guard_source 0 0
 vwide wide_source 0 {wide*vdd}
+vsettling settling 0 0
 rcode7 code7_source code7 1k
 rcode6 code6_source code6 1k
 rcode5 code5_source code5 1k
@@ -53,7 +55,8 @@ vclock clock_source 0 {vdd}
 rclock clock_source clk 200
 
 xbandgap vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
-xbuffer vdd 0 vp_tap ibias_buf vp fanref_vp_buffer
+xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+xbuffer vdd 0 vp_filtered ibias_buf vp fanref_vp_buffer
 xdac vdd 0 vp ibias_iv code7 code6 code5 code4 code3 code2 code1 code0 search wide_q vref fanref_dac_core
 cload vref 0 100p
 xdivider vdd 0 search vdiv fanref_divider

@@ -1,6 +1,7 @@
 Fanref DAC levels of every code with search high and low
 .include ../cells/fanref_bandgap.spice
 .include ../cells/fanref_vp_buffer.spice
+.include ../cells/fanref_tap_filter.spice
 .param wide=1
 .param vp_nominal={wide ? 0.600 : 0.760}
 
@@ -19,6 +20,7 @@ bcode1 code1_source 0 v={vdd}*(floor((v(code_value)+0.25)/2) - 2*floor((v(code_v
 bcode0 code0_source 0 v={vdd}*(floor((v(code_value)+0.25)/1) - 2*floor((v(code_value)+0.25)/2))
 vsearch search_source 0 {vdd}
 vwide wide_source 0 {wide*vdd}
+vsettling settling 0 0
 rcode7 code7_source code7 1k
 rcode6 code6_source code6 1k
 rcode5 code5_source code5 1k
@@ -32,7 +34,8 @@ rwide wide_source wide_q 1k
 
 * reference path as in the top level
 xbandgap vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
-xbuffer vdd 0 vp_tap ibias_buf vp fanref_vp_buffer
+xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+xbuffer vdd 0 vp_filtered ibias_buf vp fanref_vp_buffer
 xdac vdd 0 vp ibias_iv code7 code6 code5 code4 code3 code2 code1 code0 search wide_q vref fanref_dac_core
 xmcmp ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwire_tap vp_tap 0 20f

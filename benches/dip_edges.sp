@@ -38,6 +38,7 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 vsearch search 0 {vdd}
 vwide wide 0 {wide*vdd}
+vsettling settling 0 0
 vclock clock_source 0 pulse 0 {vdd} 0 2n 2n {period/2-2n} {period}
 
 * disturbed copy
@@ -54,7 +55,8 @@ rguard_edge search guard_edge 1k
 rwide_edge wide wide_q_edge 1k
 rclock_edge clock_source clk_edge 200
 xbandgap_edge vdd_edge 0 wide_q_edge vp_tap_edge ibias_buf_edge ibias_iv_edge ibias_cmp_edge fanref_bandgap
-xbuffer_edge vdd_edge 0 vp_tap_edge ibias_buf_edge vp_edge fanref_vp_buffer
+xfilter_edge vdd_edge 0 vp_tap_edge settling vp_filtered_edge fanref_tap_filter
+xbuffer_edge vdd_edge 0 vp_filtered_edge ibias_buf_edge vp_edge fanref_vp_buffer
 xdac_edge vdd_edge 0 vp_edge ibias_iv_edge code7_edge code6_edge code5_edge code4_edge code3_edge code2_edge code1_edge code0_edge
 + search_edge wide_q_edge vref_edge fanref_dac_core
 xdivider_edge vdd_edge 0 search_edge vdiv_edge fanref_divider
@@ -77,7 +79,8 @@ rguard_twin search guard_twin 1k
 rwide_twin wide wide_q_twin 1k
 rclock_twin clock_source clk_twin 200
 xbandgap_twin vdd_twin 0 wide_q_twin vp_tap_twin ibias_buf_twin ibias_iv_twin ibias_cmp_twin fanref_bandgap
-xbuffer_twin vdd_twin 0 vp_tap_twin ibias_buf_twin vp_twin fanref_vp_buffer
+xfilter_twin vdd_twin 0 vp_tap_twin settling vp_filtered_twin fanref_tap_filter
+xbuffer_twin vdd_twin 0 vp_filtered_twin ibias_buf_twin vp_twin fanref_vp_buffer
 xdac_twin vdd_twin 0 vp_twin ibias_iv_twin code7_twin code6_twin code5_twin code4_twin code3_twin code2_twin code1_twin code0_twin
 + search_twin wide_q_twin vref_twin fanref_dac_core
 xdivider_twin vdd_twin 0 search_twin vdiv_twin fanref_divider

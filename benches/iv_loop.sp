@@ -1,6 +1,7 @@
 Fanref I/V amplifier loop gain into 100 pF by Tian's probe
 .include ../cells/fanref_bandgap.spice
 .include ../cells/fanref_vp_buffer.spice
+.include ../cells/fanref_tap_filter.spice
 .param wide=1 code=0
 
 * code bits
@@ -18,7 +19,8 @@ vsupply vdd 0 {vdd}
 * vp and the bias from the bandgap and buffer, so that the loop sees the
 * buffer's output impedance
 xbandgap vdd 0 wide_q vp_tap ibias_buf ibias ibias_cmp fanref_bandgap
-xbuffer vdd 0 vp_tap ibias_buf vp fanref_vp_buffer
+xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+xbuffer vdd 0 vp_filtered ibias_buf vp fanref_vp_buffer
 xmcmp ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwire_tap vp_tap 0 20f
 cwire_vp vp 0 50f
@@ -34,6 +36,7 @@ vcode1 code1_source 0 {bit1*vdd}
 vcode0 code0_source 0 {bit0*vdd}
 vsearch search_source 0 0
 vwide wide_source 0 {wide*vdd}
+vsettling settling 0 0
 rcode7 code7_source code7 1k
 rcode6 code6_source code6 1k
 rcode5 code5_source code5 1k

@@ -17,8 +17,10 @@ vfrozen1 frozen1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vfrozen0 frozen0 0 {vdd*(code - 2*floor(code/2))}
 vfrozen_search frozen_search 0 0
 vfrozen_wide frozen_wide 0 {wide*vdd}
+vfrozen_settling frozen_settling 0 0
 xbandgap_frozen vdd_ripple 0 frozen_wide vp_tap_frozen ibias_buf_frozen ibias_iv_frozen ibias_cmp_frozen fanref_bandgap
-xbuffer_frozen vdd_ripple 0 vp_tap_frozen ibias_buf_frozen vp_frozen fanref_vp_buffer
+xfilter_frozen vdd_ripple 0 vp_tap_frozen frozen_settling vp_filtered_frozen fanref_tap_filter
+xbuffer_frozen vdd_ripple 0 vp_filtered_frozen ibias_buf_frozen vp_frozen fanref_vp_buffer
 xdac_frozen vdd_ripple 0 vp_frozen ibias_iv_frozen frozen7 frozen6 frozen5 frozen4 frozen3 frozen2 frozen1 frozen0
 + frozen_search frozen_wide vref_frozen fanref_dac_core
 xcomparator_load vdd_ripple 0 vdiv_frozen vref_frozen clk_idle frozen_search frozen_search ibias_cmp_frozen below_idle fanref_comparator

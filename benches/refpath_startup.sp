@@ -30,9 +30,14 @@ rcode0 0 code0 1k
 rsearch vdd search 1k
 rwide vdd wide_q 1k
 
+* filter shorted until the settle wait of 16 clocks (57 us) after release ends
+vsettle_gate settle_gate 0 pwl(0 1 {release + 57u} 1 {release + 57.01u} 0)
+bsettling settling 0 v=v(vdd)*v(settle_gate)
+
 * reference path as in the top level, the comparator's bias as its load
 xbandgap vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
-xbuffer vdd 0 vp_tap ibias_buf vp fanref_vp_buffer
+xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+xbuffer vdd 0 vp_filtered ibias_buf vp fanref_vp_buffer
 xdac vdd 0 vp ibias_iv code7 code6 code5 code4 code3 code2 code1 code0 search wide_q vref fanref_dac_core
 xmcmp ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwire_tap vp_tap 0 20f

@@ -21,12 +21,14 @@ rcode0 low code0 1k
 rsearch high search 1k
 rguard low guard 1k
 rwide low wide_q 1k
+rsettling low settling 1k
 vclock clock_source 0 pulse 0 {vdd} 0 2n 2n {period/2-2n} {period}
 rclock clock_source clk 200
 
 * search path and reference path as in the top level
 xbandgap vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
-xbuffer vdd 0 vp_tap ibias_buf vp fanref_vp_buffer
+xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+xbuffer vdd 0 vp_filtered ibias_buf vp fanref_vp_buffer
 xdac vdd 0 vp ibias_iv code7 code6 code5 code4 code3 code2 code1 code0 search wide_q vref fanref_dac_core
 xdivider vdd 0 search vdiv fanref_divider
 xcomparator vdd 0 vdiv vref clk search guard ibias_cmp below fanref_comparator

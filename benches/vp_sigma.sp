@@ -1,6 +1,7 @@
 vp_sigma: vp against its nominal tap under mismatch, with its supply rejection at 217 Hz
 .include ../cells/fanref_bandgap.spice
 .include ../cells/fanref_vp_buffer.spice
+.include ../cells/fanref_tap_filter.spice
 .param wide=1
 
 * mid code 128, driven as the controller's output cells would
@@ -10,6 +11,7 @@ vcode7 code7_source 0 dc {vdd} ac 1
 vcode_low code_low_source 0 0
 vsearch search_source 0 0
 vwide wide_source 0 dc {wide*vdd} ac {wide}
+vsettling settling 0 0
 rcode7 code7_source code7 1k
 rcode6 code_low_source code6 1k
 rcode5 code_low_source code5 1k
@@ -26,7 +28,8 @@ vnominal nominal 0 {0.760 - 0.160*wide}
 
 * bandgap and buffer into the DAC core
 xbandgap vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
-xbuffer vdd 0 vp_tap ibias_buf vp fanref_vp_buffer
+xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+xbuffer vdd 0 vp_filtered ibias_buf vp fanref_vp_buffer
 xdac vdd 0 vp ibias_iv code7 code6 code5 code4 code3 code2 code1 code0 search wide_q vref fanref_dac_core
 xmcmp ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwire_tap vp_tap 0 20f

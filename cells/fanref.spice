@@ -3,7 +3,8 @@
 
 * reference path
 xbandgap vdd vss wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
-xbuffer vdd vss vp_tap ibias_buf vp fanref_vp_buffer
+xfilter vdd vss vp_tap settling vp_filtered fanref_tap_filter
+xbuffer vdd vss vp_filtered ibias_buf vp fanref_vp_buffer
 xdac vdd vss vp ibias_iv code7 code6 code5 code4 code3 code2 code1 code0 search wide_q vref fanref_dac_core
 
 * search path

@@ -53,6 +53,15 @@ Xdut vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
         # op alone can settle in the core's zero-current state, so the supply ramps in a transient
         "op\ntran 50n 100u\nlet tap = v(vp_tap)[length(v(vp_tap))-1]\necho \"vp_tap = $&tap\"",
     ),
+    "fanref_tap_filter": (
+        ["fanref_tap_filter"],
+        """Vdd vdd 0 {vdd}
+Vtap vp_tap 0 0.76
+Vsettling settling 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+Xdut vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+""",
+        "op\ntran 10n 10u\nlet value = v(vp_filtered)[length(v(vp_filtered))-1]\necho \"vp_filtered = $&value\"",
+    ),
     "fanref_vp_buffer": (
         ["fanref_vp_buffer"],
         f"""Vdd vdd 0 {{vdd}}
