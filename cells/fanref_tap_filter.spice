@@ -4,7 +4,7 @@
 * switch drivers on vdd
 XM1 settling_bar settling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM2 settling_bar settling vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, balanced
-* The second inverter is weak, so the switch turns off over about 50 ns and most
+* The second inverter pulls down weakly, so the switch turns off slowly and most
 * of its channel charge leaves through the low-impedance tap side.
 XM3 short settling_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall
 XM4 short settling_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

@@ -340,3 +340,149 @@ after `done` instead of at a fixed 1.3 ms (1.9 ms for `lock_early`). Vref has se
 lock figures stayed the same to the last printed digit, and the six tt lock runs took 56 to 142 s
 against 85 to 173 s in the CI run of d776e58, on the slower machine. The lock deck also serves `psrr`,
 `model_agreement` and the `lock_tt` fault.
+
+## Quiet reference path
+
+The decision-noise budget gives Vref 70 µV of flicker noise (20 Hz to 2 kHz) and 170 µV of white
+noise (above 2 kHz). Release 0.3 carried 161 and 636 µV (tt, 1.98 V, narrow, code 206). Three changes
+bring every corner under both: a bandgap core with less flicker noise and less gain from its
+amplifier to the tap, a filter between the tap and the vp buffer that takes out the bandgap's white
+band, and an I/V amplifier first stage with quieter loads. Every figure in this section is from
+`.noise` of v(vref) from 20 Hz on the schematic, with the merged extraction's schematic of the DAC
+core, on a copy of the decision-noise deck's reference path under build/, unless a run is named.
+
+### Bandgap
+
+The core now has one 0.68 µm emitter against 48. ΔV_BE doubles to about 100 mV, so the gain from
+the amplifier's input to the tap halves, and the small emitter makes about a tenth of the large
+one's flicker voltage at these base currents. That second part rests on the kit's pnp card alone
+(af = 1.61 against 1.30, with the same kf), and the datasheet must say so. The PTAT resistor
+(134 kΩ, 0.75 µA) puts the bow of vp near 35 °C, and the string unit went from 44 to 44.55 µm to
+bring the taps back to 0.760 and 0.600 V (0.7598 and 0.5998 V at tt).
+
+The amplifier's mirror is three w=20, l=20 devices in series on each side. Its flicker noise at the
+input falls with the square of the length, and the mirror's share of the flicker band went from
+half of the bandgap's part to under 8 %. The amplifier's inputs now come from taps at 0.8 V_BE
+instead of 0.7 V_BE, which lowers the gain once more and gives the pair room above the taller
+mirror.
+
+| Step (1.98 V, scratch `.noise`) | tt narrow 206 | tt wide 200 | ss_cold wide 200 | ff_hot wide 200 |
+|---|---|---|---|---|
+| As built, flicker / white | 161 / 634 µV | | | |
+| 0.68 µm emitters at 1:48, PTAT resistor 134 kΩ | 73 / 497 µV | 80 / 480 µV | 75 / 433 µV | 86 / 517 µV |
+| and the 60 µm mirror, taps at 0.8 V_BE | 54 / 361 µV | 64 / 357 µV | 60 / 329 µV | 67 / 379 µV |
+
+At the second step the I/V amplifier was left as the largest flicker source (34 to 50 µV) and the
+bandgap's XM3 the second (about 20 µV, the core mirror's branch into the PTAT resistor).
+
+Source degeneration of the old mirror was tried first. With 200 kΩ under each device the
+operating point at tt, 1.8 V settled in a false state with the amplifier output at the rail and
+1 mA of core current, because the degenerated mirror cannot carry the tail current that the
+positive feedback through the tail's own sinks asks for. With 100 kΩ the operating point held but a
+temperature sweep jumped between states. The series mirror has no such state in any run here.
+
+**The doubled loop gain left the bandgap loop with 8.5° at ss_cold.** With the ratio of 48 and the
+series mirror, `bg_pm` read 18.6°, 8.5° and 30.6° (tt, ss_cold, ff_hot), because ΔV_BE and the
+mirror's output resistance both raise the loop gain and the unity crossing moved from 59 to
+131 kHz. The dominant pole now has 27 capacitor units instead of 9 and the damping resistor is
+18 kΩ instead of 50 kΩ, which gives 69.7°, 69.3° and 69.8° (`bg_loop`, 3aa4136).
+
+**The tap bent upward when hot with the 0.7 V_BE taps.** At ff, 1.98 V the amplifier's input offset
+grew from 0.29 mV at −20 °C to 2.15 mV at 85 °C and vp rose 9 mV in the last 30 °C, because the
+series mirror's diode sat at 0.67 V and left the pair 80 mV of drain voltage. With the taps at
+0.8 V_BE the pair keeps 0.28 V there and the tap's span over −20 to 85 °C is 3.9 mV (ff, 1.98 V) and
+2.0 to 2.8 mV at tt and ss.
+
+**The larger capacitance slowed the start.** With the same kick device `bg_startup` read 42.1 µs at
+ss_cold (19.3 µs before). The kick device is now three times wider and the start takes 11.4, 22.0
+and 16.0 µs (tt, ss_cold, ff_hot, 10 µs ramp, with the filter's capacitance on the tap).
+
+The supply rejection gained from the same change, since the loop's gain at 217 Hz rose and the
+amplifier's tail keeps more room. Frozen path, supply on every block (`psrr` deck at the lock codes,
+scratch run):
+
+| Corner, range | As built, 217 Hz | Now, 217 Hz | Now, 10 kHz | Span over −20 to 85 °C |
+|---|---|---|---|---|
+| tt narrow (code 126) | 65.0 dB | 69.9 dB | 38.0 dB | 5.1 to 2.7 mV |
+| ss_cold narrow (45) | 59.0 dB | 61.9 dB | 28.8 dB | 4.4 to 2.1 mV |
+| ss_cold wide (108) | 58.1 dB | 61.4 dB | 28.8 dB | 4.5 to 2.1 mV |
+| ff_hot narrow (206) | 56.0 dB | 63.9 dB | 38.1 dB | 6.9 to 5.9 mV |
+| ff_hot wide (200) | 55.7 dB | 63.1 dB | 38.2 dB | 7.3 to 6.2 mV |
+
+The NMOS cascode over the master sinks was not added, because the sinks' drains sit at 0.20 V at
+ss_cold, which leaves a cascode no room.
+
+### Tap filter
+
+`fanref_tap_filter` sits between `vp_tap` and the buffer. It is 5.1 MΩ of res_high_po (ten units of
+w=0.35, l=509) and about 20 pF of PMOS accumulation capacitance (six w=20, l=20 units, 2400 µm²),
+a pole at 1.6 kHz. A low-Vt NMOS switch (w=0.84) shorts the resistor while `settling` is high, so
+the bandgap starts into the capacitance directly and the filtered node follows the tap until the
+climb starts. The switch's gate falls through a weak inverter and a half-size dummy
+takes back the channel charge on the filtered side. The cells list and every bench that holds the
+bandgap and buffer carry the filter, with `settling` held low in the frozen, AC, DC and noise decks,
+high throughout `bg_startup`, and falling 57 µs after release in `refpath_startup`. The mismatch
+bench builds its reference path in its own script and runs without the filter, which changes none
+of its DC figures.
+
+| Filter at ff_hot, 1.98 V, wide, 200 (ideal R and C) | Flicker | White |
+|---|---|---|
+| none | 48.3 µV | 377 µV |
+| 2 MΩ, 20 pF | 49.1 µV | 155 µV |
+| 5 MΩ, 20 pF | 47.6 µV | 148 µV |
+| 10 MΩ, 40 pF | 38.3 µV | 146 µV |
+
+Beyond 5 MΩ and 20 pF the white figure is the I/V amplifier and buffer alone, while a larger
+capacitor would slow the tap's start.
+
+The switch's charge at `vp` was measured with an edge copy whose `settling` falls and a twin held
+low (bandgap, filter and buffer into 40 kΩ, RELTOL 1e-6). 100 ns after the edge `vp` has moved by
+less than 0.2 µV at every corner and range, after a spike of about 40 µV that lasts under 10 ns.
+The copies differ by 3 to 15 µV before the edge, because ngspice puts gmin across each junction on
+the filtered node and that current flows through 5.1 MΩ. The first version without the dummy moved
+`vp` by 10 to 17 µV, too near the 20 µV limit.
+
+With the lock bench's timing (supply ramp of 20 µs, release at 100 µs, `settling` low at 157 µs) the
+bandgap, filter, buffer and DAC core at code 44 hold `vp` within 15 µV of its final value at
+release and within 3.1 to 8.9 µV 120 µs after release at every corner and range, the remainder
+being the gmin offset relaxing through the filter.
+
+### I/V amplifier
+
+With the bandgap filtered, the I/V amplifier's first stage set the floor: 153 µV of white noise and
+50 µV of flicker at ff_hot, 1.98 V, wide, most of it from the NMOS loads. The loads are now w=8,
+l=16, which cuts their gm and their flicker noise. The tail current stays at 2 µA, but the bias
+diode, the tail and the output stage's source are twice as wide, so the tail saturates at 0.10 V
+instead of 0.14 V and has 63 mV to spare at ss_cold, 1.62 V, narrow, code 47 (30 mV before). The
+wider diode also lifts `ibias_iv` there from 0.145 to 0.192 V. The layout follows (`make extracted`),
+and the DAC core's own configuration passes its DRC, LVS and fault checks (dcf4e1f).
+
+| I/V first stage, ff_hot, 1.98 V, wide, 200, with the filter | Flicker | White | Tail above saturation at ss_cold |
+|---|---|---|---|
+| as built | 66.0 µV | 170 µV | 30 mV |
+| tail 4 µA, Miller capacitor 10 pF | 67.5 µV | 146 µV | |
+| the same, loads w=8 l=16 | 47.2 µV | 115 µV | −12 mV |
+| tail 2 µA, loads w=8 l=16, bias at half the saturation voltage | 47.6 µV | 148 µV | 63 mV |
+
+A 4 µA tail gives the lowest white figure but leaves the tail in triode at ss_cold, narrow, even
+with the wider bias, and loads of w=4 or w=2 at l=16 moved Vref by 7 and 93 mV (ff_hot, wide),
+because the output-side load leaves saturation. `iv_pm` reads 60.0°, 61.3° and 58.0° at its worst code (code 0, wide) at tt, ss_cold and
+ff_hot, against 61.8° at ff_hot before, because the longer loads lower the mirror pole.
+
+### Result
+
+Scratch `.noise` of v(vref) from 20 Hz with the committed cells (3aa4136):
+
+| Corner | 1.82 V narrow 135 | 1.82 V wide 159 | 1.98 V narrow 206 | 1.98 V wide 200 |
+|---|---|---|---|---|
+| tt, flicker / white | 38.6 / 107 µV | 42.1 / 122 µV | 42.1 / 114 µV | 46.1 / 129 µV |
+| ss_cold | 36.9 / 93 µV | 40.0 / 106 µV | 40.2 / 100 µV | 43.8 / 112 µV |
+| ff_hot | 40.6 / 124 µV | 44.4 / 142 µV | 44.3 / 131 µV | 48.6 / 150 µV |
+
+With the divider's 32 µV and the comparator's 46 µV the worst decision figure is 167 µV
+(ff_hot, 1.98 V, wide) against 192 µV.
+
+**The lock bench did not finish after merging the `settling` output.** The controller library in
+build/ctrl had been built from the RTL before the merge, with 13 outputs against the top level's
+14, so the bridges were shifted by one bit, `wide_q` changed in mid-search and `done` never rose
+(`psrr` at tt, both ranges). `make ctrl` rebuilt it and the same runs locked at codes 126 and 154.
