@@ -777,7 +777,10 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         f"{number(noisy['greatest_uv'] / 1e3)} mV rms over {noisy['runs']} model runs "
         f"(largest in {noisy['worst_run']}). It is an estimate from .noise runs of the divider, the "
         "comparator and the reference path, integrated from 20 Hz, because ngspice has no periodic noise "
-        "analysis and its devices are silent in a transient. The model draws it at every strobe.",
+        "analysis and its devices are silent in a transient. The model draws it at every strobe. The "
+        "bandgap's share of the flicker noise rests on the kit's pnp card alone: its 0.68 µm emitters make "
+        "about a tenth of the flicker voltage of the 3.4 µm ones at the same base current only because the "
+        "card gives them af = 1.61 against 1.30, with the same kf.",
         "",
         f"Over −20 to 85 °C with the code held, the frozen Vref spans {number(tt_spans[0])} mV (narrow) and "
         f"{number(tt_spans[1])} mV (wide) at tt, and {number(spans[worst_span])} mV at worst "
