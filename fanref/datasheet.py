@@ -798,7 +798,10 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         f"(largest in {noisy['worst_run']}). It is an estimate from one .noise run of the connected search "
         "path at the comparator preamplifier's output, integrated from 20 Hz and referred to the input, "
         "because ngspice has no periodic noise analysis and its devices are silent in a transient. The model "
-        "draws it at every strobe as a sum of first-order processes, one a decade, fitted to its spectrum.",
+        "draws it at every strobe as a sum of first-order processes, one a decade, fitted to its spectrum. The "
+        "bandgap's share of the flicker noise rests on the kit's pnp card alone: its 0.68 µm emitters make "
+        "about a tenth of the flicker voltage of the 3.4 µm ones at the same base current only because the "
+        "card gives them af = 1.61 against 1.30, with the same kf.",
         "",
         "After lock the driver hears the frozen Vref's own noise, with the comparator and divider powered "
         "down. The table gives it at the lock code of each `psrr` run, as an estimate from .noise of the "

@@ -195,7 +195,9 @@ echo "fig supply = $supply"
 # Bandgap, buffer and DAC core into the driver's load, with the comparator's bias as its load.
 REFERENCE_PATH = """* reference path
 Xbandgap vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
-Xbuffer vdd 0 vp_tap ibias_buf vp fanref_vp_buffer
+Xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
+Xbuffer vdd 0 vp_filtered ibias_buf vp fanref_vp_buffer
+Vsettling settling 0 0
 Xdac vdd 0 vp ibias_iv code7 code6 code5 code4 code3 code2 code1 code0 search_dac wide_q vref fanref_dac_core
 Cvref vref 0 100p
 
