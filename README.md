@@ -67,21 +67,20 @@ typical column is the worst over the row's points at tt, the last column the wor
 (ss, −20 °C, 1.62 V) and ff_hot (ff, 85 °C, 1.98 V).
 
 Release 0.4 merges the extracted core's fingers as m copies at the drawn width (design notes), which
-moves every figure on the extracted core. The typical column of those rows was therefore rerun with
-`signoff sim signoff/fanref.toml BENCH --corner tt` on commits 039b035 to 2ebdfaa, which differ
-only in the dip-edge deck's start value for Vref. `iv_pm` at ff_hot, code 0, wide and `dip_edges` at
-every corner were rerun as well. The other worst-corner figures on the extracted core, `dnl_narrow`
-and the dip rows still come from e62f4ed and will come from the next CI run.
+moves every figure on the extracted core. Those rows were therefore rerun at tt, ss_cold and ff_hot
+with `signoff sim signoff/fanref.toml BENCH --corner C` on commits 039b035 to 2ebdfaa, which differ
+only in the dip-edge deck's start value for Vref. `dnl_narrow` and the dip rows of the model were
+not rerun and still come from e62f4ed, like the rows off the extracted core.
 
 | Row | Limit | Typical (tt) | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
 | `lock_tt` | ±4 mV | −0.49 mV (narrow), −0.65 mV (wide) | tt only | core extracted | met |
-| `lock_error` | ±4 mV at 1.62 and 1.98 V | −0.74 mV (1.98 V, wide) | 0.99 mV (ff_hot, 1.62 V, wide) | core extracted | met |
+| `lock_error` | ±4 mV at 1.62 and 1.98 V | −0.74 mV (1.98 V, wide) | −0.76 mV (ff_hot, 1.62 V, wide) | core extracted | met |
 | `lock_time` | at most 1.1 ms | 0.905 ms (1.98 V, narrow) | 0.916 ms (ss_cold, 1.98 V, narrow) | core extracted | met |
 | `idd_locked` | at most 140 µA | 82.8 µA (narrow) | tt only | core extracted | met |
 | `lock_sigma` | ±8 mV at 3σ, 50 samples | −3.35 to 3.86 mV (narrow), −3.89 to 4.35 mV (wide) | tt only | core extracted | met |
 | `psrr` | at least 50 dB at 217 Hz | 64.8 dB (narrow) | 55.7 dB (ff_hot, wide) | core extracted | met |
-| `psrr_stretch` | at least 60 dB (stretch) | 64.8 dB (narrow) | 55.7 dB (ff_hot, wide), 57.9 dB (ss_cold, wide) | core extracted | missed at ss_cold and ff_hot |
+| `psrr_stretch` | at least 60 dB (stretch) | 64.8 dB (narrow) | 55.7 dB (ff_hot, wide), 57.8 dB (ss_cold, wide) | core extracted | missed at ss_cold and ff_hot |
 | `iv_pm` | at least 55° | 66.2° (code 0, wide) | 64.5° (ff_hot, code 0, wide) | core extracted, vp from the bandgap and buffer | met |
 | `buf_pm` | at least 45° | 93.9° (code 255, narrow) | 88.2° (ff_hot, code 255, narrow) | core extracted | met |
 | `bg_pm` | at least 45° | 76.0° | 74.3° (ss_cold) | schematic | met |
@@ -91,7 +90,7 @@ and the dip rows still come from e62f4ed and will come from the next CI run.
 | `vp_sigma` (own) | ±4 % at 3σ, 50 samples | −2.39 to 3.10 % (wide) | −2.84 % (ss_cold, wide), 3.25 % (ff_hot, wide) | core extracted | met |
 | `guard_mv` (own) | 0.3 to 1.0 mV at 3σ, 50 samples | 0.50 to 0.56 mV | 0.42 mV (ss_cold), 0.64 mV (ff_hot) | schematic comparator | met |
 | `dip_edges` (own) | at most 0.1 mV | 0.034 mV (1.98 V, wide) | 0.036 mV (ss_cold, 1.98 V, wide) | core extracted | met |
-| `refpath_start` (own) | ±5 % | +0.017 % | −0.31 % (ss_cold, tap held at 1.21 V, 10 µs ramp) | core extracted | met |
+| `refpath_start` (own) | ±5 % | +0.017 % | −0.31 % (ss_cold, tap held at 1.21 V, 1 ms ramp) | core extracted | met |
 | `silent_below` (own) | no "below" in 10 strobes, 50 samples at 1.40 V | 0 of 50 samples | tt only | core extracted | met |
 | `dips_code` | within 1 LSB of the undipped lock | 1 LSB | 1 LSB at every point | model | met |
 | `dips_time` | at most 10 ms, long window | 14.95 ms (1.82 and 1.98 V, narrow) | 15.20 ms (ff_hot, 1.98 V, narrow) | model | missed, three attempts in the design notes |
@@ -134,17 +133,17 @@ bench sample folder and compares (at tt, narrow, sample 1 and without mismatch):
 In the CI run the bench met the row at 0.386 LSB (sample 19, at code 128), with the 20 samples from
 0.038 to 0.386 LSB and the largest steps always at the carry into bit 5, 6 or 7.
 
-A few more figures from the same run. Vref never dips more than 0.008 mV below its frozen value
-after `done`, where it used to fall 62 mV (`lock` prints `done_dip_mv`). The search leg leaving at
-`done` moves Vref down by half an LSB, and Vref then settles within 0.05 LSB of the frozen value in
-1.39 to 2.07 µs (`settle_us`, slowest at 1.98 V, wide). That range comes from the six tt runs of the
-`lock` bench on commit 039b035 (core extracted), not from the CI run, and the bench fails a run
-whose half-LSB step is missing before `done`. The `psrr` bench prints the bandgap tap's own rejection beside
-Vref's (59.7 dB at ff_hot, narrow) and the plain 2 x 200 kΩ divider with 100 pF, 6.0 dB. That
-divider's pole lies at 15.9 kHz, so at 217 Hz it rejects only its own division by two, where the
-specification quotes about 11 dB. After lock the frozen Vref moves by 4.4 to 7.1 mV over −20 to 85 °C with the code
-held (`temperature_span_mv`, most at ff_hot, wide), which the search takes out only at the next
-start-up.
+A few more figures come from the `lock` and `psrr` runs of release 0.4 at tt, ss_cold and ff_hot
+(commits 039b035 to 2ebdfaa, core extracted), 14 lock runs in all. Vref never dips more than
+0.002 mV below its frozen value after `done`, where it used to fall 62 mV (`done_dip_mv`). The
+search leg leaving at `done` moves Vref down by 0.49 to 0.52 LSB, and Vref then settles within
+0.05 LSB of the frozen value in 1.36 to 2.18 µs (`settle_us`, slowest at ss_cold, 1.98 V, wide).
+The bench fails a run whose half-LSB step is missing before `done`. The `psrr` bench prints the
+bandgap tap's own rejection beside Vref's (59.7 dB at ff_hot, narrow) and the plain 2 x 200 kΩ
+divider with 100 pF, 6.0 dB. That divider's pole lies at 15.9 kHz, so at 217 Hz it rejects only its
+own division by two, where the specification quotes about 11 dB. After lock the frozen Vref moves
+by 4.5 to 7.2 mV over −20 to 85 °C with the code held (`temperature_span_mv`, most at ff_hot, wide),
+which the search takes out only at the next start-up.
 
 Runs outside CI, each made with the command named:
 

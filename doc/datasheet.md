@@ -82,7 +82,7 @@ That run ended in SIGNOFF OPEN for the whole reference and SIGNOFF PASS for the 
 
 ### Further figures
 
-Vref dips at most 0.0075 mV below its frozen value after `done` (tt, 1.98 V, narrow), over 14 lock runs of the `lock` bench (schematic, DAC core extracted). Its settling comes from the six tt runs of the `lock` bench on commit 039b035 instead of this CI run, whose figure timed only the half-LSB step of the search leg: Vref settles within 0.05 LSB of its frozen value 2.07 µs after `done` at worst (1.98 V, wide), after a step of 0.501 to 0.508 LSB (schematic, DAC core extracted).
+Vref settles within 0.05 LSB of its frozen value 2.18 µs after `done` at worst (ss_cold, 1.98 V, wide), after the search leg's step of 0.488 to 0.524 LSB, and dips at most 0.0017 mV below it (tt, 1.98 V, wide), over the 14 lock runs of the `lock` bench at tt, ss_cold and ff_hot on commits 039b035 to 2ebdfaa (schematic, DAC core extracted). These figures do not come from the CI run above, whose settling figure timed only the half-LSB step.
 
 The noise at the comparator's decision is 0.565 to 0.692 mV rms over 14 model runs (largest in `model_dips` at ff_hot, 1.98 V, narrow). It is an estimate from .noise runs of the divider, the comparator and the reference path, integrated from 20 Hz, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model draws it at every strobe.
 
