@@ -78,7 +78,9 @@ fails the run unless Vref stands 0.25 to 0.75 LSB above the frozen value over th
 `done`, so the time is counted from that step. In the `lock` runs at tt on commit 039b035 (core
 extracted, merged as m copies) the step read 0.501 to 0.508 LSB, and Vref settled within 0.05 LSB in
 1.40 µs (narrow) and 1.95 µs (wide) at 1.8 V, and in 1.60 and 2.07 µs at 1.98 V. On the 1.98 V wide
-waveform it is within 0.1 LSB after 1.61 µs and within 0.01 LSB after 3.07 µs.
+waveform it is within 0.1 LSB after 1.61 µs and within 0.01 LSB after 3.07 µs. Over the 14 lock
+runs at tt, ss_cold and ff_hot the step reads 0.488 to 0.524 LSB and the settling 1.36 to 2.18 µs,
+slowest at ss_cold, 1.98 V, wide.
 
 ## Bandgap and vp buffer
 
