@@ -167,16 +167,17 @@ and guard-high runs, so the sample failed and `guard_mv` was not measured in tha
 samples the trip point sat 0.6 mV under to 0.1 mV over the balance there. A staircase that misses now
 runs once more, moved 1.5 mV toward the side it missed on, and that sample gives a guard of 0.563 mV.
 
-**One narrow sample's DAC walk ran out of operating points.** With seed 1223 (tt, 50 samples) the
-walk measured the nominal code 126 above the target and the predicted code 112 below it, then stepped
-down from 125 instead of up from 112, and after its 12 points at code 115 the sample failed with
+**One narrow sample's DAC walk ran out of operating points.** With seed 1223 (tt, 50 samples,
+release 0.3) the walk measured the nominal code 126 above the target and the predicted code 112
+below it, then stepped down from 125 instead of up from 112, and after its 12 points at code 115 the
+sample failed with
 "code 115 lies above the target but code 114 was not measured", so `lock_sigma` was not measured.
 The walk now steps one code at a time from the last code measured toward the target, so a prediction
 on either side of the lock code is bracketed from there. Tests run the deck on ideal blocks whose
 LSB is 10 % off the nominal one, with the prediction landing one code low and one code high. The
 same seed on commit 039b035 (core merged as m copies, which moves every sample's levels) measured
-all 100 samples, with 6 predictions one or more codes low, 3 high and at most four operating points
-a sample, and `lock_sigma` read −3.13 to 2.83 mV (narrow) and −3.41 to 3.03 mV (wide).
+all 100 samples, with 14 predictions below the lock code, 3 above it and at most four operating
+points a sample, and `lock_sigma` read −3.13 to 2.83 mV (narrow) and −3.41 to 3.03 mV (wide).
 
 ## DAC core and the dip-edge bench
 
@@ -275,8 +276,8 @@ copies at the finger width, with the kit's `mult` set to the same count. The kit
 its mismatch terms (sigma over the square root of l w mult), so the group's single draw has the
 spread of the mean of its fingers. Each finger's junction area and perimeter stay on the net it was
 drawn on. The merged and raw netlists now give the same codes, currents and phase margins, and
-lock errors within 0.001 µV (commit
-c9e8684, the raw netlist and the old merge's output through scratch copies of the configuration).
+lock errors within 0.001 µV (commit c9e8684, the raw netlist and the old merge's output through
+scratch copies of the configuration).
 The old merge gives the figures of the CI run of e62f4ed again:
 
 | Run (tt unless named) | Magic's netlist | Merged as m copies | Merged as one finger |
