@@ -70,7 +70,8 @@ Release 0.4 merges the extracted core's fingers as m copies at the drawn width (
 moves every figure on the extracted core. Those rows were therefore rerun at tt, ss_cold and ff_hot
 with `signoff sim signoff/fanref.toml BENCH --corner C` on commits 039b035 to 2ebdfaa, which differ
 only in the dip-edge deck's start value for Vref. `dnl_narrow` and the dip rows of the model were
-not rerun and still come from e62f4ed, like the rows off the extracted core.
+rerun at tt alone, so their worst corner still comes from e62f4ed, like the rows off the extracted
+core.
 
 | Row | Limit | Typical (tt) | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -93,9 +94,9 @@ not rerun and still come from e62f4ed, like the rows off the extracted core.
 | `refpath_start` (own) | ±5 % | +0.017 % | −0.31 % (ss_cold, tap held at 1.21 V, 1 ms ramp) | core extracted | met |
 | `silent_below` (own) | no "below" in 10 strobes, 50 samples at 1.40 V | 0 of 50 samples | tt only | core extracted | met |
 | `dips_code` | within 1 LSB of the undipped lock | 1 LSB | 1 LSB at every point | model | met |
-| `dips_time` | at most 10 ms, long window | 14.95 ms (1.82 and 1.98 V, narrow) | 15.20 ms (ff_hot, 1.98 V, narrow) | model | missed, three attempts in the design notes |
+| `dips_time` | at most 10 ms, long window | 15.15 ms (1.98 V, narrow) | 15.20 ms (ff_hot, 1.98 V, narrow) | model | missed, three attempts in the design notes |
 | `model_agreement` | ±2 mV | −0.0004 mV (narrow), −0.00006 mV (wide), same codes as the transistors | tt only | model against the transistor lock, core extracted | met |
-| `dnl_narrow` | at most 0.5 LSB (stretch), 20 samples | 0.386 LSB (sample 19, code 128), 20 samples from 0.038 to 0.386 LSB | tt only | model from transistor levels, core extracted | met (stretch) |
+| `dnl_narrow` | at most 0.5 LSB (stretch), 20 samples | 0.386 LSB (sample 19, code 128), 20 samples from 0.036 to 0.386 LSB | tt only | model from transistor levels, core extracted | met (stretch) |
 | `ctrl_failures`, `ctrl_checks` | no failure, at least one check | 0 failures in 205 checks, one listed miss | no corners | model with the RTL controller | met |
 | `reset_unknown` | no unknown output | 0 | no corners | RTL in Icarus | met |
 | `flow_violations`, `flow_antenna` | none | 0 and 0 | no corners | routed controller | met |
@@ -130,8 +131,8 @@ bench sample folder and compares (at tt, narrow, sample 1 and without mismatch):
 | superposition, 9 points | 241 µV (0.22 LSB), 193 µV (0.17 LSB) | 0.149 LSB, 0.116 LSB | 0.122 LSB, 0.117 LSB, both at code 128 |
 | carry steps, 16 points (the bench) | 66 µV (0.06 LSB), 51 µV (0.05 LSB) | 0.016 LSB, 0.012 LSB | 0.049 LSB at code 32, 0.009 LSB at code 128 |
 
-In the CI run the bench met the row at 0.386 LSB (sample 19, at code 128), with the 20 samples from
-0.038 to 0.386 LSB and the largest steps always at the carry into bit 5, 6 or 7.
+The bench meets the row at 0.386 LSB (sample 19, at code 128), with the 20 samples from 0.036 to
+0.386 LSB (tt on commit 2ebdfaa) and the largest steps always at the carry into bit 5, 6 or 7.
 
 A few more figures come from the `lock` and `psrr` runs of release 0.4 at tt, ss_cold and ff_hot
 (commits 039b035 to 2ebdfaa, core extracted), 14 lock runs in all. Vref never dips more than
