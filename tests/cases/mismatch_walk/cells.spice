@@ -17,6 +17,9 @@ riv ibias_iv vss 100k
 rcmp ibias_cmp vss 100k
 .ends
 
+.subckt fanref_tap_filter vdd vss vp_tap settling vp_filtered
+r1 vp_tap vp_filtered 1k
+.ends
 .subckt fanref_vp_buffer vdd vss vp_tap ibias vp
 efollow vp vss vp_tap vss 1
 rbias ibias vss 100k
