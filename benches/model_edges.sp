@@ -22,6 +22,7 @@ Fanref Vref and vdiv responses to both edges of a supply dip, frozen analog path
 * point becomes a transient one whose start-up is still ringing at the edge or
 * has settled away from the tap. The buffer's inner nodes need a hint too.
 .nodeset v(vp_tap_edge)={vp_nominal} v(vp_tap_twin)={vp_nominal} v(vp_edge)={vp_nominal} v(vp_twin)={vp_nominal}
+.nodeset v(vp_filtered_edge)={vp_nominal} v(vp_filtered_twin)={vp_nominal}
 .nodeset v(xbuffer_edge.xamplifier.first)={vdd - 0.9} v(xbuffer_twin.xamplifier.first)={vdd - 0.7}
 .nodeset v(xbuffer_edge.xamplifier.first_source)=0.6 v(xbuffer_twin.xamplifier.first_source)=0.6
 .nodeset v(xbuffer_edge.xamplifier.mirror_source)=0.6 v(xbuffer_twin.xamplifier.mirror_source)=0.6
