@@ -486,3 +486,44 @@ With the divider's 32 µV and the comparator's 46 µV the worst decision figure 
 build/ctrl had been built from the RTL before the merge, with 13 outputs against the top level's
 14, so the bridges were shifted by one bit, `wide_q` changed in mid-search and `done` never rose
 (`psrr` at tt, both ranges). `make ctrl` rebuilt it and the same runs locked at codes 126 and 154.
+
+### Rows on the new reference path
+
+`signoff sim` runs of 8b2d794 (schematic, merged extraction of the DAC core):
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `bg_startup` (10 µs ramp) | 11.4 µs | 22.0 µs | 16.0 µs |
+| `bg_pm` | 69.7° | 69.3° | 69.8° |
+| `buf_pm`, worst | 94.3° | 99.8° | 88.7° |
+| `iv_pm`, worst | 60.0° | 61.3° | 58.0° |
+| `refpath_start`, worst | −0.02 % | −0.26 % | 0.27 % |
+| `psrr`, worst | 70.1 dB | 62.8 dB | 63.2 dB |
+| `temperature_span_mv`, worst | 2.58 mV | 2.02 mV | 5.62 mV |
+| `lock_error`, worst | −0.42 mV | −0.52 mV | 0.88 mV |
+| `lock_time`, worst | 0.909 ms | 0.916 ms | 0.898 ms |
+| `idd_locked` (its own corner is tt) | 78.5 µA | | |
+| `vp_sigma`, 3σ of 50 | ±1.66 % | ±1.91 % | ±1.93 % |
+| `dip_edges` | 0 mV | 0 mV | 0 mV at 3 of 4 points |
+
+At tt and ss_cold the frozen Vref bows near 40 °C. At ff_hot it still rises over the whole range,
+flat from 40 to 70 °C and up by 1.3 mV in the last 15 °C, because the bandgap amplifier's offset
+grows from 0.27 to 0.92 mV there. The series mirror's diode sits 0.11 V above the output side at
+ff_hot, and the output conductances of both sides rise when hot. A shorter mirror stack would bring
+the two drains together at the cost of some flicker noise, which was not tried.
+
+**The dip-edge operating point fails at ff_hot, 1.98 V, narrow.** With the filter in the deck, the
+twin copies' operating point at that point fails gmin and source stepping, and the transient
+operating point that ngspice falls back to leaves `vp` off its tap, so the deck quits and the point
+has no figure. Three attempts:
+
+| Attempt | ff_hot | ss_cold | tt |
+|---|---|---|---|
+| hints on `vp_tap`, `vp` and the buffer only | 1 of 4 points fails | 1 of 4 fails | all 4 met, 0 mV |
+| the same and a hint on the filtered node (committed) | 1 of 4 fails (1.98 V, narrow) | all 4 met, 0 mV | all 4 met, 0 mV |
+| the same and hints on the bandgap's `drive`, mirror, core nodes and tail | all 4 met, 0 mV | 1 of 4 fails | 1 of 4 fails |
+| hints on `drive` and the mirror only | 1 of 4 fails | 2 of 4 fail | |
+
+The committed deck keeps the second form. Every point that ran reads 0 mV, since Vref now rises
+against `vdiv` after the edge instead of falling. The row stays open until the operating point of
+the doubled reference path converges at every point.
