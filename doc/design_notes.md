@@ -527,3 +527,8 @@ has no figure. Three attempts:
 The committed deck keeps the second form. Every point that ran reads 0 mV, since Vref now rises
 against `vdiv` after the edge instead of falling. The row stays open until the operating point of
 the doubled reference path converges at every point.
+
+The device check (`python3 -m fanref.device_check` for the bandgap, the tap filter, the I/V
+amplifier and the DAC core, 8b2d794) passes all 36 cell runs and every MOSFET size at all nine
+process and temperature points with the model check on. The 0.68 µm pnp and the w=0.35 res_high_po
+are kit devices without bins. The crossings table was not rerun for the changed cells.
