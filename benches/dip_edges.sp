@@ -18,7 +18,7 @@ Fanref Vref and vdiv after the rising edge of a supply dip, frozen analog path
 * does Vref, which code 0 puts at vp: without it the core merged as m copies of
 * each finger failed gmin and source stepping at tt, 1.98 V, narrow.
 .nodeset v(vp_tap_edge)={vp_nominal} v(vp_tap_twin)={vp_nominal} v(vp_edge)={vp_nominal} v(vp_twin)={vp_nominal}
-.nodeset v(vref_edge)={vp_nominal} v(vref_twin)={vp_nominal}
+.nodeset v(vref_edge)={vdd/2} v(vref_twin)={vdd/2}
 .nodeset v(vp_filtered_edge)={vp_nominal} v(vp_filtered_twin)={vp_nominal}
 .nodeset v(xbuffer_edge.xamplifier.first)={vdd - 0.9} v(xbuffer_twin.xamplifier.first)={vdd - 0.7}
 .nodeset v(xbuffer_edge.xamplifier.first_source)=0.6 v(xbuffer_twin.xamplifier.first_source)=0.6
@@ -42,7 +42,10 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 vsearch search 0 {vdd}
 vwide wide 0 {wide*vdd}
-vsettling settling 0 0
+* The filter is shorted for the operating points and opens 1 us into the
+* transient, as after the settle wait, so its high-impedance node starts at the
+* tap. With the filter open the operating point did not find it at every corner.
+vsettling settling 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
 vclock clock_source 0 pulse 0 {vdd} 0 2n 2n {period/2-2n} {period}
 
 * disturbed copy

@@ -46,7 +46,10 @@ vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 vsearch search 0 {vdd}
 vwide wide 0 {wide*vdd}
-vsettling settling 0 0
+* The filter is shorted for the operating points and opens 1 us into the
+* transient, as after the settle wait, so its high-impedance node starts at the
+* tap. With the filter open the operating point did not find it at every corner.
+vsettling settling 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
 vclock clock_source 0 pulse 0 {vdd} 0 2n 2n {period/2-2n} {period}
 
 * disturbed copy

@@ -345,9 +345,11 @@ def settling(spec):
     """Worst settling to 0.05 LSB after done, and the deepest dip below the final Vref."""
     logs = sorted((Path(spec) / "lock").glob("*/post.log"))
     figures = {log.parent.name: printed(log) for log in logs}
-    figures = {name: found for name, found in figures.items() if "settle_us" in found and "done_dip_mv" in found}
     if not figures:
-        raise DatasheetError(f"no lock run under {spec}/lock printed settle_us and done_dip_mv")
+        raise DatasheetError(f"no lock run under {spec}/lock")
+    for name, found in figures.items():
+        if "settle_us" not in found or "done_dip_mv" not in found:
+            raise DatasheetError(f"the lock run {name} printed no settle_us or done_dip_mv")
     slowest = max(figures, key=lambda name: figures[name]["settle_us"])
     deepest = min(figures, key=lambda name: figures[name]["done_dip_mv"])
     return {

@@ -35,8 +35,17 @@ def settling(time, vref, done, final, lsb):
     step = (before - final) / lsb
     low, high = STEP_LIMITS
     if not low <= step <= high:
-        raise measure.MeasureError(f"Vref lies {step:.3f} LSB above its frozen value before done, not half an LSB")
+        raise SettlingError(f"Vref lies {step:.3f} LSB above its frozen value before done, not half an LSB",
+                            step)
     return measure.settling_time(time, vref, done, final, SETTLE_BAND * lsb), step
+
+
+class SettlingError(measure.MeasureError):
+    """The settling after done cannot be timed; the lock's own figures still stand."""
+
+    def __init__(self, message, step):
+        super().__init__(message)
+        self.step = step
 
 
 def code_at(plot, time):
@@ -75,7 +84,14 @@ def figures(path, supply_source="vsupply", wide=None):
     }
     if wide is not None:
         done = release + lock
-        settle, step = settling(time, plot["v(vref)"], done, vref, LSB[wide])
+        # A search that ended out of range (a planted fault, say) has no half-LSB step to time
+        # from. Its lock figures still go to the rows, and settle_us is left out.
+        try:
+            settle, step = settling(time, plot["v(vref)"], done, vref, LSB[wide])
+        except SettlingError as error:
+            print(f"lock: settle_us not measured: {error}", file=sys.stderr)
+            results["done_step_lsb"] = error.step
+            return results
         results["settle_us"] = settle * 1e6
         results["done_step_lsb"] = step
         after = time >= done

@@ -26,8 +26,9 @@ def test_settling_from_the_half_step():
 @pytest.mark.parametrize("step", [0.0, 0.2, 1.0, -0.5])
 def test_settling_fails_without_the_half_step(step):
     time, vref = waveform(step)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(lock.SettlingError) as caught:
         lock.settling(time, vref, DONE, FINAL, LSB)
+    assert caught.value.step == pytest.approx(step, abs=1e-3)
 
 
 def test_settling_fails_when_the_step_came_before_done():

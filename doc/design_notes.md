@@ -239,6 +239,15 @@ before the buffer's bias arrives, long before the reset is released. Every DC de
 whose `vp` lies more than 10 mV from its tap or whose tap lies more than 10 % from its nominal value
 (`vp_sigma`, the mismatch bench and the DAC transfer bench).
 
+The homotopy is now a bench of its own (`dc_homotopy`, `make homotopy`), judged by no row. It holds
+the tap, the filtered tap and `vp` at 1.21 V through a conductance that a DC sweep lowers from 1 S to
+1 pS in 500 steps, each step starting from the one before, at code 44, search high, wide. On the
+quiet reference path (commit 12d52f8, with the tap filter and the new bandgap) every corner returns to
+the tap: `vp` ends at 0.59991 V at tt, 0.59845 V at ss_cold and 0.60164 V at ff_hot (−0.015, −0.26
+and +0.27 %), from 1.21 V at the sweep's start. The same bench on the earlier path (805482c) gave
+0.6001, 0.59811 and 0.60152 V. `refpath_start` holds at every corner in the run of that path (worst
+−0.26 % at ss_cold), so the false state is no longer an open item.
+
 **The DAC transfer bench needs gmin stepping at almost every code.** A `dc` sweep of a code value
 that drives the bits through behavioural sources takes about 0.6 s a code at tt, because Newton from
 the previous code's solution fails nearly every time and ngspice falls back to gmin stepping. The
