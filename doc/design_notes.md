@@ -471,6 +471,13 @@ one above the undipped lock in both, and `dips_code` does not move. The planted 
 bandgap pair's well on `vdd`, the slip of the first circuit, which `dips_code` catches with 3 LSB
 (tt, 1.98 V, narrow).
 
+**The tap filter hid the well fault from `dips_code`.** With the quiet reference path the same
+fault leaves `dips_code` at 1 LSB (tt, 1.98 V, narrow), because the filter holds back most of the
+edge that the wells pour into the tap, and only `dips_time` moves (14.0 ms). The fault is now aimed
+at `dip_edges`, which measures the edge itself: 0.66 to 0.72 mV against 0.1 mV with the fault at tt,
+1.98 V, both ranges, and 0 mV without it (commit of this note). That row also reruns in about half
+the time of the model's dip sweep.
+
 ## CI time
 
 **Two CI runs of the same circuits took 189 and 201 CPU-minutes,** at the edge of the 200 that CI
