@@ -73,10 +73,13 @@ module model_dips;
       end
       if (climb_end < 0.0 && last_step >= 0.0 && quiet >= CLIMB_QUIET) climb_end = last_step;
     end
-    tracing = 0;
     finished = done === 1'b1;
     final_code = code;
     lock_ms = (model.now() - RELEASE) * 1e3;
+
+    // one more strobe, so a trace shows done high
+    if (trace) @(negedge clk) #2;
+    tracing = 0;
   endtask
 
   // worst figures over the sweep

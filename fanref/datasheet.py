@@ -661,7 +661,7 @@ def git_commit():
         raise DatasheetError(f"no commit given and git cannot name HEAD: {error}") from None
 
 
-def build(folder, analog, commit, draft=None, doc=DOC):
+def build(folder, analog, commit, draft=None, doc=DOC, dips=None):
     folder, doc = Path(folder), Path(doc)
     spec = folder / "spec"
     values = read_values(spec / "values.csv")
@@ -680,7 +680,7 @@ def build(folder, analog, commit, draft=None, doc=DOC):
     rejection = plot_psrr(spec, doc / "datasheet_psrr.png")
     plot_temperature(spec, doc / "datasheet_temperature.png")
     spans = temperature_spans(spec)
-    dipped = plot_dips(spec, doc / "datasheet_dips.png")
+    dipped = plot_dips(Path(dips) / "spec" if dips else spec, doc / "datasheet_dips.png")
     edges = plot_edges(spec, doc / "datasheet_edges.png")
     dnl_folder = spec / "model_dnl"
     dnl = plot_dnl(read_dnl(dnl_folder), doc / "datasheet_dnl.png") if dnl_folder.is_dir() else None
@@ -898,10 +898,12 @@ def main(argv=None):
     parser.add_argument("--commit", help="commit of the CI run (default: HEAD)")
     parser.add_argument("--draft", help="describe the mixed runs of a draft, which the header then names")
     parser.add_argument("--doc", default=str(DOC), help="output folder (default: doc/)")
+    parser.add_argument("--dips", help="signoff folder of the model_dips run whose traced search is plotted "
+                        "(default: the models folder); name it in --draft")
     args = parser.parse_args(argv)
     try:
         commit = args.commit or git_commit()
-        build(args.folder, args.analog, commit, args.draft, args.doc)
+        build(args.folder, args.analog, commit, args.draft, args.doc, args.dips)
     except (DatasheetError, measure.MeasureError, rawfile.RawFileError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ Fanref is a self-adjusting mid-rail bias reference for the Class-D earbud and he
 of a wearable audio chip, on SKY130. At start-up a comparator steps an 8-bit R-2R current DAC up
 until its output passes the supply's peak VDD/2. The code then freezes and the comparator and the
 divider power down, so from then on Vref depends only on the bandgap and on resistor ratios and
-rejects supply ripple (55.7 to 65.0 dB at 217 Hz over the corners, where a plain 2 x 200 kΩ divider
+rejects supply ripple (62.6 to 70.2 dB at 217 Hz over the corners, where a plain 2 x 200 kΩ divider
 with 100 pF rejects 6 dB).
 
 ```
@@ -56,62 +56,53 @@ writes it from a CI run's folder.
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a clean clone of commit
-e62f4ed with an empty HOME (the rows of release 0.2 printed the same figures in the CI run of
-d776e58, to within 0.05 µV). The DAC core is simulated from Magic's extraction of its layout, with
-the parallel unit devices merged (`make extracted`, design notes), and every other block from its
-schematic. signoff labels every row "on the schematic" because not every block is extracted. The
-typical column is the worst over the row's points at tt, the last column the worst over tt, ss_cold
-(ss, −20 °C, 1.62 V) and ff_hot (ff, 85 °C, 1.98 V).
-
-Release 0.4 merges the extracted core's fingers as m copies at the drawn width (design notes), which
-moves every figure on the extracted core. Those rows were therefore rerun at tt, ss_cold and ff_hot
-with `signoff sim signoff/fanref.toml BENCH --corner C` on commits 039b035 to 2ebdfaa, which differ
-only in the dip-edge deck's start value for Vref. `dnl_narrow` and the dip rows of the model were
-rerun at tt alone, so their worst corner still comes from e62f4ed, like the rows off the extracted
-core.
+The figures below come from the `signoff run` that `.ci/run` made on a clean clone of commit 40ad39b
+with an empty HOME. The DAC core is simulated from Magic's extraction of its layout, with each group
+of parallel fingers merged as m copies at the drawn width (`make extracted`, design notes), and every
+other block from its schematic. signoff labels every row "on the schematic" because not every block
+is extracted. The typical column is the worst over the row's points at tt, the last column the worst
+over tt, ss_cold (ss, −20 °C, 1.62 V) and ff_hot (ff, 85 °C, 1.98 V).
 
 | Row | Limit | Typical (tt) | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| `lock_tt` | ±4 mV | −0.49 mV (narrow), −0.65 mV (wide) | tt only | core extracted | met |
-| `lock_error` | ±4 mV at 1.62 and 1.98 V | −0.74 mV (1.98 V, wide) | −0.76 mV (ff_hot, 1.62 V, wide) | core extracted | met |
-| `lock_time` | at most 1.1 ms | 0.905 ms (1.98 V, narrow) | 0.916 ms (ss_cold, 1.98 V, narrow) | core extracted | met |
-| `idd_locked` | at most 140 µA | 82.8 µA (narrow) | tt only | core extracted | met |
-| `lock_sigma` | ±8 mV at 3σ, 50 samples | −3.35 to 3.86 mV (narrow), −3.89 to 4.35 mV (wide) | tt only | core extracted | met |
-| `psrr` | at least 50 dB at 217 Hz | 64.8 dB (narrow) | 55.7 dB (ff_hot, wide) | core extracted | met |
-| `psrr_stretch` | at least 60 dB (stretch) | 64.8 dB (narrow) | 55.7 dB (ff_hot, wide), 57.8 dB (ss_cold, wide) | core extracted | missed at ss_cold and ff_hot |
-| `iv_pm` | at least 55° | 66.2° (code 0, wide) | 64.5° (ff_hot, code 0, wide) | core extracted, vp from the bandgap and buffer | met |
-| `buf_pm` | at least 45° | 93.9° (code 255, narrow) | 88.2° (ff_hot, code 255, narrow) | core extracted | met |
-| `bg_pm` | at least 45° | 76.0° | 74.3° (ss_cold) | schematic | met |
-| `bg_startup` | at most 50 µs | 16.3 µs (10 µs ramp) | 19.3 µs (ss_cold, 10 µs ramp) | schematic | met |
-| `bg_tap` | ±5 % | +0.002 % | −0.32 % (ss_cold) | schematic | met |
-| `lock_early` (own) | ±4 mV | −0.49 mV, narrow | tt only | core extracted | met |
-| `vp_sigma` (own) | ±4 % at 3σ, 50 samples | −2.39 to 3.10 % (wide) | −2.84 % (ss_cold, wide), 3.25 % (ff_hot, wide) | core extracted | met |
-| `guard_mv` (own) | 0.3 to 1.0 mV at 3σ, 50 samples | 0.50 to 0.56 mV | 0.42 mV (ss_cold), 0.64 mV (ff_hot) | schematic comparator | met |
-| `dip_edges` (own) | at most 0.1 mV | 0.034 mV (1.98 V, wide) | 0.036 mV (ss_cold, 1.98 V, wide) | core extracted | met |
-| `refpath_start` (own) | ±5 % | +0.017 % | −0.31 % (ss_cold, tap held at 1.21 V, 1 ms ramp) | core extracted | met |
+| `lock_tt` | ±4 mV | −0.26 mV (narrow), +0.05 mV (wide) | tt only | core extracted | met |
+| `lock_error` | ±4 mV at 1.62 and 1.98 V | −0.41 mV (1.62 V, narrow) | +0.93 mV (ff_hot, 1.98 V, wide) | core extracted | met |
+| `lock_time` | at most 1.1 ms | 0.909 ms (1.98 V, narrow) | 0.916 ms (ss_cold, 1.98 V, narrow) | core extracted | met |
+| `idd_locked` | at most 140 µA | 81.9 µA (narrow) | tt only | core extracted | met |
+| `lock_sigma` | ±8 mV at 3σ, 50 samples | −3.75 to 4.28 mV (narrow), −4.14 to 4.45 mV (wide) | tt only | core extracted | met |
+| `psrr` | at least 50 dB at 217 Hz | 69.8 dB (narrow) | 62.6 dB (ss_cold, wide) | core extracted | met |
+| `psrr_stretch` | at least 60 dB (stretch) | 69.8 dB (narrow) | 62.6 dB (ss_cold, wide) | core extracted | met |
+| `iv_pm` | at least 55° | 61.0° (code 0, wide) | 58.9° (ff_hot, code 0, wide) | core extracted, vp from the bandgap and buffer | met |
+| `buf_pm` | at least 45° | 94.3° (code 255, narrow) | 88.7° (ff_hot, code 255, narrow) | core extracted | met |
+| `bg_pm` | at least 45° | 69.7° | 69.3° (ss_cold) | schematic | met |
+| `bg_startup` | at most 50 µs | 11.4 µs (10 µs ramp) | 22.0 µs (ss_cold, 10 µs ramp) | schematic | met |
+| `bg_tap` | ±5 % | −0.03 % | −0.27 % (ss_cold) | schematic | met |
+| `lock_early` (own) | ±4 mV | −0.24 mV, narrow | tt only | core extracted | met |
+| `vp_sigma` (own) | ±4 % at 3σ, 50 samples | −1.59 to 1.66 % (wide) | −1.91 % (ss_cold, wide), 1.93 % (ff_hot, wide) | core extracted | met |
+| `guard_mv` (own) | 0.45 to 1.0 mV at 3σ, 50 samples | 0.59 to 0.69 mV | 0.52 mV (ss_cold), 0.78 mV (ff_hot) | schematic comparator | met |
+| `dip_edges` (own) | at most 0.1 mV | 0 mV | 0 mV at every point | core extracted | met |
+| `refpath_start` (own) | ±5 % | −0.02 % | +0.27 % (ff_hot), −0.26 % (ss_cold) | core extracted | met |
 | `silent_below` (own) | no "below" in 10 strobes, 50 samples at 1.40 V | 0 of 50 samples | tt only | core extracted | met |
 | `dips_code` | within 1 LSB of the undipped lock | 1 LSB | 1 LSB at every point | model | met |
-| `dips_time` | at most 10 ms, long window | 15.15 ms (1.98 V, narrow) | 15.20 ms (ff_hot, 1.98 V, narrow) | model | missed, three attempts in the design notes |
-| `model_agreement` | ±2 mV | −0.0004 mV (narrow), −0.00006 mV (wide), same codes as the transistors | tt only | model against the transistor lock, core extracted | met |
-| `dnl_narrow` | at most 0.5 LSB (stretch), 20 samples | 0.386 LSB (sample 19, code 128), 20 samples from 0.036 to 0.386 LSB | tt only | model from transistor levels, core extracted | met (stretch) |
-| `ctrl_failures`, `ctrl_checks` | no failure, at least one check | 0 failures in 205 checks, one listed miss | no corners | model with the RTL controller | met |
+| `dips_time` | at most 10 ms, long window | 8.71 ms (1.98 V, narrow) | 8.81 ms (ss_cold, 1.98 V, narrow) | model | met |
+| `lock_noisy` (own) | ±4 mV, noise on | +0.92 mV (1.98 V, narrow) | +1.40 mV (ss_cold, 1.98 V, wide) | model | met |
+| `model_agreement` | ±2 mV | −0.0025 mV (both ranges), same codes as the transistors | tt only | model against the transistor lock, core extracted | met |
+| `dnl_narrow` | at most 0.5 LSB (stretch), 20 samples | 0.480 LSB (sample 1, code 128), 20 samples from 0.032 to 0.480 LSB | tt only | model from transistor levels, core extracted | met (stretch) |
+| `ctrl_failures`, `ctrl_checks` | no failure, at least one check | 0 failures in 260 checks, two listed miss cases | no corners | model with the RTL controller | met |
 | `reset_unknown` | no unknown output | 0 | no corners | RTL in Icarus | met |
 | `flow_violations`, `flow_antenna` | none | 0 and 0 | no corners | routed controller | met |
-| `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` | at least 0 ns, 5 % derate | setup 2674.9 and 2677.1 ns, hold 0.772 and 0.177 ns (slow, fast) | no corners | routed controller, extracted wires | met |
+| `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` | at least 0 ns, 5 % derate | setup 2675 and 2677 ns, hold 0.803 and 0.178 ns (slow, fast) | no corners | routed controller, extracted wires | met |
 
 The DAC core's own configuration (`signoff/fanref_dac_core.toml`, kind analog) holds `iv_pm` on the
-extracted core alone: 64.5° at worst (ff_hot, code 0, wide) over its 24 points. The models
-configuration's merged netlist read 61.8° at the same point in that run, and now reads 64.5° there
-as well (`iv_loop` at ff_hot on commit 039b035), because the merge keeps each finger's width. It is clean in Magic's DRC and the
-kit's KLayout deck, matches the schematic in netgen, and the layout fault (a screening well under
-the ladder tied to the summing node) is caught by `iv_pm`. `signoff run` ends in SIGNOFF PASS there,
-and in SIGNOFF OPEN for the whole reference. Its open items are `dips_time`, which the model misses
-because of the decision noise (see the model section below), and the false DC state of the reference
-path, which we could not make again and whose loop is therefore not identified (design notes). Both
-stand in `signoff/pending`. All four planted faults are caught: the controller's short window before
-the first step by `lock_early`, a divider unit's length by `lock_tt`, the bandgap pair's well on
-`vdd` by `dips_code` (3 LSB), and the layout's screening well by `iv_pm`.
+extracted core alone: 58.9° at worst (ff_hot, code 0, wide) over its 24 points, the same figure as
+the models configuration's merged netlist, because the merge keeps each finger's width. It is clean
+in Magic's DRC and the kit's KLayout deck and matches the schematic in netgen, and the layout fault
+(a screening well under the ladder tied to the summing node) is caught by `iv_pm`. `signoff run`
+ends in SIGNOFF PASS on both configurations, and `signoff/pending` holds no open item. All four
+planted faults are caught: the controller's short window before the first step by `lock_early`, a
+divider unit's length by `lock_tt`, the bandgap pair's well on `vdd` by `dip_edges`, and the layout's
+screening well by `iv_pm`. Behind the tap filter the well fault no longer moves `dips_code` (design
+notes), so it is aimed at the row that measures the edge itself.
 
 The stretch row `dnl_narrow` is judged by `model_dnl`, which runs once for each of 20 mismatch
 samples at tt, narrow. Each sample runs 16 operating points of the bandgap, buffer and DAC core,
@@ -129,22 +120,29 @@ bench sample folder and compares (at tt, narrow, sample 1 and without mismatch):
 | superposition, 9 points | 241 µV (0.22 LSB), 193 µV (0.17 LSB) | 0.149 LSB, 0.116 LSB | 0.122 LSB, 0.117 LSB, both at code 128 |
 | carry steps, 16 points (the bench) | 66 µV (0.06 LSB), 51 µV (0.05 LSB) | 0.016 LSB, 0.012 LSB | 0.049 LSB at code 32, 0.009 LSB at code 128 |
 
-The bench meets the row at 0.386 LSB (sample 19, at code 128), with the 20 samples from 0.036 to
-0.386 LSB (tt on commit 2ebdfaa) and the largest steps always at the carry into bit 5, 6 or 7.
+In the CI run of 40ad39b the bench meets the row at 0.480 LSB (sample 1, at code 128), with the 20
+samples from 0.032 to 0.480 LSB. Release 0.3's reference path read 0.386 LSB at most, so the stretch
+row now has 0.02 LSB of margin.
 
-A few more figures come from the `lock` and `psrr` runs of release 0.4 at tt, ss_cold and ff_hot
-(commits 039b035 to 2ebdfaa, core extracted), 14 lock runs in all. Vref never dips more than
-0.002 mV below its frozen value after `done`, where it used to fall 62 mV (`done_dip_mv`). The
-search leg leaving at `done` moves Vref down by 0.49 to 0.52 LSB, and Vref then settles within
-0.05 LSB of the frozen value in 1.36 to 2.18 µs (`settle_us`, slowest at ss_cold, 1.98 V, wide).
-The bench fails a run whose half-LSB step is missing before `done`. The `psrr` bench prints the
-bandgap tap's own rejection beside Vref's (59.7 dB at ff_hot, narrow) and the plain 2 x 200 kΩ
-divider with 100 pF, 6.0 dB. That divider's pole lies at 15.9 kHz, so at 217 Hz it rejects only its
-own division by two, where the specification quotes about 11 dB. After lock the frozen Vref moves
-by 4.5 to 7.2 mV over −20 to 85 °C with the code held (`temperature_span_mv`, most at ff_hot, wide),
-which the search takes out only at the next start-up.
+A few more figures come from the `lock` and `psrr` runs of that CI run (core extracted), 14 lock
+runs in all. Vref never dips more than 0.006 mV below its frozen value after `done`
+(`done_dip_mv`). The search leg leaving at `done` moves Vref down by 0.46 to 0.50 LSB, and Vref then
+settles within 0.05 LSB of the frozen value in 1.34 to 2.15 µs (`settle_us`, slowest at ss_cold,
+1.98 V, wide). A run whose half-LSB step is missing before `done` prints no `settle_us`. The `psrr`
+bench prints the bandgap tap's own rejection beside Vref's (63.3 dB at worst, ss_cold, narrow) and
+the plain 2 x 200 kΩ divider with 100 pF, 6.0 dB. That divider's pole lies at 15.9 kHz, so at 217 Hz
+it rejects only its own division by two, where the specification quotes about 11 dB. After lock the
+frozen Vref moves by 2.0 to 5.6 mV over −20 to 85 °C with the code held (`temperature_span_mv`, most
+at ff_hot, where it still rises across the whole range), which the search takes out only at the next
+start-up. The driver hears 42 to 69 µV rms of Vref noise from 20 Hz to 20 kHz and 0.62 to
+0.97 µV/√Hz at 1 kHz (estimates from `.noise` of the frozen path, ss_cold narrow to ff_hot wide),
+against 284 µV and 2.57 µV/√Hz at tt in release 0.3. The noise at the comparator's decision is 107
+to 165 µV rms over the model points, against the plan's 192 µV (estimates from `.noise`, 20 Hz up,
+through the preamplifier).
 
-Runs outside CI, each made with the command named:
+Runs outside CI, each made with the command named. The first four predate the quiet reference path
+of release 0.4 (new bandgap, tap filter and I/V amplifier loads) and were not rerun on it. The device
+check of the changed cells and the homotopy were.
 
 | What | Figures | Command and netlist |
 |---|---|---|
@@ -152,6 +150,8 @@ Runs outside CI, each made with the command named:
 | DAC transfer, INL and DNL of every code with `search` low (endpoint line) | tt: DNL 0.022 LSB, INL 0.058 LSB (narrow), DNL 0.029 LSB, INL 0.068 LSB (wide); ss_cold: DNL −0.036 LSB, INL 0.071 LSB (narrow), DNL 0.027 LSB, INL 0.066 LSB (wide); ff_hot: DNL 0.036 LSB, INL −0.57 LSB (narrow), DNL −0.034 LSB, INL −0.39 LSB (wide); half leg 0.49 to 0.51 LSB | `signoff sim signoff/fanref.toml dac_transfer --corner C --at wide=0,1` (as `make dac`) on the circuits of commit 362fe79, DAC core extracted, no mismatch |
 | Crossings of the ranges (ss at −20 °C and 1.98 V, ff at 85 °C and 1.62 V, sf and fs at both temperature ends, passives against transistors) | 48 of 48 rows met at the eight crossings; tightest: `bg_startup` 20.2 µs (ss_cold_hv), `bg_tap` −0.61 % (sf_cold), `bg_pm` 73.7° (ss_cold_hv), `buf_pm` 88.7° (ff_hot_lv), `iv_pm` 64.9° (ss_cold_rc_low), guard 0.46 mV (sf_hot); 17.3 CPU-minutes | `make crossings JOBS=4` on commit 43759b6 (circuits as in 362fe79), model check on, table in `doc/crossings.md`, schematic |
 | Device sizes against the kit's model | every cell at tt and at ss, ff, sf and fs at both supply and temperature ends: 54 of 54 runs and all 60 MOSFET sizes pass | `make devices` on commit 1e6c18a, whose cells differ from 362fe79 only in a comment, schematic |
+| Device sizes of the changed cells (bandgap, tap filter, I/V amplifier, DAC core) | 36 of 36 cell runs at the nine points and every MOSFET size pass | `python3 -m fanref.device_check` on the cells of 8b2d794, schematic |
+| Reference path released in DC from `vp`, the tap and the filtered tap at 1.21 V | `vp` ends at 0.59991 V (tt), 0.59845 V (ss_cold), 0.60164 V (ff_hot) | `make homotopy` on commit 12d52f8, core extracted |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -199,12 +199,12 @@ point):
 | first dip at 0.60 ms | code 206, 8.673 ms | code 206, 8.677 ms | code 208, 10.895 ms |
 | first dip at 2.00 ms | code 206, 8.105 ms | code 206, 8.112 ms | code 208, 10.895 ms |
 
-With noise on, the model shows what the transistor transient cannot: the estimated noise per
-decision is 0.56 to 0.69 mV over the points, against 192 µV in the budget, and the 2048-clock
-window then takes late steps. `dips_code` holds at 1 LSB, but `dips_time` reads 9.1 to 15.3 ms
-against 10 ms and stays open with three recorded attempts (design notes). With the noise scaled to
-the budget, as an exploration only, the same sweeps end by 8.7 ms. Most of that noise is white
-noise above 2 kHz from the bandgap amplifier's mirror and tap resistors.
+With noise on, the model shows what the transistor transient cannot. In the CI run of 40ad39b the
+estimated noise per decision is 107 to 165 µV over the points, against 192 µV in the budget, and
+`dips_time` reads 8.43 to 8.81 ms against 10 ms with `dips_code` at 1 LSB, with the comparator's own
+guard and with its 3σ low alike. Release 0.3 had 0.56 to 0.69 mV and missed at 14.0 to 15.2 ms. The
+transistor runs of `make dips` and the table above predate the quiet reference path and were not
+rerun on it.
 
 ### Controller bench and reset test
 
@@ -258,44 +258,45 @@ two of them on `rst_n`, whose input delay has no minimum above zero.
 
 ### CI time
 
-That CI run took 26.3 minutes on eight cores, with 163.8 CPU-minutes of user time and 3.4 of
-system time (from `/usr/bin/time` around `.ci/run`), against the 200 CPU-minutes that CI's
-120 minutes on a two-core machine allow. A last run on a clean clone of 0f1afd6, whose benches
-print the same figures to the last digit, took 24.1 minutes and 152.6 CPU-minutes. These figures move with the host's load. The run before
-it, of the same benches with the lock decks still running to a fixed 1.3 ms, took 227 CPU-minutes,
-with every bench 20 to 80 % slower than in the run before that (171 CPU-minutes without the DNL
-bench). One fixed deck (`dip_edges` at tt, 1.98 V, wide) took 62 s of CPU time right after the slow
-run and 39 s right after this one (design notes). The lock decks now stop 120 µs after `done`.
+The CI run of 40ad39b took 29.1 minutes on eight cores, with 191.0 CPU-minutes of user time and 3.6
+of system time (194.6 in all, from `/usr/bin/time` around `.ci/run` on a clean clone with an empty
+HOME), against the 200 CPU-minutes that CI's 120 minutes on a two-core machine allow. That leaves
+little room. Release 0.4 added the noisy lock row (`model_lock`, 6.2 minutes), a second dip sweep
+at the guard's 3σ low with the late falling edges (`model_dips` from 14.4 to 19.4 minutes), and a
+slower reference path in every transient (`lock` from 24.7 to 31.4 minutes, `dip_edges` from 7.1 to
+12.7 minutes). The run of release 0.3 (dee459b) took 167 CPU-minutes. These figures move with the
+host's load by up to a third (design notes), so the next release must win time back before it adds
+a bench.
 
 Release 0.2 brought the run from 412 to 125 CPU-minutes (d776e58): `psrr` locks with the lock
 bench's own deck and runs its frozen copy in a second short run, the mismatch bench's DAC run
 measures only the codes next to the predicted lock code, and `dip_edges` runs at RELTOL 1e-4 with a
 100 ns step. Each kept its figures (design notes).
 
-The table gives each bench's time summed over its runs in that CI run, from the run folders' file
-times. Each run is one ngspice or Icarus process, so these are close to CPU time. The rest of the
-total goes to the build, the tests and the DAC core's configuration (DRC, LVS, extraction, `iv_pm`
-and its fault).
+The table gives each bench's time summed over its runs in the CI run of 40ad39b, from the run
+folders' file times. Each run is one ngspice or Icarus process, so these are close to CPU time. The
+rest of the total goes to the build, the tests, the planted faults (6.0 minutes on eight cores) and
+the DAC core's configuration (DRC, LVS, extraction, `iv_pm` and its fault).
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| `mismatch` | 200 samples | 43.8 min |
-| `lock` | 14 | 24.7 min |
-| `model_dips` | 12 | 14.4 min |
-| `vp_sigma` | 300 samples | 13.3 min |
-| `psrr` | 6 | 11.9 min |
-| `dip_edges` | 12 | 7.1 min |
-| `model_dnl` | 20 samples | 5.7 min |
-| `model_agreement` | 2 | 5.5 min |
-| `silent_start` | 50 samples | 4.4 min |
-| `lock_early` | 1 | 2.7 min |
-| `flow` | 1 | 1.5 min |
-| `iv_loop` | 24 | 1.3 min |
-| `refpath_startup` | 12 | 1.1 min |
-| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.0 min |
+| `mismatch` | 200 samples | 44.4 min |
+| `lock` | 14 | 31.4 min |
+| `model_dips` | 12 | 19.4 min |
+| `psrr` | 6 | 13.5 min |
+| `dip_edges` | 12 | 12.7 min |
+| `vp_sigma` | 300 samples | 12.4 min |
+| `model_lock` | 12 | 6.2 min |
+| `silent_start` | 50 samples | 5.8 min |
+| `model_dnl` | 20 samples | 5.6 min |
+| `model_agreement` | 2 | 5.3 min |
+| `lock_early` | 1 | 2.6 min |
+| `refpath_startup` | 12 | 1.9 min |
+| `iv_loop` | 24 | 1.4 min |
+| `flow` | 1 | 1.3 min |
+| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.1 min |
 | `controller_bench`, `reset_test` | 2 | 0.1 min |
-| all rows of `signoff/fanref.toml` | | 138.5 min |
-| planted faults: bandgap pair's well (`model_dips` again), divider unit (`lock`, 2 runs), short window (`lock_early`) | | 13.1, 3.3 and 0.6 min |
+| all rows of `signoff/fanref.toml` | | 165.3 min |
 
 ## Running it
 
