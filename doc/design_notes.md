@@ -475,7 +475,7 @@ bandgap pair's well on `vdd`, the slip of the first circuit, which `dips_code` c
 fault leaves `dips_code` at 1 LSB (tt, 1.98 V, narrow), because the filter holds back most of the
 edge that the wells pour into the tap, and only `dips_time` moves (14.0 ms). The fault is now aimed
 at `dip_edges`, which measures the edge itself: 0.66 to 0.72 mV against 0.1 mV with the fault at tt,
-1.98 V, both ranges, and 0 mV without it (commit of this note). That row also reruns in about half
+1.98 V, both ranges, and 0 mV without it (commit 40ad39b, whose CI run caught the fault there). That row also reruns in about half
 the time of the model's dip sweep.
 
 ## CI time
@@ -514,6 +514,13 @@ after `done` instead of at a fixed 1.3 ms (1.9 ms for `lock_early`). Vref has se
 lock figures stayed the same to the last printed digit, and the six tt lock runs took 56 to 142 s
 against 85 to 173 s in the CI run of d776e58, on the slower machine. The lock deck also serves `psrr`,
 `model_agreement` and the `lock_tt` fault.
+
+**Release 0.4 brought CI to 194.6 CPU-minutes.** The CI run of 40ad39b took 29.1 minutes on eight
+cores. The noisy lock row, the second dip sweep at the guard's 3σ low with the late falling edges,
+and the slower transients of the filtered reference path added about 28 CPU-minutes to the rows,
+and the well fault, now aimed at `dip_edges`, costs less than it did on `dips_code`. A preliminary
+run of the same benches with three other simulation jobs on the machine took 218 CPU-minutes for
+the models configuration alone, so the margin is small and depends on a quiet host.
 
 ## Quiet reference path
 
@@ -698,11 +705,21 @@ has no figure. Three attempts:
 | the same and hints on the bandgap's `drive`, mirror, core nodes and tail | all 4 met, 0 mV | 1 of 4 fails | 1 of 4 fails |
 | hints on `drive` and the mirror only | 1 of 4 fails | 2 of 4 fail | |
 
-The committed deck keeps the second form. Every point that ran reads 0 mV, since Vref now rises
-against `vdiv` after the edge instead of falling. The row stays open until the operating point of
-the doubled reference path converges at every point.
+The second form then went in. Every point that ran reads 0 mV, since Vref now rises against `vdiv`
+after the edge instead of falling.
+
+**The open filter was the node that the operating point could not find.** With the filter's switch
+open, its 5.1 MΩ leave the filtered node to gmin and the junctions in DC, and the hints only moved
+the failure between points. The fallback transient operating point also left the 20 pF uncharged
+(`vp_filtered` at 0.02 to 0.08 V at ss_cold, 1.98 V, narrow). The dip-edge and model-edge decks now
+hold `settling` high for their operating points, so the switch shorts the resistor as during the
+settle wait, and open it 1 µs into the transient, 9 µs before the first edge. Both copies see the
+same switch charge, which the twin takes out. All twelve `dip_edges` points and all twelve model
+edge runs then converged at every corner, in separate runs and in the CI run of 40ad39b, where every
+`dip_edges` point reads 0 mV.
 
 The device check (`python3 -m fanref.device_check` for the bandgap, the tap filter, the I/V
 amplifier and the DAC core, 8b2d794) passes all 36 cell runs and every MOSFET size at all nine
 process and temperature points with the model check on. The 0.68 µm pnp and the w=0.35 res_high_po
-are kit devices without bins. The crossings table was not rerun for the changed cells.
+are kit devices without bins. The crossings table was not rerun for the changed cells, so
+`doc/crossings.md` still describes the circuits of 362fe79.
