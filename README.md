@@ -325,6 +325,8 @@ The second runs the tests and the whole sign-off, exactly as CI does:
 | `make flow` | the controller through the stock OpenROAD flow on sky130_fd_sc_hd, with its slack and violations |
 | `make controller` | the controller bench around the model and the Icarus reset test |
 | `make dips-model` | the model at the points of `make dips`, with the noise draw off and on |
+| `make dips-explore` | the model's share of dipped searches done within 10 ms over guard delays, and at the noise budget (exploration only) |
+| `make homotopy` | the reference path released in DC from `vp` and the tap at 1.21 V, at every corner |
 | `make datasheet` | `doc/datasheet.md` and its plots from the CI run in `build/signoff` |
 
 ## Sign-off
