@@ -4,6 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/fanref.toml
 CTRL_SO := build/ctrl/fanref_ctrl_cosim.so
+# the same controller with SILENCE_CLOCKS at 32, for the re-adjustment's transistor benches
+CTRL_BENCH_SO := build/ctrl_bench/fanref_ctrl_cosim.so
 JOBS ?= 2
 CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
@@ -13,13 +15,19 @@ CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
 all: ctrl layout extracted
 
-ctrl: $(CTRL_SO)
+ctrl: $(CTRL_SO) $(CTRL_BENCH_SO)
 
-# vlnggen names the library after the first .v file, so the wrapper goes first
+# vlnggen names the library after the first .v file, so the wrapper goes first;
+# "--" keeps ngspice from reading -G as its own option
 $(CTRL_SO): rtl/fanref_ctrl_cosim.v rtl/fanref_ctrl.sv
 	rm -rf build/ctrl && mkdir -p build/ctrl
 	cd build/ctrl && ngspice vlnggen ../../rtl/fanref_ctrl_cosim.v ../../rtl/fanref_ctrl.sv </dev/null >vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	@test -s $@ || (cat build/ctrl/vlnggen.log; echo "vlnggen built no $@"; false)
+
+$(CTRL_BENCH_SO): rtl/fanref_ctrl_cosim.v rtl/fanref_ctrl.sv
+	rm -rf build/ctrl_bench && mkdir -p build/ctrl_bench
+	cd build/ctrl_bench && ngspice -- vlnggen -GSILENCE_CLOCKS=32 ../../rtl/fanref_ctrl_cosim.v ../../rtl/fanref_ctrl.sv </dev/null >vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	@test -s $@ || (cat build/ctrl_bench/vlnggen.log; echo "vlnggen built no $@"; false)
 
 # the model at the transistor dip runs' points (tt, 1.98 V, narrow), from a model_dips run folder
 DIPS_POINT ?= build/signoff/fanref/spec/model_dips/tt_vdd_1.98_wide_0

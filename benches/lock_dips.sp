@@ -30,7 +30,11 @@ rwide wide_source wide 1k
 vlong long_source 0 {vdd}
 rlong long_source long_win 1k
 
-xfanref vdd 0 clk rst_n wide long_win vref done clip code7 code6 code5 code4 code3 code2 code1 code0 fanref
+* driver playing: no re-adjustment
+vsilent silent_source 0 0
+rsilent silent_source silent 1k
+
+xfanref vdd 0 clk rst_n wide long_win silent vref done clip adjusting code7 code6 code5 code4 code3 code2 code1 code0 fanref
 
 * Class-D driver input
 cload vref 0 100p

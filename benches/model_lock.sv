@@ -13,7 +13,8 @@ module model_lock;
   logic       wide = 1'b0;
   logic       long_win = 1'b0;
   logic [7:0] code;
-  logic       done, clip, search, guard, below;
+  logic       done, clip, search, guard, below, adjusting;
+  logic       silent = 1'b0;
   real        vdd, vdiv, vref;
 
   fanref_model model (.*);

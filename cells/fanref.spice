@@ -1,5 +1,5 @@
 * fanref top level
-.subckt fanref vdd vss clk rst_n wide long_win vref done clip code7 code6 code5 code4 code3 code2 code1 code0
+.subckt fanref vdd vss clk rst_n wide long_win silent vref done clip adjusting code7 code6 code5 code4 code3 code2 code1 code0
 
 * reference path
 xbandgap vdd vss wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
@@ -20,11 +20,11 @@ cwire_below below vss 10f
 * The bridges stand for the controller's input and output cells. Their
 * thresholds and edges follow a 1.8 V standard cell, and every output
 * enters an analog block through that block's own driver on vdd.
-abridge_in [clk rst_n wide long_win below] [clk_d rst_n_d wide_d long_win_d below_d] fanref_input_cell
-actrl [clk_d rst_n_d wide_d long_win_d below_d]
-+ [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d search_d settling_d guard_d wide_q_d done_d clip_d] fanref_ctrl_cosim
-abridge_out [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d search_d settling_d guard_d wide_q_d done_d clip_d]
-+ [code7 code6 code5 code4 code3 code2 code1 code0 search settling guard wide_q done clip] fanref_output_cell
+abridge_in [silent clk rst_n wide long_win below] [silent_d clk_d rst_n_d wide_d long_win_d below_d] fanref_input_cell
+actrl [silent_d clk_d rst_n_d wide_d long_win_d below_d]
++ [adjusting_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d search_d settling_d guard_d wide_q_d done_d clip_d] fanref_ctrl_cosim
+abridge_out [adjusting_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d search_d settling_d guard_d wide_q_d done_d clip_d]
++ [adjusting code7 code6 code5 code4 code3 code2 code1 code0 search settling guard wide_q done clip] fanref_output_cell
 
 .model fanref_input_cell adc_bridge (in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=150p fall_delay=150p)
 .model fanref_output_cell dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f

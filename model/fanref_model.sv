@@ -7,17 +7,22 @@
 // at the same corner (load_params), and the controller is rtl/fanref_ctrl.sv.
 `timescale 1ns / 1ps
 
-module fanref_model (
+module fanref_model #(
+    // the product's silence before a re-adjustment; the model benches use 32
+    parameter int SILENCE_CLOCKS = 1 << 18
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       wide,
     input  logic       long_win,
+    input  logic       silent,
     output logic [7:0] code,
     output logic       done,
     output logic       clip,
     output logic       search,
     output logic       guard,
     output logic       below,
+    output logic       adjusting,
     output real        vdd,
     output real        vdiv,
     output real        vref
@@ -74,18 +79,23 @@ module fanref_model (
   logic       below_q;
   real        decision_margin;      // Vref - vdiv less the threshold at the last strobe, noise included
 
-  fanref_ctrl ctrl (
-      .clk     (clk),
-      .rst_n   (rst_n),
-      .wide    (wide),
-      .long_win(long_win),
-      .below   (below_q),
-      .code    (code),
-      .search  (search),
-      .guard   (guard),
-      .wide_q  (wide_q),
-      .done    (done),
-      .clip    (clip)
+  fanref_ctrl #(
+      .SILENCE_CLOCKS(SILENCE_CLOCKS)
+  ) ctrl (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .wide     (wide),
+      .long_win (long_win),
+      .below    (below_q),
+      .silent   (silent),
+      .code     (code),
+      .search   (search),
+      .settling (),
+      .guard    (guard),
+      .wide_q   (wide_q),
+      .done     (done),
+      .clip     (clip),
+      .adjusting(adjusting)
   );
 
   assign below = below_q;

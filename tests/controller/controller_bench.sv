@@ -14,7 +14,8 @@ module controller_bench;
   logic       wide = 1'b0;
   logic       long_win = 1'b0;
   logic [7:0] code;
-  logic       done, clip, search, guard, below;
+  logic       done, clip, search, guard, below, adjusting;
+  logic       silent = 1'b0;
   real        vdd, vdiv, vref;
 
   fanref_model model (
@@ -22,12 +23,14 @@ module controller_bench;
       .rst_n   (rst_n),
       .wide    (wide),
       .long_win(long_win),
+      .silent  (silent),
       .code    (code),
       .done    (done),
       .clip    (clip),
       .search  (search),
       .guard   (guard),
       .below   (below),
+      .adjusting(adjusting),
       .vdd     (vdd),
       .vdiv    (vdiv),
       .vref    (vref)

@@ -11,7 +11,8 @@ module reset_test;
   logic       long_win = 1'b0;
   logic       below = 1'bx;
   logic [7:0] code;
-  logic       search, settling, guard, wide_q, done, clip;
+  logic       silent = 1'b0;
+  logic       search, settling, guard, wide_q, done, clip, adjusting;
 
   fanref_ctrl ctrl (
       .clk     (clk),
@@ -19,13 +20,15 @@ module reset_test;
       .wide    (wide),
       .long_win(long_win),
       .below   (below),
+      .silent  (silent),
       .code    (code),
       .search  (search),
       .settling(settling),
       .guard   (guard),
       .wide_q  (wide_q),
       .done    (done),
-      .clip    (clip)
+      .clip    (clip),
+      .adjusting(adjusting)
   );
 
   always #(PERIOD / 2) clk = ~clk;
