@@ -6,6 +6,8 @@ from pathlib import Path
 
 TOP = Path("cells/fanref.spice")
 INCLUDE = re.compile(r"^\.include \.\./cells/(\S+)\.spice$", re.M)
+FRAGMENT = re.compile(r"^\.include (\w+\.inc)$", re.M)
+BENCHES = Path("benches")
 PARAMS = re.compile(r"^\.param (.*)$", re.M)
 FIGURE = re.compile(r"^fig (\w+) = (\S+)$", re.M)
 ENTRY = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
@@ -44,6 +46,11 @@ def prepare(source, folder, header, netlist, root, params=None):
         top.write_text((Path(root) / TOP).read_text().replace("$ROOT", str(root)))
         cells.append(f".include {top}")
     text = INCLUDE.sub("", text)
+    # a fragment shared by several decks sits beside them in benches/
+    for fragment in FRAGMENT.findall(text):
+        if not (Path(root) / BENCHES / fragment).is_file():
+            raise DeckError(f"{source} includes {fragment}, which is not in {BENCHES}")
+    text = FRAGMENT.sub(lambda line: f".include {Path(root).resolve() / BENCHES / line[1]}", text)
     text = PARAMS.sub(lambda line: _param_line(ENTRY.findall(line[1]), params), text)
     # the title line stays first
     title, _, body = text.partition("\n")

@@ -83,7 +83,7 @@ Rsearch_dac search_dac_src search_dac 1k
 Vwide wide_src 0 {{wide*vdd}}
 Rwide wide_src wide_q 1k
 
-{mismatch.REFERENCE_PATH}
+.include {mismatch.ROOT / "benches" / "reference_path.inc"}
 .control
 set appendwrite
 {control}

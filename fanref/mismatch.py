@@ -14,24 +14,20 @@ PERIOD = 3.571e-6
 # vp and k = Rf/R of each range, keyed by wide
 RANGES = {1: (0.600, 5 / 6), 0: (0.760, 3 / 8)}
 
-# comparator DC sweep around vdiv
-SWEEP = 8e-3
-SWEEP_STEP = 0.5e-3
+ROOT = Path(__file__).resolve().parent.parent
+COMPARATOR_DECK = ROOT / "benches" / "mismatch_comparator.sp"
+DAC_DECK = ROOT / "benches" / "mismatch_dac.sp"
 
-# latch staircase around the DC balance, one step a clock
-# Kickback and the latch move the trip point up to about 0.6 mV from the DC balance at ff_hot,
-# so the staircase spans 0.78 mV either side. A sample whose trip point lies outside it (one in
-# 50 at ff_hot) runs again with the staircase moved by SHIFT toward it.
+# Latch staircase around the DC balance, one step a clock (benches/search_path.inc). Kickback
+# and the latch move the trip point up to about 0.6 mV from the DC balance at ff_hot, so the
+# staircase spans 0.78 mV either side. A sample whose trip point lies outside it (one in 50 at
+# ff_hot) runs again with the staircase moved by SHIFT toward it.
 STAIR_STEPS = 32
 STAIR_STEP = 0.05e-3
-SETTLE_CLOCKS = 3
 SHIFT = 1.5e-3
 
-# The staircase's decisions came out the same at 10 ns and 100 ns steps (tt, one sample),
-# and the longer step roughly halves the transient.
-MAX_STEP = 100e-9
-
-# DAC operating points a sample may take while it brackets the lock code (typically two or three)
+# DAC operating points a sample may take while it brackets the lock code (typically two or
+# three), after the first; the DAC deck's loop runs 1 + MAX_WALK times
 MAX_WALK = 12
 
 # The kit's model check stays on, as in every sign-off run.
@@ -133,238 +129,17 @@ def lock_error(codes, high, low_code, low, target, vdd):
     return code, float(low) - vdd / 2
 
 
-def _set_code():
-    """Control lines that put the code held in the variable code on the code sources.
-
-    Vectors live in the plot of the analysis that made them, so values that must outlive the next op
-    are kept in variables (set) rather than vectors (let).
-    """
-    lines = ["let rest = $code"]
-    for bit in range(8):
-        lines += [
-            "let bit = (rest - 2*floor(rest/2))*$supply",
-            f"alter vcode{bit} dc = $&bit",
-            "let rest = floor(rest/2)",
-        ]
-    return "\n".join(lines)
+def comparator_deck(directory, header, netlist, shift=0.0, guard_shift=0.0):
+    """The comparator deck's text for this sample, its staircases moved by shift and guard_shift (V)."""
+    return decks.prepare(COMPARATOR_DECK, directory, header, netlist, ROOT,
+                         {"shift": f"{shift:.6e}", "guard_shift": f"{guard_shift:.6e}"})
 
 
-def _stair_source():
-    offsets = stair_offsets()
-    points, previous = [], 0.0
-    for index, offset in enumerate(offsets):
-        time = (SETTLE_CLOCKS + index) * PERIOD
-        points.append(f"{time:.6e} {previous:.6e} {time + 2e-9:.6e} {offset:.6e}")
-        previous = offset
-    return " ".join(points)
-
-
-def _staircase(prefix):
-    stop = (SETTLE_CLOCKS + STAIR_STEPS + 0.5) * PERIOD
-    lines = [f"tran 10n {stop:.6e} 0 {MAX_STEP:.0e}"]
-    for index in range(STAIR_STEPS):
-        time = (SETTLE_CLOCKS + index + 1) * PERIOD - 20e-9
-        lines.append(f"meas tran {prefix}below{index} find v(below) at={time:.6e}")
-        lines.append(f'echo "fig {prefix}below{index} = $&{prefix}below{index}"')
-    return "\n".join(lines)
-
-
-def _balance(name):
-    """DC sweep of the comparator's Vref input for the level at which the preamplifier balances."""
-    return f"""let low = $vdiv_dc - {SWEEP}
-let high = $vdiv_dc + {SWEEP}
-dc vbalance $&low $&high {SWEEP_STEP}
-let spread = v(xcmp.second_div) - v(xcmp.second_ref)
-meas dc {name} when spread=0
-echo "fig {name} = $&{name}"
-set {name} = $&{name}"""
-
-
-# Printed by both runs. Equal values show that the comparator and divider drew the same mismatch in each.
-CHECK = """let value = v(xcmp.first_div) - v(xcmp.first_ref)
-echo "fig check_first = $&value"
-let value = v(vdiv)
-set vdiv_dc = $&value
-echo "fig vdiv = $vdiv_dc"
-let value = v(vdd)
-set supply = $&value
-echo "fig supply = $supply"
-"""
-
-
-# Bandgap, buffer and DAC core into the driver's load, with the comparator's bias as its load.
-REFERENCE_PATH = """* reference path
-Xbandgap vdd 0 wide_q vp_tap ibias_buf ibias_iv ibias_cmp fanref_bandgap
-Xfilter vdd 0 vp_tap settling vp_filtered fanref_tap_filter
-Xbuffer vdd 0 vp_filtered ibias_buf vp fanref_vp_buffer
-Vsettling settling 0 0
-Xdac vdd 0 vp ibias_iv code7 code6 code5 code4 code3 code2 code1 code0 search_dac wide_q vref fanref_dac_core
-Cvref vref 0 100p
-
-* the comparator's bias input, as the bandgap sees it
-XMbias_load bias_load bias_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vbias_load bias_load ibias_cmp 0
-"""
-
-
-def _search_path(header, netlist):
-    """Divider and comparator, the comparator reading a staircase copy of Vref.
-
-    Both runs of a sample start with exactly these instances in this order, because ngspice draws
-    mismatch in instance order and the DAC path added behind them must not move their draws.
-    """
-    bits = "\n".join(
-        f"Vcode{bit} code{bit}_src 0 0\nRcode{bit} code{bit}_src code{bit} 1k" for bit in range(8)
-    )
-    return f"""* mismatch sample
-.include {header}
-.include {netlist}
-.options reltol=1e-4
-
-Vdd vdd 0 {{vdd}}
-
-* 2 uA sink standing for the bandgap output
-Iref vdd bias_ref 2u
-XMref bias_ref bias_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsink ibias bias_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* controller outputs through their drivers' resistance
-{bits}
-Vsearch search_src 0 {{vdd}}
-Rsearch search_src search 1k
-Vguard guard_src 0 0
-Rguard guard_src guard 1k
-Vsearch_dac search_dac_src 0 {{vdd}}
-Rsearch_dac search_dac_src search_dac 1k
-Vwide wide_src 0 {{wide*vdd}}
-Rwide wide_src wide_q 1k
-
-* clock, high (latch in reset) at the operating point
-Vclk clk_src 0 PULSE({{vdd}} 0 {PERIOD / 2:.6e} 2n 2n {PERIOD / 2 - 2e-9:.6e} {PERIOD:.6e})
-Rclk clk_src clk 1k
-Cclk clk 0 10f
-
-* search path
-Xdiv vdd 0 search vdiv fanref_divider
-Cvdiv vdiv 0 20f
-Vbalance balance 0 {{vdd/2}}
-Vstair stair balance PWL(0 0 {_stair_source()})
-Cstair stair 0 100p
-Rsense stair cmp_ref 1k
-Xcmp vdd 0 vdiv cmp_ref clk search guard ibias below fanref_comparator
-Cbelow below 0 10f
-"""
-
-
-def comparator_deck(header, netlist, shift=0.0, guard_shift=0.0):
-    return f"""{_search_path(header, netlist)}
-.control
-op
-{CHECK}
-* guard low
-{_balance("balance")}
-let centre = $balance + {shift:.6e}
-alter vbalance dc = $&centre
-{_staircase("")}
-
-* guard high
-alter vguard dc = $supply
-{_balance("guard_balance")}
-let centre = $guard_balance + {guard_shift:.6e}
-alter vbalance dc = $&centre
-{_staircase("guard_")}
-.endc
-.end
-"""
-
-
-def dac_deck(header, netlist, vdd, wide, target):
-    """Levels of the DAC path with search high until the lock code is bracketed, then with search low.
-
-    The nominal code comes first, and the first code above the target is predicted from it and the
-    nominal LSB. The walk then steps one code at a time from the last code measured toward the
-    target, so a prediction that lands on either side of the lock code is bracketed from there.
-    """
-    code = nominal_code(vdd, wide)
+def dac_deck(directory, header, netlist, vdd, wide, target):
+    """The DAC deck's text, walking from the nominal code toward target (V) until the lock code is bracketed."""
     vp, k = RANGES[wide]
-    lsb = vp * k / 256
-    return f"""{_search_path(header, netlist)}
-{REFERENCE_PATH}
-.control
-* the nominal code first, whose operating point also serves the check
-set supply = {vdd}
-set code = {code}
-{_set_code()}
-op
-echo "reference $&v(vp) $&v(vp_tap)"
-{CHECK}
-let value = v(vref)
-echo "level $code $&value"
-* below: highest code measured at or under the target; above: lowest code measured over it
-set below = -1
-set above = 256
-if value > {target:.9f}
-  set above = $code
-else
-  set below = $code
-end
-let predicted = {code} + ceil(({target:.9f} - value)/{lsb:.9e})
-if predicted < 0
-  let predicted = 0
-end
-if predicted > 255
-  let predicted = 255
-end
-set predicted = $&predicted
-
-* rising: the last code measured lay at or under the target, so the walk goes up
-set rising = 0
-if value <= {target:.9f}
-  set rising = 1
-end
-set searching = 1
-repeat {MAX_WALK}
-  if ($above - $below eq 1) | ($above eq 0) | ($below eq 255)
-    set searching = 0
-  end
-  if $searching eq 1
-    let next = $above - 1
-    if $rising eq 1
-      let next = $below + 1
-    end
-    if ($predicted > $below) & ($predicted < $above)
-      let next = $predicted
-    end
-    set code = $&next
-{_set_code()}
-    op
-    echo "reference $&v(vp) $&v(vp_tap)"
-    let value = v(vref)
-    echo "level $code $&value"
-    if value > {target:.9f}
-      set above = $code
-      set rising = 0
-    else
-      set below = $code
-      set rising = 1
-    end
-  end
-end
-
-* search low at the lock code, where the search stops
-set code = $above
-if $above eq 256
-  set code = 255
-end
-{_set_code()}
-alter vsearch_dac dc = 0
-op
-echo "reference $&v(vp) $&v(vp_tap)"
-let value = v(vref)
-echo "low $code $&value"
-.endc
-.end
-"""
+    params = {"first_code": nominal_code(vdd, wide), "target": f"{target:.9f}", "lsb": f"{vp * k / 256:.9e}"}
+    return decks.prepare(DAC_DECK, directory, header, netlist, ROOT, params)
 
 
 def run(directory, name, text):
@@ -377,16 +152,28 @@ def _values(output, wanted):
 
 
 def _comparator_values(output, vdd):
-    wanted = ["supply", "vdiv", "check_first", "balance", "guard_balance"]
-    wanted += [f"{prefix}below{index}" for prefix in ("", "guard_") for index in range(STAIR_STEPS)]
-    values = _values(output, wanted)
+    values = _values(output, ["supply", "vdiv", "check_first", "balance", "guard_balance", "below0", "guard_below0"])
     if abs(values["supply"] - vdd) > 1e-6:
         raise MismatchError(f"the deck ran at {values['supply']} V, not {vdd} V")
     return values
 
 
 def _decisions(values, prefix):
-    return [values[f"{prefix}below{index}"] > values["supply"] / 2 for index in range(STAIR_STEPS)]
+    """The staircase's decisions, "not below" after the step where the deck stopped.
+
+    The deck stops at the first "not below", so its decisions must run unbroken from the
+    first step and end either there or at the top of the staircase.
+    """
+    decisions = []
+    while f"{prefix}below{len(decisions)}" in values:
+        decisions.append(values[f"{prefix}below{len(decisions)}"] > values["supply"] / 2)
+    if len(decisions) > STAIR_STEPS:
+        raise MismatchError(f"the {prefix}staircase printed {len(decisions)} decisions, more than its {STAIR_STEPS} steps")
+    if len(decisions) < STAIR_STEPS and decisions[-1]:
+        raise MismatchError(f"the {prefix}staircase stopped after {len(decisions)} steps while still below")
+    if False in decisions[:-1]:
+        raise MismatchError(f"the {prefix}staircase went on after a decision that read not below")
+    return decisions + [False] * (STAIR_STEPS - len(decisions))
 
 
 def comparator_figures(output, vdd, shift=0.0, guard_shift=0.0):
@@ -473,12 +260,12 @@ def figures(comparator, levels, vdd):
 
 def comparator_trips(directory, header, netlist, vdd):
     """Trip points from the comparator run, run again once with a staircase moved where it missed them."""
-    output = run(directory, "comparator", comparator_deck(header, netlist))
+    output = run(directory, "comparator", comparator_deck(directory, header, netlist))
     try:
         return comparator_figures(output, vdd)
     except StaircaseMissed:
         shifts = [direction * SHIFT for direction in missed_directions(output, vdd)]
-        deck = comparator_deck(header, netlist, *shifts)
+        deck = comparator_deck(directory, header, netlist, *shifts)
         return comparator_figures(run(directory, "comparator_shifted", deck), vdd, *shifts)
 
 
@@ -490,10 +277,10 @@ def main():
     try:
         comparator = comparator_trips(directory, header, netlist, vdd)
         target = comparator["vdiv"] + comparator["trip"]
-        output = run(directory, "dac", dac_deck(header, netlist, vdd, wide, target))
+        output = run(directory, "dac", dac_deck(directory, header, netlist, vdd, wide, target))
         levels = dac_levels(output, comparator, RANGES[wide][0])
         results = figures(comparator, levels, vdd)
-    except MismatchError as error:
+    except (MismatchError, decks.DeckError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     measure.print_figures(results)

@@ -38,7 +38,7 @@ def dac_path(folder, header, netlist, vdd, wide):
     """Trip points and divider from the comparator run, then the DAC levels around the lock code."""
     comparator = mismatch.comparator_trips(folder, header, netlist, vdd)
     target = comparator["vdiv"] + comparator["trip"]
-    output = mismatch.run(folder, "dac", mismatch.dac_deck(header, netlist, vdd, wide, target))
+    output = mismatch.run(folder, "dac", mismatch.dac_deck(folder, header, netlist, vdd, wide, target))
     codes, high, low_code, low = mismatch.dac_levels(output, comparator, mismatch.RANGES[wide][0])
     vp = float(mismatch.REFERENCE.findall(output)[0][0])
     order = np.argsort(codes)

@@ -59,13 +59,11 @@ def figures(folder, locked=None):
 
 def vref_noise(folder):
     """Frozen Vref's noise density at 1 kHz and its rms over the audio band, estimates from .noise."""
-    plot = rawfile.read_plot(Path(folder) / "vref_noise.raw", "Noise Spectral")
-    frequency = np.real(plot["frequency"])
-    spectrum = np.real(plot["onoise_spectrum"])
+    frequency, spectrum = noise.spectrum(Path(folder) / "vref_noise.raw", "onoise_spectrum")
     rms = noise.integrate(frequency, spectrum, *AUDIO_HZ)
     if not frequency[0] < DENSITY_HZ < frequency[-1] or not np.all(spectrum > 0):
         raise noise.NoiseError("the frozen Vref's noise spectrum does not cover 1 kHz")
-    density = np.exp(np.interp(np.log(DENSITY_HZ), np.log(frequency), np.log(spectrum)))
+    density = np.sqrt(noise._at(frequency, spectrum**2, DENSITY_HZ))
     return float(density), float(rms)
 
 

@@ -105,9 +105,14 @@ def _comparator_output(
 ):
     lines = [f"fig supply = {supply}", f"fig vdiv = {vdiv}", "fig check_first = 0.00112"]
     lines += [f"fig balance = {balance}", f"fig guard_balance = {guard_balance}"]
-    lines += [f"fig below{index} = {1.8 if index < flip else 0.0}" for index in range(mismatch.STAIR_STEPS)]
-    lines += [f"fig guard_below{index} = {1.8 if index < guard_flip else 0.0}" for index in range(mismatch.STAIR_STEPS)]
+    lines += _stair_lines("", flip) + _stair_lines("guard_", guard_flip)
     return "\n".join(lines) + "\n"
+
+
+def _stair_lines(prefix, flip):
+    """Decisions as the deck prints them: up to the first "not below", or all steps."""
+    steps = min(flip + 1, mismatch.STAIR_STEPS)
+    return [f"fig {prefix}below{index} = {1.8 if index < flip else 0.0}" for index in range(steps)]
 
 
 def _dac_output(vdiv=0.9001, check=0.00112, levels=None, low=None):
@@ -218,12 +223,29 @@ def test_figures_fail_on_the_wrong_supply():
         mismatch.comparator_figures(_comparator_output(supply=1.62), 1.8)
 
 
-def test_decks_share_the_search_path():
-    comparator = mismatch.comparator_deck("header.spice", "cells.spice")
-    dac = mismatch.dac_deck("header.spice", "cells.spice", 1.8, 1, 0.9)
-    shared = comparator[: comparator.index(".control")]
-    assert dac.startswith(shared)
-    assert "Xbandgap" in dac and "Xbandgap" not in comparator
+def test_decks_share_the_search_path(tmp_path):
+    comparator = mismatch.comparator_deck(tmp_path, "header.spice", "cells.spice")
+    dac = mismatch.dac_deck(tmp_path, "header.spice", "cells.spice", 1.8, 1, 0.9)
+    search_path = str(mismatch.ROOT / "benches" / "search_path.inc")
+    for deck in (comparator, dac):
+        # the search path comes before any instance of the deck's own
+        body = deck[deck.index(search_path):]
+        before = deck[: deck.index(search_path)]
+        assert not [line for line in before.splitlines() if line[:1] in ("X", "V", "R", "C", "I")]
+        assert body
+    assert "reference_path.inc" in dac and "reference_path.inc" not in comparator
+
+
+def test_staircase_that_stops_while_below_fails():
+    output = _comparator_output().replace(f"fig below{CENTRE + 1} = 0.0\n", "")
+    with pytest.raises(MismatchError):
+        mismatch.comparator_figures(output, 1.8)
+
+
+def test_staircase_that_goes_on_after_not_below_fails():
+    output = _comparator_output() + f"fig below{CENTRE + 2} = 1.8\n"
+    with pytest.raises(MismatchError):
+        mismatch.comparator_figures(output, 1.8)
 
 
 def reference_lines(points):
@@ -268,10 +290,9 @@ def test_shifted_staircase_moves_each_trip_point_by_its_own_shift():
     assert moved["guard_trip"] - plain["guard_trip"] == pytest.approx(1.5e-3)
 
 
-def test_shifted_deck_moves_both_centres():
-    deck = mismatch.comparator_deck("header.spice", "netlist.spice", -1.5e-3, 0.0)
-    assert "let centre = $balance + -1.500000e-03" in deck
-    assert "let centre = $guard_balance + 0.000000e+00" in deck
+def test_shifted_deck_moves_both_centres(tmp_path):
+    deck = mismatch.comparator_deck(tmp_path, "header.spice", "netlist.spice", -1.5e-3, 0.0)
+    assert ".param shift=-1.500000e-03 guard_shift=0.000000e+00" in deck
 
 
 WALK_CASES = Path(__file__).resolve().parent / "cases" / "mismatch_walk"
@@ -285,7 +306,7 @@ def walk_level(code, gain, vdd=1.8, wide=0):
 def run_walk(folder, gain, target, vdd=1.8, wide=0):
     header = folder / "header.spice"
     header.write_text(f".param vdd={vdd} wide={wide} dac_gain={gain}\n.include {WALK_CASES / 'kit.spice'}\n")
-    output = mismatch.run(folder, "dac", mismatch.dac_deck(header, WALK_CASES / "cells.spice", vdd, wide, target))
+    output = mismatch.run(folder, "dac", mismatch.dac_deck(folder, header, WALK_CASES / "cells.spice", vdd, wide, target))
     values = decks.echoed(output, ["vdiv", "check_first"])
     comparator = {"vdiv": values["vdiv"], "check_first": values["check_first"]}
     return mismatch.dac_levels(output, comparator, mismatch.RANGES[wide][0])
