@@ -27,6 +27,12 @@ STEP_WINDOW = 1e-6
 STEP_GAP = 50e-9
 STEP_LIMITS = (0.25, 0.75)
 
+# Supply current with search high at the lock code: whole clocks inside the last window before
+# done (32 quiet clocks at least), clear of done's own edge
+PERIOD = 3.571e-6
+SEARCH_CLOCKS = 14
+SEARCH_GAP = 10e-6
+
 
 def settling(time, vref, done, final, lsb):
     """Settling time after done to SETTLE_BAND of final, and the step before done in LSB."""
@@ -94,6 +100,9 @@ def figures(path, supply_source="vsupply", wide=None):
             return results
         results["settle_us"] = settle * 1e6
         results["done_step_lsb"] = step
+        searching = -measure.average(time, np.real(plot[f"i({supply_source})"]),
+                                     done - SEARCH_GAP - SEARCH_CLOCKS * PERIOD, done - SEARCH_GAP)
+        results["idd_search_ua"] = searching * 1e6
         after = time >= done
         results["done_dip_mv"] = (float(np.min(np.real(plot["v(vref)"])[after])) - vref) * 1e3
     return results
