@@ -1,0 +1,1 @@
+"""Fanref's datasheet, doc/datasheet.md and its plots, generated from a CI run's signoff folders."""
