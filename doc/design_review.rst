@@ -311,12 +311,39 @@ arithmetic and by stepping the controller clock by clock. No limit was eased.
        its own run gives 1.38 µs.
      - Comment corrected.
      - ``divider_lag``
-   * - DR-40, DR-41, DR-46
-     - high, high, medium
-     - Re-adjustment during silence as first planned lets the driver leave its mute while Vref still
-       steps, needs 2^18 silent clocks in every transistor run, and drops too few codes.
-     - Release 0.5.
-     - not built in release 0.4
+   * - DR-40
+     - high
+     - With the code restored and ``adjusting`` falling on the same clock, the driver leaves its mute
+       while Vref still steps back (up to 44.5 mV after ten windows of a 120 mV fall) and settles
+       for 20 µs.
+     - ``adjusting`` stays high for 8 clocks (28.6 µs) after a restore or an end, and Vref is judged
+       at that edge.
+     - ``abort_error`` (transistors, tt), ``model_readjust`` (every state, model),
+       ``controller_bench``
+   * - DR-41
+     - high
+     - A transistor run of the re-adjustment would first hold ``silent`` for 2^18 clocks (0.94 s,
+       about 850 lock transients), and a 40 mV fall needs 3 to 5 windows (22 to 37 ms) in one run.
+     - ``SILENCE_CLOCKS`` is an RTL parameter, 32 in the model and transistor benches (a second
+       controller library). The transistor re-adjustment follows a 2-code fall, one window, and runs
+       outside CI.
+     - ``abort_error``, ``make readjust``
+   * - DR-46
+     - medium
+     - A drop of 4 codes covers only 3 LSB of drift, because the saved code already sits up to 1 LSB
+       above ``vdiv``: a 4.5 mV narrow drift needs two windows (14.7 ms).
+     - A drop of 8 codes, covering 7 LSB in one window.
+     - ``readjust_error``, ``controller_bench`` (drifts of 3, 7 and 9 LSB)
+   * - DR-47
+     - medium
+     - A first run of the README as a new user on a clean clone: ``make typical`` printed nothing for
+       5.5 minutes, overwrote a committed plot, deleted the extraction when ``PDK_ROOT`` named an
+       empty folder, redrew the layout on every call, simulated for six minutes on ``wide=2``
+       before a traceback, and the post scripts ended bad input in tracebacks.
+     - A line per finished run, the new-user plot under ``build/``, a kit check that names
+       ``PDK_ROOT`` first, file targets for the layout and the extraction, a parameter check at the
+       start of each deck, and one-line errors with a non-zero exit.
+     - tests, ``make typical`` on a clean clone
    * - DR-42
      - high
      - The plan's reset contract of 19.5 and 34 mV/ms left out the guard.

@@ -251,6 +251,13 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         "noise or a supply edge after the climb cannot add a late step, while a climb that noise stopped one "
         "strobe short still steps early in the window.",
         "",
+        "The frozen Vref drifts a few millivolts over temperature with the code held, and the supply's peak "
+        "may move over hours, so the controller follows it while the driver is muted. Once `silent` has been "
+        "high for 2^18 clocks in a row (0.94 s), it raises `adjusting` and `search`, waits 16 clocks, drops the "
+        "code by 8 and climbs again with the 2048-clock window. A window that ends without a step drops the code "
+        "by 8 more. When `silent` falls before the end, the old code comes back. Either way `adjusting` stays "
+        "high for 8 clocks after `search` falls, so Vref has settled before the driver may play again.",
+        "",
         "The analog blocks are SPICE subcircuits on the kit's devices. The controller is SystemVerilog and runs "
         "inside ngspice through d_cosim in the transistor benches. The DAC core (ladder, switches, their "
         "drivers and the I/V amplifier) is drawn, and every bench that holds it simulates its extracted "
@@ -267,10 +274,14 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         "keeps rising at least 37 mV/ms (narrow) or 52 mV/ms (wide) until it settles |",
         "| `wide` | in | 1 selects 0.60 to 1.10 V (vp 0.600 V), 0 selects 0.76 to 1.04 V (vp 0.760 V) |",
         "| `long_win` | in | 1 selects the 2048-clock quiet window, 0 the 32-clock one |",
+        "| `silent` | in | high while the driver is muted; 2^18 silent clocks in a row start a re-adjustment |",
         "| `vref` | out | the reference, into the driver's 100 pF |",
         "| `done`, `clip`, `code[7:0]` | out | search finished, search ended at code 255, the frozen code (for test) |",
+        "| `adjusting` | out | high while a re-adjustment runs and for 8 clocks after it; the driver must stay "
+        "muted while it is high, because Vref may then sit up to many LSB below its value |",
         "",
-        "`wide` and `long_win` are sampled when `rst_n` is released and held until the next reset.",
+        "`wide` and `long_win` are sampled when `rst_n` is released and held until the next reset. `done` stays "
+        "high through a re-adjustment.",
         "",
         "### Reset contract",
         "",
