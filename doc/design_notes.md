@@ -723,3 +723,38 @@ amplifier and the DAC core, 8b2d794) passes all 36 cell runs and every MOSFET si
 process and temperature points with the model check on. The 0.68 µm pnp and the w=0.35 res_high_po
 are kit devices without bins. The crossings table was not rerun for the changed cells, so
 `doc/crossings.md` still describes the circuits of 362fe79.
+
+## Re-adjustment during silence
+
+### Controller library for the benches
+
+The benches need the controller with `SILENCE_CLOCKS` at 32, while the product keeps 2^18.
+Verilator sets a top-level parameter with `-G`, and `vlnggen` passes its arguments on to Verilator,
+but `ngspice vlnggen -GSILENCE_CLOCKS=32 ...` built the product's counter: ngspice read `-G` as its
+own option (its log starts with "invalid option -- 'G'") and dropped it. A `--` before `vlnggen`
+ends ngspice's options, and the generated C++ then compares the silence count with 0x1f instead of
+0x3ffff. `make ctrl` builds both libraries, `build/ctrl` for the product and `build/ctrl_bench` for
+the re-adjustment's transistor benches.
+
+## Mismatch decks in benches/
+
+The comparator and DAC decks of a mismatch sample moved from Python strings into
+`benches/mismatch_comparator.sp` and `benches/mismatch_dac.sp`, with the search path and the
+reference path as shared fragments, so both decks of a sample still start with the same instances
+in the same order and draw the same mismatch. The comparator's staircase transient now stops at its
+first "not below", since the controller would stop stepping there and the later steps decide
+nothing. On five CI samples of 40ad39b's successor c21d56d (tt narrow and wide, ss_cold, ff_hot, and
+the ff_hot sample whose staircase had to be shifted) both decks printed exactly the figures of that
+run, and the comparator run took 3.8 to 4.8 s against about 7.8 s.
+
+Two traps of ngspice's control language came up. A `stop when time > T` set before a transient is
+read against the previous analysis (here the DC sweep, whose "time" is the swept voltage) and
+dropped with "would set breakpoint in the past", so the run went to its end and the loop then
+resumed a finished analysis. Each staircase now starts with `stop after 1`, and the time stops
+follow. A vector made with `let` in the DC sweep's plot is gone once the transient makes its own
+plot, so the sweep's limits for the guard-high balance live in variables (`set`).
+
+We also tried to speed up the DAC deck, whose four or five cold operating points take about 1.3 s
+each, by sweeping the code as one source in a DC sweep so that each point starts from the last.
+Every point of the sweep still fell back to gmin stepping (ff_hot sample 2), so there was nothing to
+gain and the deck keeps its operating points.
