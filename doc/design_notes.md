@@ -743,7 +743,7 @@ The comparator and DAC decks of a mismatch sample moved from Python strings into
 reference path as shared fragments, so both decks of a sample still start with the same instances
 in the same order and draw the same mismatch. The comparator's staircase transient now stops at its
 first "not below", since the controller would stop stepping there and the later steps decide
-nothing. On five CI samples of 40ad39b's successor c21d56d (tt narrow and wide, ss_cold, ff_hot, and
+nothing. On five samples of the CI run of c21d56d (tt narrow and wide, ss_cold, ff_hot, and
 the ff_hot sample whose staircase had to be shifted) both decks printed exactly the figures of that
 run, and the comparator run took 3.8 to 4.8 s against about 7.8 s.
 
