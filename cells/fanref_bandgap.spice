@@ -107,11 +107,12 @@ XM55 mirror_a2 amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 
 XM12 amplifier_out amp_mirror mirror_b1 vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ top of the stack
 XM56 mirror_b1 amp_mirror mirror_b2 vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stack
 XM57 mirror_b2 amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stack
-* PMOS in accumulation, well on vss, about 3.4 pF each
+* compensation
 * The resistor puts a zero near the 47 kHz crossover. Without it the loop rings
 * after a supply edge and the tap undershoots by 0.25 mV. The ratio of 48 doubled
 * the loop's gain, so the capacitance went from 9 to 27 units.
 XRdamp amplifier_out damping vss sky130_fd_pr__res_high_po w=1.41 l=80 $ 18 k, zero near the crossover of the larger capacitance
+* PMOS in accumulation, well on vss, about 3.4 pF each
 XM39 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
 XM40 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
 XM41 vss damping vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ dominant pole
@@ -169,24 +170,24 @@ XM23 tap_narrow cascode mirror_out2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=
 
 * output string, 15 and 4 units for 0.600 and 0.760 V
 XR7 tap_narrow string1 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit, 10.5 k
-XR8 string1 string2 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR9 string2 string3 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR10 string3 tap_wide vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR11 tap_wide string5 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR12 string5 string6 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR13 string6 string7 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR14 string7 string8 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR15 string8 string9 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR16 string9 string10 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR17 string10 string11 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR18 string11 string12 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR19 string12 string13 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR20 string13 string14 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR21 string14 string15 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR22 string15 string16 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR23 string16 string17 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR24 string17 string18 vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
-XR25 string18 vss vss sky130_fd_pr__res_high_po w=1.41 l=44.55 $ unit
+XR8 string1 string2 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR9 string2 string3 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR10 string3 tap_wide vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR11 tap_wide string5 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR12 string5 string6 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR13 string6 string7 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR14 string7 string8 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR15 string8 string9 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR16 string9 string10 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR17 string10 string11 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR18 string11 string12 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR19 string12 string13 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR20 string13 string14 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR21 string14 string15 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR22 string15 string16 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR23 string16 string17 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR24 string17 string18 vss sky130_fd_pr__res_high_po w=1.41 l=44.55
+XR25 string18 vss vss sky130_fd_pr__res_high_po w=1.41 l=44.55
 
 * range input buffer
 XM24 wide_bar wide_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

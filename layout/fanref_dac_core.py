@@ -30,6 +30,41 @@ RPM = (86, 20)
 LVTN = (125, 44)
 MET2_LABEL = (69, 5)
 
+# kit rules, by their names in the sky130A DRC decks (um)
+CONTACT = 0.17  # licon.1 and ct.1, licon and mcon
+LICON_PITCH = 0.34  # licon.2
+MCON_PITCH = 0.36  # ct.2
+VIA1_SIZE = 0.15  # via.1a
+VIA2_SIZE = 0.2  # via2.1a
+VIA3_SIZE = 0.2  # via3.1
+VIA3_PITCH = 0.4  # via3.2
+POLY_ENDCAP = 0.13  # poly.8
+POLY_AROUND_CONTACT = 0.05  # licon.8
+LI_AROUND_CONTACT = 0.08  # li.5
+M1_AROUND_MCON = 0.03  # m1.4
+M1_END_AROUND_MCON = 0.06  # m1.5
+NPC_AROUND_CONTACT = 0.1  # licon.15
+IMPLANT_AROUND_DIFF = 0.125  # nsdm.5a and psdm.5a
+LVT_AROUND_GATE = 0.18  # lvtn.4b
+RPM_AROUND_RESISTOR = 0.2  # rpm.3
+PSDM_AROUND_RESISTOR = 0.11  # rpm.4
+NPC_AROUND_RESISTOR = 0.095  # rpm.5
+RPM_WIDTH = 1.27  # rpm.1a
+RESISTOR_SLOT = (0.19, 2.0)  # licon.1b and licon.1c
+
+# Our margins over those rules. The strip holds a contact 0.095 from each gate
+# (licon.11 asks 0.055), and the gate contact's npc starts 0.2 above the
+# diffusion (npc.4 asks 0.09).
+STRIP_WIDTH = 0.36
+HEAD_GAP = 0.2
+GATE_CONTACT_Y = HEAD_GAP + NPC_AROUND_CONTACT + CONTACT / 2
+HEAD_TOP = HEAD_GAP + 2 * NPC_AROUND_CONTACT + CONTACT
+GATE_PAD = CONTACT + 2 * POLY_AROUND_CONTACT
+CONTACT_ROW_LENGTH = 0.29  # diffusion that holds one contact, 0.06 past each end (licon.5 asks 0.04)
+LI_LENGTH = 0.4  # li.6, 0.0561 um2 at the minimum width
+VIA1_LANDING = (0.29, 0.32)  # met1 under a via1, over via.4a's 0.055 and via.5a's 0.085 at the ends
+PIN_PAD = 0.4  # met2 and met3 around a via2, over m3.4's 0.065
+
 GRID = 0.005
 PIN_PITCH = 0.9
 TRACK_PITCH = 0.8
@@ -67,10 +102,10 @@ class Core:
     def pin(self, net, x, y, via1=True):
         """Landing for a net: met2 pad, via2 and met3, with via1 from met1 below if asked."""
         if via1:
-            self.square(VIA1, x, y, 0.15)
-        self.square(MET2, x, y, 0.4)
-        self.square(VIA2, x, y, 0.2)
-        self.square(MET3, x, y, 0.4)
+            self.square(VIA1, x, y, VIA1_SIZE)
+        self.square(MET2, x, y, PIN_PAD)
+        self.square(VIA2, x, y, VIA2_SIZE)
+        self.square(MET3, x, y, PIN_PAD)
         self.pins.append((net, snap(x), snap(y + self.y)))
 
     # contacted strips
@@ -78,14 +113,15 @@ class Core:
     def li_met1(self, x0, y0, x1, y1):
         """li strip with mcons and met1 over it."""
         self.rect(LI, x0, y0, x1, y1)
-        self.cuts(MCON, x0, y0 + 0.03, x1, y1 - 0.03, 0.17, 0.36)
-        self.rect(MET1, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+        self.cuts(MCON, x0, y0 + M1_AROUND_MCON, x1, y1 - M1_AROUND_MCON, CONTACT, MCON_PITCH)
+        self.rect(MET1, x0 - M1_AROUND_MCON, y0 - M1_AROUND_MCON, x1 + M1_AROUND_MCON, y1 + M1_AROUND_MCON)
 
     def tap(self, kind, x0, y0, x1, y1, net, pin_x=None):
         """Well or substrate tie, with its pin at pin_x near the lower end."""
         self.rect(TAP, x0, y0, x1, y1)
-        self.rect(PSDM if kind == "n" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-        self.cuts(LICON, x0 + 0.15, y0 + 0.15, x1 - 0.15, y1 - 0.15, 0.17, 0.34)
+        implant = IMPLANT_AROUND_DIFF
+        self.rect(PSDM if kind == "n" else NSDM, x0 - implant, y0 - implant, x1 + implant, y1 + implant)
+        self.cuts(LICON, x0 + 0.15, y0 + 0.15, x1 - 0.15, y1 - 0.15, CONTACT, LICON_PITCH)
         self.li_met1(x0 + 0.05, y0 + 0.12, x1 - 0.05, y1 - 0.12)
         pin_x = x0 + 0.3 if pin_x is None else pin_x
         self.pin(net, pin_x, y0 + 0.25)
@@ -101,8 +137,7 @@ class Core:
         list of strip nets and a list of gate nets between them. Gates are
         contacted above and strips below, each net on its own met2 bar, and
         every bar runs left to a pin of its own."""
-        sd = 0.36
-        pitch = l + sd
+        pitch = l + STRIP_WIDTH
         gate_nets, strip_nets = [], []
         for strips, gates in segments:
             gate_nets += [("gate", net) for net in dict.fromkeys(gates) if ("gate", net) not in gate_nets]
@@ -117,48 +152,56 @@ class Core:
         ends = {bar: x_pins[bar] for bar in bars}
 
         for strips, gates in segments:
-            width = len(gates) * l + len(strips) * sd
+            width = len(gates) * l + len(strips) * STRIP_WIDTH
             self.rect(DIFF, x, 0, x + width, finger)
 
             # gates
+            contact_y = finger + GATE_CONTACT_Y
+            half = CONTACT / 2
+            landing_x, landing_y = VIA1_LANDING[0] / 2, VIA1_LANDING[1] / 2
             for index, net in enumerate(gates):
-                gx = x + sd + index * pitch + l / 2
-                pad = max(l, 0.27) / 2
-                self.rect(POLY, gx - l / 2, -0.13, gx + l / 2, finger + 0.2)
-                self.rect(POLY, gx - pad, finger + 0.2, gx + pad, finger + 0.57)
-                self.square(LICON, gx, finger + 0.385, 0.17)
-                self.rect(LI, gx - 0.085, finger + 0.22, gx + 0.085, finger + 0.55)
-                self.square(MCON, gx, finger + 0.385, 0.17)
+                gate_x = x + STRIP_WIDTH + index * pitch + l / 2
+                pad = max(l, GATE_PAD) / 2
+                self.rect(POLY, gate_x - l / 2, -POLY_ENDCAP, gate_x + l / 2, finger + HEAD_GAP)
+                self.rect(POLY, gate_x - pad, finger + HEAD_GAP, gate_x + pad, finger + HEAD_TOP)
+                self.square(LICON, gate_x, contact_y, CONTACT)
+                self.rect(LI, gate_x - half, contact_y - half - LI_AROUND_CONTACT,
+                          gate_x + half, contact_y + half + LI_AROUND_CONTACT)
+                self.square(MCON, gate_x, contact_y, CONTACT)
                 y = level["gate", net]
-                self.rect(MET1, gx - 0.115, finger + 0.24, gx + 0.115, y)
-                self.rect(MET1, gx - 0.145, y - 0.16, gx + 0.145, y + 0.16)
-                self.square(VIA1, gx, y, 0.15)
-                ends["gate", net] = max(ends["gate", net], gx)
-            self.rect(NPC, x + sd - 0.2, finger + 0.2, x + width - sd + 0.2, finger + 0.57)
+                self.rect(MET1, gate_x - half - M1_AROUND_MCON, contact_y - half - M1_END_AROUND_MCON,
+                          gate_x + half + M1_AROUND_MCON, y)
+                self.rect(MET1, gate_x - landing_x, y - landing_y, gate_x + landing_x, y + landing_y)
+                self.square(VIA1, gate_x, y, VIA1_SIZE)
+                ends["gate", net] = max(ends["gate", net], gate_x)
+            self.rect(NPC, x + STRIP_WIDTH - HEAD_GAP, finger + HEAD_GAP,
+                      x + width - STRIP_WIDTH + HEAD_GAP, finger + HEAD_TOP)
 
             # sources and drains
-            count = max(1, int((finger - 0.29) // 0.34) + 1)
+            count = max(1, int((finger - CONTACT_ROW_LENGTH) // LICON_PITCH) + 1)
             for index, net in enumerate(strips):
-                cx = x + index * pitch + sd / 2
-                cy0 = finger / 2 - (count - 1) * 0.17
+                cx = x + index * pitch + STRIP_WIDTH / 2
+                cy0 = finger / 2 - (count - 1) * LICON_PITCH / 2
                 for row in range(count):
-                    self.square(LICON, cx, cy0 + row * 0.34, 0.17)
-                li0 = min(cy0 - 0.165, finger / 2 - 0.2)
-                li1 = max(cy0 + (count - 1) * 0.34 + 0.165, finger / 2 + 0.2)
-                self.rect(LI, cx - 0.085, li0, cx + 0.085, li1)
-                self.cuts(MCON, cx - 0.085, li0 + 0.03, cx + 0.085, li1 - 0.03, 0.17, 0.36)
+                    self.square(LICON, cx, cy0 + row * LICON_PITCH, CONTACT)
+                li0 = min(cy0 - half - LI_AROUND_CONTACT, finger / 2 - LI_LENGTH / 2)
+                li1 = max(cy0 + (count - 1) * LICON_PITCH + half + LI_AROUND_CONTACT, finger / 2 + LI_LENGTH / 2)
+                self.rect(LI, cx - half, li0, cx + half, li1)
+                self.cuts(MCON, cx - half, li0 + M1_AROUND_MCON, cx + half, li1 - M1_AROUND_MCON, CONTACT, MCON_PITCH)
                 y = level["strip", net]
-                self.rect(MET1, cx - 0.115, y, cx + 0.115, li1 + 0.03)
-                self.rect(MET1, cx - 0.145, y - 0.16, cx + 0.145, y + 0.16)
-                self.square(VIA1, cx, y, 0.15)
+                self.rect(MET1, cx - half - M1_AROUND_MCON, y, cx + half + M1_AROUND_MCON, li1 + M1_AROUND_MCON)
+                self.rect(MET1, cx - landing_x, y - landing_y, cx + landing_x, y + landing_y)
+                self.square(VIA1, cx, y, VIA1_SIZE)
                 ends["strip", net] = max(ends["strip", net], cx)
             x += width + 0.6
 
         right = x - 0.6
         left = x_pins[None] + 0.5
-        self.rect(NSDM if kind == "n" else PSDM, left - 0.125, -0.125, right + 0.125, finger + 0.125)
+        implant = IMPLANT_AROUND_DIFF
+        self.rect(NSDM if kind == "n" else PSDM, left - implant, -implant, right + implant, finger + implant)
         if lvt:
-            self.rect(LVTN, left - 0.18, -0.18, right + 0.18, finger + 0.18)
+            lvt_margin = LVT_AROUND_GATE
+            self.rect(LVTN, left - lvt_margin, -lvt_margin, right + lvt_margin, finger + lvt_margin)
         for bar in bars:
             y = level[bar]
             self.rect(MET2, x_pins[bar] - 0.2, y - 0.15, ends[bar] + 0.2, y + 0.15)
@@ -184,21 +227,26 @@ class Core:
         y_top = HEAD + length
         self.rect(POLY, xc - width / 2, 0, xc + width / 2, y_top + HEAD)
         self.rect(POLY_RES, xc - width / 2, HEAD, xc + width / 2, y_top)
-        self.rect(PSDM, xc - width / 2 - 0.11, -0.11, xc + width / 2 + 0.11, y_top + HEAD + 0.11)
-        self.rect(NPC, xc - width / 2 - 0.095, -0.095, xc + width / 2 + 0.095, y_top + HEAD + 0.095)
-        rpm_half = max(width / 2 + 0.2, 0.635)
-        self.rect(RPM, xc - rpm_half, -0.2, xc + rpm_half, y_top + HEAD + 0.2)
+        poly_top = y_top + HEAD
+        margin = PSDM_AROUND_RESISTOR
+        self.rect(PSDM, xc - width / 2 - margin, -margin, xc + width / 2 + margin, poly_top + margin)
+        margin = NPC_AROUND_RESISTOR
+        self.rect(NPC, xc - width / 2 - margin, -margin, xc + width / 2 + margin, poly_top + margin)
+        margin = RPM_AROUND_RESISTOR
+        rpm_half = max(width / 2 + margin, RPM_WIDTH / 2)
+        self.rect(RPM, xc - rpm_half, -margin, xc + rpm_half, poly_top + margin)
+        slot_width, slot_length = RESISTOR_SLOT
         slots = [xc] if width < 1 else [xc - 0.355, xc + 0.355]
-        for y0 in (0.08, y_top):
+        for y0 in (LI_AROUND_CONTACT, y_top):
             for sx in slots:
-                self.rect(LICON, sx - 0.095, y0, sx + 0.095, y0 + 2.0)
-            self.rect(LI, xc - width / 2, y0 - 0.08, xc + width / 2, y0 + 2.08)
-            self.cuts(MCON, xc - width / 2 + 0.05, y0, xc + width / 2 - 0.05, y0 + 2.0, 0.17, 0.36)
-            self.rect(MET1, xc - width / 2 + 0.05, y0 - 0.055, xc + width / 2 - 0.05, y0 + 2.055)
-        self.square(VIA1, xc, 1.0, 0.15)
+                self.rect(LICON, sx - slot_width / 2, y0, sx + slot_width / 2, y0 + slot_length)
+            self.rect(LI, xc - width / 2, y0 - LI_AROUND_CONTACT, xc + width / 2, y0 + slot_length + LI_AROUND_CONTACT)
+            self.cuts(MCON, xc - width / 2 + 0.05, y0, xc + width / 2 - 0.05, y0 + slot_length, CONTACT, MCON_PITCH)
+            self.rect(MET1, xc - width / 2 + 0.05, y0 - 0.055, xc + width / 2 - 0.05, y0 + slot_length + 0.055)
+        self.square(VIA1, xc, 1.0, VIA1_SIZE)
         self.rect(MET2, xc - 1.0, 0.8, xc + 0.2, 1.2)
         self.pin(bottom, xc - 0.8, 1.0, via1=False)
-        self.square(VIA1, xc, y_top + 1.0, 0.15)
+        self.square(VIA1, xc, y_top + 1.0, VIA1_SIZE)
         self.rect(MET2, xc - 0.2, y_top + 0.8, xc + 1.0, y_top + 1.2)
         self.pin(top, xc + 0.8, y_top + 1.0, via1=False)
         self.x = xc + 1.5
@@ -211,7 +259,7 @@ class Core:
         self.rect(CAPM, x0, y0, x0 + size, y0 + size)
         self.rect(MET3, x0 - 0.2, y0 - 0.2, x0 + size + 0.2, y0 + size + 0.2)
         self.rect(MET4, x0 + 0.2, y0 + 0.2, x0 + size - 0.2, y0 + size - 0.2)
-        self.cuts(VIA3, x0 + 0.4, y0 + 0.4, x0 + size - 0.4, y0 + size - 0.4, 0.2, 0.4)
+        self.cuts(VIA3, x0 + 0.4, y0 + 0.4, x0 + size - 0.4, y0 + size - 0.4, VIA3_SIZE, VIA3_PITCH)
         # bottom plate down to the channel on met3
         self.rect(MET3, x0 + 0.4, 0.3, x0 + 0.8, y0)
         self.pin(bottom, x0 + 0.6, 0.5, via1=False)
@@ -219,7 +267,7 @@ class Core:
         lead = x0 + size + 2.5
         self.rect(MET4, x0 + size - 0.4, y0 + size / 2 - 0.5, lead + 0.4, y0 + size / 2 + 0.5)
         self.rect(MET4, lead - 0.4, y0 + 0.0, lead + 0.4, y0 + size / 2 + 0.5)
-        self.square(VIA3, lead, y0 + 0.4, 0.2)
+        self.square(VIA3, lead, y0 + 0.4, VIA3_SIZE)
         self.rect(MET3, lead - 0.2, 0.3, lead + 0.2, y0 + 0.7)
         self.pin(top, lead, 0.5, via1=False)
         self.x = lead + 3.0
@@ -250,14 +298,14 @@ class Core:
             track_ends[index] = right
             y = top - index * TRACK_PITCH
             if exports and net in ports:
-                self.square(VIA2, left, y, 0.2)
+                self.square(VIA2, left, y, VIA2_SIZE)
                 self.rect(MET3, left - 0.2, y - 0.6, left + 0.2, y + 0.2)
                 self.exports.append((net, left, y))
             self.rect(MET2, left - 0.2, y - 0.2, right + 0.2, y + 0.2)
             for name, x, y_pin in self.pins:
                 if name == net:
                     self.rect(MET3, x - 0.2, y - 0.2, x + 0.2, y_pin)
-                    self.square(VIA2, x, y, 0.2)
+                    self.square(VIA2, x, y, VIA2_SIZE)
             if net in ports:
                 self.cell.add(gdstk.Label(net, (snap(left), snap(y)),
                                           layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
