@@ -10,10 +10,23 @@ JOBS ?= 2
 CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
+GDS := build/gds/fanref_dac_core.gds
+EXTRACTED := build/extracted/fanref_dac_core_merged.spice
+TYPICAL := build/signoff/typical
+# the kit's folders that the benches, the extraction, LVS, DRC and the flow read
+KIT_FOLDERS := libs.tech/combined libs.tech/magic libs.tech/netgen libs.tech/klayout libs.ref/sky130_fd_pr libs.ref/sky130_fd_sc_hd
 
-.PHONY: all ctrl controller dips-model dips-explore layout layout-plot extracted tables lock typical corners crossings devices mc dac dips homotopy flow datasheet test signoff clean
+.PHONY: all kit ctrl controller dips-model dips-explore layout layout-plot extracted tables lock typical corners crossings devices mc dac dips homotopy flow datasheet test signoff clean
 
 all: ctrl layout extracted
+
+# Every target that runs a kit tool checks the kit first, so that a wrong PDK_ROOT stops
+# here instead of inside Magic, which then leaves no extracted netlist behind.
+kit:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: set it to the folder that holds sky130A (for example /opt/pdk)"; exit 1; }
+	@for folder in $(KIT_FOLDERS); do \
+	  test -d "$$PDK_ROOT/sky130A/$$folder" || { echo "PDK_ROOT=$$PDK_ROOT has no sky130A/$$folder: set PDK_ROOT to the folder that holds sky130A"; exit 1; }; \
+	done
 
 ctrl: $(CTRL_SO) $(CTRL_BENCH_SO)
 
@@ -65,9 +78,12 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	$(SIGNOFF) lock
 
-typical: all
-	$(SIGNOFF) sim $(CONFIG) lock --corner tt --out build/signoff/typical -j $(JOBS)
-	$(PYTHON) -m fanref.lock_plot build/signoff/typical/spec/lock doc/lock_transient.png
+# Each run's figures are printed as its post script finishes. The picture goes to build/,
+# because doc/lock_transient.png shows the two 1.8 V runs of one commit.
+typical: kit all
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --out $(TYPICAL) -j $(JOBS) & \
+	  $(PYTHON) -m fanref.lock_plot $(TYPICAL)/spec/lock --follow $$!; wait $$!
+	$(PYTHON) -m fanref.lock_plot $(TYPICAL)/spec/lock build/lock_transient.png
 
 corners: all
 	for corner in tt ss_cold ff_hot; do \
@@ -133,13 +149,18 @@ test:
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-layout:
+layout: $(GDS)
+
+# the script writes the amplifier's own GDS beside the core's
+$(GDS): layout/fanref_dac_core.py cells/fanref_dac_core.spice cells/fanref_iv_amp.spice
 	$(PYTHON) layout/fanref_dac_core.py build/gds
 
 # Magic's extraction of the drawn core, with its parallel unit devices merged for the long benches
-extracted: layout
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) signoff/fanref_dac_core.toml signoff/fanref_dac_core.limits.toml fanref/extracted.py | kit
 	$(SIGNOFF) extract signoff/fanref_dac_core.toml fanref_dac_core
-	$(PYTHON) -m fanref.extracted build/extracted/fanref_dac_core.spice build/extracted/fanref_dac_core_merged.spice
+	$(PYTHON) -m fanref.extracted build/extracted/fanref_dac_core.spice $@
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/fanref_dac_core.gds doc/fanref_dac_core.png

@@ -3,6 +3,20 @@ Fanref vp buffer loop gain by Tian's probe, ladder and I/V amplifier as load
 .include ../cells/fanref_tap_filter.spice
 .param wide=1 code=0
 
+* parameter domains
+.csparam wide_given={wide}
+.csparam code_given={code}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+if abs(code_given - floor(code_given + 0.5)) gt 1e-9 or code_given lt -0.5 or code_given gt 255.5
+  echo "code = $&code_given is outside its domain, a whole number from 0 to 255"
+  quit 1
+end
+.endc
+
 * code bits
 .param bit7={floor(code/128)}
 .param bit6={floor(code/64) - 2*floor(code/128)}

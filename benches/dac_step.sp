@@ -9,6 +9,20 @@ Fanref Vref settling after a one-code step with search high, into 100 pF and the
 .param vdd=1.8 wide=1 code=154
 .param step=5u
 
+* parameter domains
+.csparam wide_given={wide}
+.csparam code_given={code}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+if abs(code_given - floor(code_given + 0.5)) gt 1e-9 or code_given lt 0.5 or code_given gt 255.5
+  echo "code = $&code_given is outside its domain, a whole number from 1 to 255 (the step comes from code-1)"
+  quit 1
+end
+.endc
+
 * bits before and after the step from code-1 to code
 .param from={code-1}
 .param before7={floor(from/128)-2*floor(from/256)} after7={floor(code/128)-2*floor(code/256)}

@@ -5,6 +5,15 @@ Fanref DAC levels of every code with search high and low
 .param wide=1
 .param vp_nominal={wide ? 0.600 : 0.760}
 
+* parameter domains
+.csparam wide_given={wide}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+.endc
+
 vsupply vdd 0 {vdd}
 vnominal nominal 0 {vp_nominal}
 

@@ -8,6 +8,15 @@ Fanref decision noise: the connected search path at the preamplifier's different
 .include ../cells/fanref_comparator.spice
 .param vdd=1.8 wide=1
 
+* parameter domains
+.csparam wide_given={wide}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+.endc
+
 vsupply vdd 0 {vdd}
 
 * controller outputs through their output resistance, searching, guard low

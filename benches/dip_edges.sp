@@ -3,6 +3,15 @@ Fanref Vref and vdiv after the rising edge of a supply dip, frozen analog path
 .param period=3.5714u
 .param vp_nominal={wide ? 0.600 : 0.760}
 
+* parameter domains
+.csparam wide_given={wide}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+.endc
+
 * The figure is a difference of two copies that share every time step, so the
 * tolerance that sets it is the copies' own: RELTOL 1e-4 with a 100 ns step gave
 * the same excursion within 0.01 uV as RELTOL 1e-6 with a 20 ns step (tt and

@@ -3,6 +3,15 @@ Fanref lock on a clean supply, 32-clock window
 .param vdd=1.8 wide=1
 .param period=3.5714u
 
+* parameter domains
+.csparam wide_given={wide}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+.endc
+
 * supply ramp through the package
 vsupply supply 0 pwl 0 0 20u {vdd}
 rsupply supply vdd 0.5

@@ -3,6 +3,15 @@ Fanref lock under 217 Hz supply dips, 2048-clock window
 .param vdd=1.98 wide=0 dip_ms=0.6
 .param period=3.5714u
 
+* parameter domains
+.csparam wide_given={wide}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+.endc
+
 * dips of 200 mV at 217 Hz and 12.5 % duty with 5 us edges, from dip_ms on
 * A dip_ms of 0 gives the undipped lock that the dipped runs are compared with.
 .param depth={dip_ms > 0 ? 0.2 : 0}

@@ -3,6 +3,15 @@ Fanref lock with reset released while the supply is still below range
 .param vdd=1.8 wide=0
 .param period=3.5714u
 
+* parameter domains
+.csparam wide_given={wide}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+.endc
+
 * supply: 1.35 V, then 0.5 V/ms to 1.55 V, then 1.8 V/ms to the corner's supply
 .param slow_start=60u
 .param slow_end={slow_start + (1.55 - 1.35) / 500}

@@ -10,6 +10,20 @@ Fanref Vref and vdiv responses to both edges of a supply dip, frozen analog path
 .param period=3.5714u
 .param vp_nominal={wide ? 0.600 : 0.760}
 
+* parameter domains
+.csparam wide_given={wide}
+.csparam code_given={code}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+if abs(code_given - floor(code_given + 0.5)) gt 1e-9 or code_given lt -0.5 or code_given gt 255.5
+  echo "code = $&code_given is outside its domain, a whole number from 0 to 255"
+  quit 1
+end
+.endc
+
 * As in dip_edges, each response is the disturbed copy less its twin, and both
 * share every time step.
 * The 1 TOhm shunts help the operating point converge and hang equally on both copies.

@@ -3,6 +3,20 @@ Fanref supply rejection of the locked reference at 217 Hz, frozen path
 .include ../cells/fanref.spice
 .param vdd=1.8 wide=1 code=0
 
+* parameter domains
+.csparam wide_given={wide}
+.csparam code_given={code}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+if abs(code_given - floor(code_given + 0.5)) gt 1e-9 or code_given lt -0.5 or code_given gt 255.5
+  echo "code = $&code_given is outside its domain, a whole number from 0 to 255"
+  quit 1
+end
+.endc
+
 * The frozen copy holds the locked code on its DAC core's own drivers, which
 * sit on the rippled supply; the comparator and divider stay as loads, powered
 * down as after done (search low, clock idle).

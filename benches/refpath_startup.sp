@@ -3,6 +3,16 @@ Fanref reference path start-up: bandgap, buffer and DAC core from a supply ramp
 .param ramp={ramp_us*1u}
 .param release={ramp + 20u}
 .param stop={release + 300u}
+
+* parameter domains
+.csparam forced_given={forced}
+.control
+if abs(forced_given) gt 1e-9 and abs(forced_given - 1) gt 1e-9
+  echo "forced = $&forced_given is outside its domain, 0 or 1"
+  quit 1
+end
+.endc
+
 .tran 50n {stop} 0 200n
 
 * supply ramp through a small source resistance

@@ -4,6 +4,15 @@ vp_sigma: vp against its nominal tap under mismatch, with its supply rejection a
 .include ../cells/fanref_tap_filter.spice
 .param wide=1
 
+* parameter domains
+.csparam wide_given={wide}
+.control
+if abs(wide_given) gt 1e-9 and abs(wide_given - 1) gt 1e-9
+  echo "wide = $&wide_given is outside its domain, the range pin takes 0 or 1"
+  quit 1
+end
+.endc
+
 * mid code 128, driven as the controller's output cells would
 * The high bits ride on the supply in the AC run, like a driver on the rippled vdd.
 vsupply vdd 0 dc {vdd} ac 1

@@ -1,11 +1,11 @@
 """DAC levels, INL and DNL (post script of the dac_transfer bench)."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import environment
 from .measure import MeasureError, false_operating_point
 
 CODES = 256
@@ -81,15 +81,23 @@ def write_levels(path, levels):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"])
-    results, levels = figures(
-        (folder / "levels_search_high.txt").read_text(errors="replace"),
-        (folder / "levels_search_low.txt").read_text(errors="replace"),
-    )
-    write_levels(folder / "levels.csv", levels)
+    try:
+        folder = Path(argv[0]) if argv else environment.folder()
+        results, levels = figures(
+            (folder / "levels_search_high.txt").read_text(errors="replace"),
+            (folder / "levels_search_low.txt").read_text(errors="replace"),
+        )
+        write_levels(folder / "levels.csv", levels)
+    except OSError as error:
+        print(f"dac: cannot read or write {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    except (environment.SettingError, MeasureError) as error:
+        print(f"dac: {error}", file=sys.stderr)
+        return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .environment import SettingError, folder as run_folder
+
 CORNERS = ("slow", "fast")
 CHECKS = {"setup": "max_delay/setup", "hold": "min_delay/hold"}
 VARIANT = "fanref"
@@ -142,8 +144,8 @@ def bench(folder, root):
 
 def main():
     try:
-        results = bench(os.environ["SIGNOFF_DIR"], Path.cwd())
-    except (FlowError, OSError, KeyError) as error:
+        results = bench(run_folder(), Path.cwd())
+    except (SettingError, FlowError, OSError, KeyError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, rawfile
+from . import environment, measure, rawfile
 from .mismatch import RANGES
 
 # Vref and the supply current are averaged over the last WINDOW of the run,
@@ -101,11 +101,11 @@ def figures(path, supply_source="vsupply", wide=None):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    path = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"]) / "lock.raw"
-    wide = int(round(float(os.environ["SIGNOFF_WIDE"]))) if "SIGNOFF_WIDE" in os.environ else None
     try:
+        path = Path(argv[0]) if argv else environment.folder() / "lock.raw"
+        wide = environment.range_pin() if "SIGNOFF_WIDE" in os.environ else None
         results = figures(path, wide=wide)
-    except (measure.MeasureError, rawfile.RawFileError) as error:
+    except (environment.SettingError, measure.MeasureError, rawfile.RawFileError) as error:
         print(f"lock: {error}", file=sys.stderr)
         return 1
     measure.print_figures(results)

@@ -1,12 +1,11 @@
 """Lock under supply dips against the undipped lock (post script of the lock_dips bench)."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import lock, measure, rawfile
+from . import environment, lock, measure, rawfile
 
 RAW = "lock_dips.raw"
 
@@ -59,13 +58,21 @@ def describe(run):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv and argv[0] == "--summary":
-        summary(argv[1])
-        return
-    path = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"]) / RAW
-    for name, value in figures(path).items():
+    try:
+        if argv and argv[0] == "--summary":
+            if len(argv) != 2:
+                raise environment.SettingError("--summary takes the bench's folder of run folders")
+            summary(argv[1])
+            return 0
+        path = Path(argv[0]) if argv else environment.folder() / RAW
+        results = figures(path)
+    except (environment.SettingError, measure.MeasureError, rawfile.RawFileError) as error:
+        print(f"lock_dips: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from . import decks, measure, rawfile
+from . import decks, environment, measure, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = Path("benches/decision_noise.sp")
@@ -359,22 +359,24 @@ def read_spectrum(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    header = os.environ["SIGNOFF_HEADER"]
-
-    # No row names a range for this bench, so without --at wide it takes the narrow range,
-    # where the budget is set, and gives the header the parameter the deck needs.
-    if "SIGNOFF_WIDE" in os.environ:
-        wide = int(round(float(os.environ["SIGNOFF_WIDE"])))
-    else:
-        wide = 0
-        header = folder / "header_narrow.spice"
-        header.write_text(f".include {os.environ['SIGNOFF_HEADER']}\n.param wide=0\n")
     try:
-        estimate = decision_noise(folder, header, os.environ["SIGNOFF_NETLIST"], ROOT, vdd, wide)
+        folder = environment.folder()
+        vdd = environment.number("SIGNOFF_VDD")
+        header = environment.text("SIGNOFF_HEADER")
+        netlist = environment.text("SIGNOFF_NETLIST")
+
+        # No row names a range for this bench, so without --at wide it takes the narrow range,
+        # where the budget is set, and gives the header the parameter the deck needs.
+        if "SIGNOFF_WIDE" in os.environ:
+            wide = environment.range_pin()
+        else:
+            wide = 0
+            header = folder / "header_narrow.spice"
+            header.write_text(f".include {os.environ['SIGNOFF_HEADER']}\n.param wide=0\n")
+
+        estimate = decision_noise(folder, header, netlist, ROOT, vdd, wide)
         write_spectrum(folder / "decision_noise.txt", estimate.frequency, estimate.referred)
-    except (NoiseError, decks.DeckError) as error:
+    except (environment.SettingError, NoiseError, decks.DeckError) as error:
         print(f"decision_noise: {error}", file=sys.stderr)
         return 1
     print(f"estimates from .noise at {vdd:g} V, {'wide' if wide else 'narrow'} range, code {estimate.code}, referred "

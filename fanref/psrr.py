@@ -5,13 +5,12 @@ frozen copy of the reference path in a second, short run (operating point and AC
 keep the frozen copy out of the lock transient, where it would only slow every time step.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import decks, lock, measure, noise, rawfile
+from . import decks, environment, lock, measure, noise, rawfile
 
 RIPPLE_HZ = 217.0
 FROZEN_TOLERANCE_MV = 5.0
@@ -79,10 +78,14 @@ def bench(folder, header, netlist, root):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        results = bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd())
-    except (measure.MeasureError, decks.DeckError, noise.NoiseError, rawfile.RawFileError) as error:
+        folder = environment.folder()
+        header, netlist = environment.text("SIGNOFF_HEADER"), environment.text("SIGNOFF_NETLIST")
+        # checked before the lock transient, which would run its minutes for nothing
+        environment.range_pin()
+        results = bench(folder, header, netlist, Path.cwd())
+    except (environment.SettingError, measure.MeasureError, decks.DeckError, noise.NoiseError,
+            rawfile.RawFileError) as error:
         print(f"psrr: {error}", file=sys.stderr)
         return 1
     measure.print_figures(results)
