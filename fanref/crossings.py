@@ -239,10 +239,10 @@ def main(argv=None):
 
     try:
         corners, lines, seconds, failed = collect(args.config, args.runs)
+        args.out.write_text(render(args.config, corners, lines, seconds))
     except (CrossingsError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
-    args.out.write_text(render(args.config, corners, lines, seconds))
     for line in lines:
         if line.status != "met":
             print(f"{line.crossing} {line.row}: {line.figure} at {line.where}, {line.status}", file=sys.stderr)

@@ -279,6 +279,10 @@ def main(argv=None):
     if not pdk_root:
         print("PDK_ROOT is not set", file=sys.stderr)
         return 2
+    library = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        print(f"PDK_ROOT={pdk_root} has no {library.relative_to(pdk_root)}", file=sys.stderr)
+        return 2
 
     cells = args.cell or list(FIXTURES)
     jobs = [(cell, point) for cell in cells for point in POINTS]

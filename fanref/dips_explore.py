@@ -68,18 +68,23 @@ def main(argv=None):
     parser.add_argument("--budget", help="FLICKER,WHITE in uV: the exploration-only noise override")
     args = parser.parse_args(argv)
 
+    try:
+        budget = tuple(float(value) for value in args.budget.split(",")) if args.budget else None
+        delays = [int(value) for value in args.delays.split(",")]
+    except ValueError:
+        print("dips_explore: --budget takes two numbers and --delays whole numbers, separated by commas", file=sys.stderr)
+        return 2
     out = Path(args.out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    budget = tuple(float(value) for value in args.budget.split(",")) if args.budget else None
     params = out / "model.params"
     try:
+        out.mkdir(parents=True, exist_ok=True)
         parameter_file(args.folder, params, budget)
         plusargs = [f"+vdd={args.vdd}", f"+wide={args.wide}"]
         if args.bench == "model_share":
             plusargs += [f"+searches={args.searches}", f"+late={args.late}"]
         if args.guard_mv is not None:
             plusargs.append(f"+guard_mv={args.guard_mv}")
-        for delay in (int(value) for value in args.delays.split(",")):
+        for delay in delays:
             figures = run(args.bench, out / f"delay_{delay}", params.resolve(), delay, plusargs)
             shown = ", ".join(f"{name} {value:g}" for name, value in figures.items())
             print(f"GUARD_DELAY_LONG {delay}: {shown}")

@@ -202,7 +202,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results = check(args.sample, args.out, not args.no_mismatch)
-    except (DnlError, mismatch.MismatchError) as error:
+    except OSError as error:
+        print(f"dnl check: cannot read or write {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"dnl check: the sample's header.spice sets no {error}", file=sys.stderr)
+        return 1
+    except (DnlError, mismatch.MismatchError, MeasureError) as error:
         print(f"dnl check: {error}", file=sys.stderr)
         return 1
     print_figures(results)

@@ -130,7 +130,8 @@ def main(argv=None):
         write_nominal()
         return 0
     if not args.out:
-        parser.error("no run folder: set SIGNOFF_DIR or give --out")
+        print(f"{args.bench}: no run folder, so set SIGNOFF_DIR or give --out", file=sys.stderr)
+        return 2
 
     try:
         found, output = run(args.bench, BENCHES[args.bench], args.out)

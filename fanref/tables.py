@@ -113,15 +113,10 @@ def gm_id_table(device, corner, folder):
     return rows
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/tables")
-    parser.add_argument("-j", type=int, default=2, help="ngspice runs at once")
-    args = parser.parse_args(argv)
-    out = Path(args.out)
+def write_tables(out, runs_at_once):
     work = out / "runs"
     jobs = {}
-    with ThreadPoolExecutor(args.j) as pool:
+    with ThreadPoolExecutor(runs_at_once) as pool:
         for device in DEVICES:
             for corner in CORNERS:
                 jobs[("gmid", device, corner[0])] = pool.submit(gm_id_table, device, corner, work / f"{device}_{corner[0]}")
@@ -154,6 +149,22 @@ def main(argv=None):
                         _, load, fall, rise = line.split()
                         table.write(f"{rest[0]},{load},{float(fall):.4g},{float(rise):.4g}\n")
     print(f"tables written to {out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/tables")
+    parser.add_argument("-j", type=int, default=2, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+    if not KIT_LIBRARY.is_file():
+        print(f"tables: no kit library at {KIT_LIBRARY}, so PDK_ROOT does not hold sky130A", file=sys.stderr)
+        return 1
+    try:
+        write_tables(Path(args.out), args.j)
+    except (RuntimeError, OSError, subprocess.TimeoutExpired, rawfile.RawFileError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
