@@ -723,3 +723,134 @@ amplifier and the DAC core, 8b2d794) passes all 36 cell runs and every MOSFET si
 process and temperature points with the model check on. The 0.68 µm pnp and the w=0.35 res_high_po
 are kit devices without bins. The crossings table was not rerun for the changed cells, so
 `doc/crossings.md` still describes the circuits of 362fe79.
+
+## Earlier figures, runs and bench details
+
+These figures stood in the README up to release 0.5's controller. Each keeps the run that made it.
+
+**The reset contract's slopes come from the controller bench on the model,** released at 1.50 V.
+With the guard at its 1.0 mV bound, narrow supplies rising at 33 mV/ms end the search early and
+37 mV/ms keep up, and in the wide range 47 mV/ms end early and 52 mV/ms keep up. With the nominal
+guard the narrow search ends early at 15 to 26 mV/ms and keeps up at 30 and 37 mV/ms, and the wide
+one ends early at 40 mV/ms and keeps up at 46 and 52 mV/ms. The bench (`tests/controller/controller_bench.sv`,
+nominal parameters from `python3 -m fanref.logic nominal`) also covers the normal climb in both
+ranges and windows, an early release on a rising supply, a part that never steps, two short dips
+whose rising edge ends 64 and 65 quiet clocks after the last climb step, saturation at 255, pins
+toggled after release and resets in mid-search and in the quiet window. Two cases are listed misses,
+printed as such and not counted as failures. `direct_21` is the first contract's 21 mV/ms ramp,
+which left the guard out and ends at code 1. `track_21` reaches 1.62 V at 40 mV/ms and then rises at
+21 mV/ms, and ends at code 45 since the guard delay. It kept up before the delay, because a step
+taken with the guard up left the next step only one LSB to find. The reset test
+(`tests/controller/reset_test.sv`) checks every output for X or Z on the first clock after reset and
+after resets in mid-search, with `below` unknown at reset.
+
+**The DNL bench builds every code from 16 operating points.** `model_dnl` runs once for each of 20
+mismatch samples at tt, narrow. Each sample runs the bandgap, buffer and DAC core, loaded as in the
+mismatch bench, at code 0, both sides of the first carry into each bit, and code 255. Every code's
+level with search high is built from the step of its carry, scaled to the measured span, and the
+model reads it in Icarus (`benches/model_dnl.sv`) and prints the largest DNL and its code. Plain
+superposition of code 0 and each bit alone would take nine points, but it misses about 20 µV for
+every further bit set. `python3 -m fanref.dnl SAMPLE OUT` compares both with a run of every code (tt,
+narrow, sample 1 and without mismatch):
+
+| Levels | Level error | DNL error | Largest DNL |
+|---|---|---|---|
+| every code, 256 points | | | 0.059 LSB at code 32 (sample 1), 0.011 LSB at code 1 (no mismatch) |
+| superposition, 9 points | 241 µV (0.22 LSB), 193 µV (0.17 LSB) | 0.149 LSB, 0.116 LSB | 0.122 LSB, 0.117 LSB, both at code 128 |
+| carry steps, 16 points (the bench) | 66 µV (0.06 LSB), 51 µV (0.05 LSB) | 0.016 LSB, 0.012 LSB | 0.049 LSB at code 32, 0.009 LSB at code 128 |
+
+In the CI run of 40ad39b the 20 samples read 0.032 to 0.480 LSB. Release 0.3's reference path read
+0.386 LSB at most, so the stretch row now has 0.02 LSB of margin.
+
+**Further figures of the CI run of 40ad39b** come from its 14 `lock` runs and the `psrr` bench (core
+extracted). Vref never dips more than 0.006 mV below its frozen value after `done` (`done_dip_mv`).
+The search leg leaving at `done` moves Vref down by 0.46 to 0.50 LSB, and Vref then settles within
+0.05 LSB of the frozen value in 1.34 to 2.15 µs (`settle_us`, slowest at ss_cold, 1.98 V, wide). A
+run whose half-LSB step is missing before `done` prints no `settle_us`. The bandgap tap's own
+rejection is 63.3 dB at worst (ss_cold, narrow). The plain 2 × 200 kΩ divider with 100 pF reads
+6.0 dB, because its pole lies at 15.9 kHz and at 217 Hz it rejects only its own division by two,
+where the specification quotes about 11 dB. After lock the frozen Vref moves by 2.0 to 5.6 mV over
+−20 to 85 °C with the code held (`temperature_span_mv`, most at ff_hot). The driver hears 42 to
+69 µV rms of Vref noise from 20 Hz to 20 kHz and 0.62 to 0.97 µV/√Hz at 1 kHz (estimates from `.noise`
+of the frozen path, ss_cold narrow to ff_hot wide), against 284 µV and 2.57 µV/√Hz at tt in release
+0.3. The noise at the comparator's decision is 107 to 165 µV rms over the model points, against the
+plan's 192 µV (estimates from `.noise`, 20 Hz up, through the preamplifier). Release 0.3 had 0.56 to
+0.69 mV there and missed `dips_time` at 14.0 to 15.2 ms.
+
+**Runs outside CI.** The first four predate the quiet reference path of release 0.4 (new bandgap,
+tap filter and I/V amplifier loads) and were not rerun on it. The device check of the changed cells
+and the homotopy were.
+
+| What | Figures | Command and netlist |
+|---|---|---|
+| Lock under 200 mV dips at 217 Hz, 12.5 % duty, 5 µs edges (tt, narrow, 1.98 V peak, long window) | undipped: code 206, `done` 8.105 ms after release; first dip at 0.60 ms (during the climb): code 206 (+0 LSB), 8.673 ms; first dip at 2.00 ms (after it): code 206 (+0 LSB), 8.105 ms. The same figures came from commit a5389cf with the schematic core | `make dips JOBS=3` on commit 362fe79, DAC core extracted, 85.7 CPU-minutes (29.8 minutes on three cores) |
+| DAC transfer, INL and DNL of every code with `search` low (endpoint line) | tt: DNL 0.022 LSB, INL 0.058 LSB (narrow), DNL 0.029 LSB, INL 0.068 LSB (wide); ss_cold: DNL −0.036 LSB, INL 0.071 LSB (narrow), DNL 0.027 LSB, INL 0.066 LSB (wide); ff_hot: DNL 0.036 LSB, INL −0.57 LSB (narrow), DNL −0.034 LSB, INL −0.39 LSB (wide); half leg 0.49 to 0.51 LSB | `signoff sim signoff/fanref.toml dac_transfer --corner C --at wide=0,1` (as `make dac`) on the circuits of commit 362fe79, DAC core extracted, no mismatch |
+| Crossings of the ranges (ss at −20 °C and 1.98 V, ff at 85 °C and 1.62 V, sf and fs at both temperature ends, passives against transistors) | 48 of 48 rows met at the eight crossings; tightest: `bg_startup` 20.2 µs (ss_cold_hv), `bg_tap` −0.61 % (sf_cold), `bg_pm` 73.7° (ss_cold_hv), `buf_pm` 88.7° (ff_hot_lv), `iv_pm` 64.9° (ss_cold_rc_low), guard 0.46 mV (sf_hot); 17.3 CPU-minutes | `make crossings JOBS=4` on commit 43759b6 (circuits as in 362fe79), model check on, table in `doc/crossings.md`, schematic |
+| Device sizes against the kit's model | every cell at tt and at ss, ff, sf and fs at both supply and temperature ends: 54 of 54 runs and all 60 MOSFET sizes pass | `make devices` on commit 1e6c18a, whose cells differ from 362fe79 only in a comment, schematic |
+| Device sizes of the changed cells (bandgap, tap filter, I/V amplifier, DAC core) | 36 of 36 cell runs at the nine points and every MOSFET size pass | `python3 -m fanref.device_check` on the cells of 8b2d794, schematic |
+| Reference path released in DC from `vp`, the tap and the filtered tap at 1.21 V | `vp` ends at 0.59991 V (tt), 0.59845 V (ss_cold), 0.60164 V (ff_hot) | `make homotopy` on commit 12d52f8, core extracted |
+
+**With the noise draw off the model repeats the transistor dip runs** of `make dips` exactly
+(`make dips-model`, on the parameters of the CI run's tt, 1.98 V, narrow point). The transistor runs
+predate the quiet reference path and were not rerun on it.
+
+| Tt, narrow, 1.98 V peak, long window | Transistors (`make dips`) | Model, noise off | Model, noise on (white draw of release 0.3) |
+|---|---|---|---|
+| undipped | code 206, 8.105 ms | code 206, 8.112 ms | code 208, 10.230 ms |
+| first dip at 0.60 ms | code 206, 8.673 ms | code 206, 8.677 ms | code 208, 10.895 ms |
+| first dip at 2.00 ms | code 206, 8.105 ms | code 206, 8.112 ms | code 208, 10.895 ms |
+
+**The model benches take no typed-in parameter.** Each runs its blocks through the kit at the run's
+own corner and point, writes `model.params` in its run folder and then runs the model in Icarus,
+which draws `$dist_normal` with a fixed seed, so every run repeats exactly.
+
+| Parameter | Block run |
+|---|---|
+| trip points with `guard` low and high, divider ratio | comparator and divider, staircase on Vref (as the mismatch bench) |
+| `vp` and the DAC levels around the lock code, `search` high and low | bandgap, buffer and DAC core, a few operating points around the predicted lock code |
+| Vref's dead time and time constant after a one-code step | bandgap, buffer and DAC core, transient step |
+| divider lag | divider with the comparator as load, AC |
+| decision noise, rms and pole of one process a decade from 1 Hz | one `.noise` run of the connected search path at the preamplifier's differential output, referred to the input by its gain at 20 Hz, an estimate, because ngspice has no periodic noise analysis |
+| Vref and `vdiv` after both dip edges | the frozen path and its undisturbed twin, 200 mV edges of 5 µs |
+
+`model_dips` sweeps four lock margins across one LSB, and at each margin 16 dip phases and falling
+edges 1 to 8 clocks after the climb's last step (100 searches, noise on), once with the comparator's
+own guard and once with the guard at its 3σ low from the mismatch bench. `model_lock` locks the model
+on a settled supply with the noise on, 16 fixed seeds with each window. `model_agreement` locks the
+model with the noise draw off and on, runs the transistor lock bench in the same folder, and prints
+the difference of the locked Vref and the margins of the last two decisions.
+
+**The DAC core layout** measures 214,740 µm² (`fanref_dac_core.area_um2`, CI run of 40ad39b), of
+which the I/V amplifier takes 53,734 µm². The 38 ladder and feedback units and a dummy at each end
+sit in one row, each leg's two units and each feedback pair at equal distances from the centre. The
+leg switches are 1.25 µm unit fingers in binary weights beside their legs, sum and dump interleaved,
+and the I/V amplifier's input pair and mirror loads are drawn ABBA between dummies.
+
+**The controller flow** (`fanref/flow.py`) takes `rtl/fanref_ctrl.sv` through the stock OpenROAD
+flow at `$FLOW_HOME` on sky130hd, with our config.mk and SDC under `flow/`: a 280 kHz clock, a
+quarter of the period for the inputs and outputs, and a 5 % derate early and late. It repairs
+timing at ss, 100 °C, 1.60 V and ff, −40 °C, 1.95 V of sky130_fd_sc_hd, and `flow/report.tcl` then
+reads the final database with its extracted parasitics (one extraction at nominal RC for both
+corners). The flow's own `make lvs` fails as installed, so it is not run. In the CI run of 40ad39b
+the bench took about 1.2 CPU-minutes and printed 0 route and 0 antenna violations, setup slack of
+2674.9 ns (slow) and 2677.1 ns (fast), and hold slack of 0.772 ns (slow) and 0.177 ns (fast). The
+worst hold path is `done` back to `done` at the fast corner. The flow added six hold buffers after
+the clock tree, two of them on `rst_n`, whose input delay has no minimum above zero.
+
+**CI time of earlier releases.** Release 0.2 brought the run from 412 to 125 CPU-minutes (d776e58),
+and release 0.3 (dee459b) took 167. Release 0.4 added the noisy lock row (`model_lock`, 6.2 minutes),
+a second dip sweep at the guard's 3σ low with the late falling edges (`model_dips` from 14.4 to 19.4
+minutes) and a slower reference path in every transient (`lock` from 24.7 to 31.4 minutes,
+`dip_edges` from 7.1 to 12.7 minutes). The planted faults took 6.0 minutes on eight cores in the CI
+run of 40ad39b.
+
+## Bench parameter checks
+
+**A deck's domain check must allow for the parameter's rounding.** Every deck with a closed
+parameter (`wide` and `forced` in 0 or 1, `code` a whole number in 0 to 255, or 1 to 255 for
+`dac_step`) now stops before its analysis with one line in its log. The first form compared the
+`.csparam` copy exactly, and `iv_loop` at tt rejected code 255, because numparam hands it over as
+255 − 2.8e-14, so `floor` gives 254. The checks now compare within 1e-9. With that, `iv_loop` at tt
+(`--at wide=2 --at code=0`) fails in 4 s with "wide = 2 is outside its domain" in its run log, and
+its eight regular points read 60.98° to 73.42° (schematic bandgap and buffer, core extracted,
+d135797), worst at code 0, wide, where the CI run of 40ad39b read 61.0°.
