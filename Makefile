@@ -20,8 +20,8 @@ KIT_FOLDERS := libs.tech/combined libs.tech/magic libs.tech/netgen libs.tech/kla
 
 all: ctrl layout extracted
 
-# Every target that runs a kit tool checks the kit first, so that a wrong PDK_ROOT stops
-# here instead of inside Magic, which then leaves no extracted netlist behind.
+# The extraction and every target built on it check the kit first, so that a wrong PDK_ROOT
+# stops here instead of inside the extraction, which removes the old netlist when Magic fails.
 kit:
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: set it to the folder that holds sky130A (for example /opt/pdk)"; exit 1; }
 	@for folder in $(KIT_FOLDERS); do \

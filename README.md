@@ -4,17 +4,17 @@ Fanref is a self-adjusting mid-rail bias reference for the Class-D earbud and he
 a wearable audio chip, on SKY130. It sets the driver's bias, Vref, to half the supply's peak and
 then holds it from a bandgap, so ripple on the supply hardly reaches the bias. At 217 Hz, where a
 radio's bursts put their ripple on the supply, the locked Vref must reject it by at least 50 dB. A
-plain 2 × 200 kΩ divider with 100 pF rejects 6.0 dB there in the `psrr` bench, where the
-specification quotes about 11 dB, because its pole lies at 15.9 kHz.
+plain 2 × 200 kΩ divider with 100 pF rejects only 6.0 dB there (simulated in the `psrr` bench),
+because its pole lies at 15.9 kHz. The specification quotes about 11 dB for it.
 
 At start-up a switched resistor divider senses VDD/2, and a comparator compares it with the output
-of an 8-bit current-mode R-2R DAC. The controller steps the code up on every clock where the DAC is
-below the divider and never steps down, so a supply dip can only delay the search. After a quiet
-window of 32 clocks without a step (2048 with `long_win` high) it raises `done`, freezes the code and
-powers the comparator and the divider down. From then on Vref depends only on the bandgap tap
-(0.600 V in the wide range, 0.760 V in the narrow one) and on resistor ratios. A half-LSB leg sits on
-the DAC's summing node during the climb and leaves with `done`, so the frozen Vref lands within about
-half an LSB of the peak VDD/2.
+of an 8-bit current-mode R-2R DAC. The controller, clocked at 280 kHz, steps the code up on every
+clock where the DAC is below the divider and never steps down, so a supply dip can only delay the
+search. After a quiet window of 32 clocks without a step (2048 with `long_win` high) it raises
+`done`, freezes the code and powers the comparator and the divider down. From then on Vref depends
+only on the bandgap tap (0.600 V in the wide range, 0.760 V in the narrow one) and on resistor
+ratios. A half-LSB leg sits on the DAC's summing node during the climb and leaves with `done`, so the
+frozen Vref lands within about half an LSB of the peak VDD/2.
 
 ```
                                      clk, rst_n, wide, long_win, silent
