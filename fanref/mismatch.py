@@ -1,13 +1,12 @@
 """Lock error of one mismatch sample, from short runs of the divider, comparator and DAC path."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import decks, measure
+from . import decks, environment, measure
 
 PERIOD = 3.571e-6
 
@@ -270,17 +269,17 @@ def comparator_trips(directory, header, netlist, vdd):
 
 
 def main():
-    directory = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    wide = int(round(float(os.environ["SIGNOFF_WIDE"])))
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
+        directory = environment.folder()
+        vdd = environment.number("SIGNOFF_VDD")
+        wide = environment.range_pin()
+        header, netlist = environment.text("SIGNOFF_HEADER"), environment.text("SIGNOFF_NETLIST")
         comparator = comparator_trips(directory, header, netlist, vdd)
         target = comparator["vdiv"] + comparator["trip"]
         output = run(directory, "dac", dac_deck(directory, header, netlist, vdd, wide, target))
         levels = dac_levels(output, comparator, RANGES[wide][0])
         results = figures(comparator, levels, vdd)
-    except (MismatchError, decks.DeckError) as error:
+    except (MismatchError, decks.DeckError, environment.SettingError, OSError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     measure.print_figures(results)

@@ -21,7 +21,7 @@ def main(argv=None):
     try:
         commit = args.commit or git_commit()
         build(args.folder, args.analog, commit, args.draft, args.doc, args.dips)
-    except (DatasheetError, measure.MeasureError, rawfile.RawFileError) as error:
+    except (DatasheetError, measure.MeasureError, rawfile.RawFileError, OSError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"wrote {Path(args.doc) / 'datasheet.md'}")
