@@ -13,7 +13,7 @@ from fanref import environment, lock_plot
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "entry_points"
 GARBLED_RAW = Path(__file__).resolve().parent / "cases" / "not_a_rawfile.raw"
-NO_ARGUMENTS = {"psrr", "flow"}
+NO_ARGUMENTS = {"psrr", "flow", "mismatch"}
 
 
 def run(module, *arguments, settings=None):
@@ -49,7 +49,7 @@ def keep_environment():
 
 # missing settings
 
-@pytest.mark.parametrize("module", ["lock", "dac", "lock_dips", "psrr", "noise", "flow"])
+@pytest.mark.parametrize("module", ["lock", "dac", "lock_dips", "psrr", "noise", "flow", "mismatch"])
 def test_no_run_folder(module, capsys):
     assert_one_line(run(module), capsys, "SIGNOFF_DIR is not set")
 
@@ -88,6 +88,13 @@ def test_device_check_without_pdk_root(tmp_path, capsys):
 def test_lock_with_a_range_outside_its_domain(wide, tmp_path, capsys):
     code = run("lock", settings={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_WIDE": wide})
     assert_one_line(code, capsys, f"wide = {wide} is outside its domain")
+
+
+def test_mismatch_stops_before_its_runs(tmp_path, capsys):
+    settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_WIDE": "2",
+                "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    assert_one_line(run("mismatch", settings=settings), capsys, "outside its domain")
+    assert not list(tmp_path.iterdir())
 
 
 def test_psrr_stops_before_the_lock_transient(tmp_path, capsys):
