@@ -30,6 +30,6 @@ export PRE_CTS_TCL = $(FANREF_FLOW)/pad_tie.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FANREF_FLOW)/pad_tie.tcl
 
 # Floorplan
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 5.52 5.44 74.52 74.80
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 5.52 5.44 94.48 94.56
 export PLACE_DENSITY = 0.55
