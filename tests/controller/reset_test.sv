@@ -45,16 +45,16 @@ module reset_test;
   end
 
   task automatic check_outputs(input string name);
-    logic [13:0] outputs;
+    logic [14:0] outputs;
     int count;
-    outputs = {code, search, settling, guard, wide_q, done, clip};
+    outputs = {code, search, settling, guard, wide_q, done, clip, adjusting};
     count = 0;
-    for (int bit_index = 0; bit_index < 14; bit_index++)
+    for (int bit_index = 0; bit_index < 15; bit_index++)
       if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) count++;
     unknown += count;
     checkpoints++;
-    $display("checked %s: %0d unknown of 14 output bits (code %b search %b settling %b guard %b wide_q %b done %b clip %b)",
-             name, count, code, search, settling, guard, wide_q, done, clip);
+    $display("checked %s: %0d unknown of 15 output bits (code %b search %b settling %b guard %b wide_q %b done %b clip %b adjusting %b)",
+             name, count, code, search, settling, guard, wide_q, done, clip, adjusting);
   endtask
 
   // Release at a falling edge and check after the first rising one.
@@ -121,6 +121,23 @@ module reset_test;
     if (done !== 1'b1) $fatal(1, "reset_test: the search did not end before the reset after lock");
     reset_and_check("locked");
     release_and_check("locked.first_clock");
+
+    // in the climb of a re-adjustment, after the product's 2^18 silent clocks
+    toggling = 1;
+    repeat (30) @(posedge clk);
+    toggling = 0;
+    below = 1'b0;
+    repeat (40) @(posedge clk);
+    if (done !== 1'b1) $fatal(1, "reset_test: the search did not end before the silence");
+    silent = 1'b1;
+    repeat (ctrl.SILENCE_CLOCKS + 1) @(posedge clk);
+    if (adjusting !== 1'b1) $fatal(1, "reset_test: no re-adjustment after the silence");
+    toggling = 1;
+    repeat (20) @(posedge clk);
+    if (adjusting !== 1'b1 || search !== 1'b1 || code == 0) $fatal(1, "reset_test: the re-adjustment is not in its climb");
+    reset_and_check("readjusting");
+    if (adjusting !== 1'b0 || done !== 1'b0) $fatal(1, "reset_test: the reset left the re-adjustment running");
+    release_and_check("readjusting.first_clock");
 
     $display("checkpoints: %0d", checkpoints);
     $display("unknown_outputs = %0d", unknown);
