@@ -1,10 +1,8 @@
-// Real-number model of Fanref around its own controller.
-// The analog path is evaluated at the events that matter to the search: a code
-// or search change starts Vref's first-order settling toward the DAC level, and
-// every falling clock edge strobes the comparator on Vref - vdiv, with the supply
-// edges' transistor responses, the guard and the decision noise. The block
-// figures come from a parameter file that the model benches write from block runs
-// at the same corner (load_params), and the controller is rtl/fanref_ctrl.sv.
+// Real-number model of Fanref around its own controller (rtl/fanref_ctrl.sv). A code or
+// search change starts Vref's first-order settling toward the DAC level, and every falling
+// clock edge strobes the comparator on Vref - vdiv with the dip edges' responses, the guard
+// and the decision noise. The block figures come from a parameter file that the model
+// benches write from block runs at the same corner.
 `timescale 1ns / 1ps
 
 module fanref_model #(

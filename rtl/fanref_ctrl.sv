@@ -1,28 +1,8 @@
-// Search controller for the Fanref reference.
-// After reset it samples the range and window pins, waits 16 clocks for the
-// references to settle, then steps the DAC code up by one on every clock where
-// the comparator reports the DAC below VDD/2, until a window of quiet clocks
-// ends the search and freezes the code. Later, while the driver is muted, it
-// re-adjusts the frozen code to the supply's peak: down by 8 codes, then the
-// same climb with the long window, restoring the old code if `silent` falls.
-//
-// Start-up search: once the code has stepped, a run of quiet clocks as long as
-// the window (32 or 2048) ends the search. The comparator's guard is raised
-// once a step is GUARD_DELAY quiet clocks old, so a climb that noise stopped
-// one strobe short still steps early in the window. A part that never steps
-// ends after 2048 quiet clocks at code 0. `settling` is high through the wait,
-// while the reference filter is bypassed.
-//
-// Re-adjustment: while `done` is high and `silent` has been high on
-// SILENCE_CLOCKS clocks in a row since the last lock or re-adjustment, it
-// raises `adjusting` and `search`, waits 16 clocks, drops the code by 8 (not
-// below 0) and climbs with the long window and its guard delay. A window that
-// ends with no step drops the code by 8 again; one that ends after a step
-// keeps the new code. If `silent` falls first, the code held before the
-// re-adjustment is restored. Either way `search` falls at once and
-// `adjusting` 8 clocks later, so Vref has settled before the driver leaves
-// its mute. `done` stays high, and `wide` and `long_win` keep their values
-// from the last reset.
+// Search controller of the Fanref reference. After reset it waits for the references to
+// settle, steps the DAC code up while the comparator finds the DAC below VDD/2, and freezes
+// the code once a window of quiet clocks has passed. While the driver stays muted it later
+// re-adjusts the frozen code, dropping it by 8 and climbing again, and restores the old code
+// if the mute ends first.
 module fanref_ctrl #(
     parameter int GUARD_DELAY_SHORT = 16,
     parameter int GUARD_DELAY_LONG = 64,
@@ -37,7 +17,7 @@ module fanref_ctrl #(
     input  logic       silent,
     output logic [7:0] code,
     output logic       search,
-    output logic       settling,
+    output logic       settling,   // high through the settle wait, while the tap filter is bypassed
     output logic       guard,
     output logic       wide_q,
     output logic       done,
@@ -83,7 +63,8 @@ module fanref_ctrl #(
 
   // A re-adjustment always uses the long window. Until the first step of the
   // start-up search the window is the long one too, so a reset released
-  // while the supply is still low waits for it instead of locking at code 0.
+  // while the supply is still low waits for it instead of locking at code 0,
+  // and a part that never steps ends at code 0 after 2048 quiet clocks.
   assign readjusting = (state == READJUST_SEARCH);
   assign long_window = long_q || readjusting || !stepped;
   assign window_full = long_window ? (quiet_count == 11'(LONG_WINDOW - 1))
@@ -91,7 +72,8 @@ module fanref_ctrl #(
   assign can_step = below && code != 8'hff;
   assign dropped_code = (code > 8'(DROP_CODES)) ? code - 8'(DROP_CODES) : 8'h00;
 
-  // guard delay
+  // The guard rises only once the latest step is GUARD_DELAY quiet clocks old, so a
+  // climb that noise stopped one strobe short can still step early in the window.
   assign guard_due = stepped && quiet_count >= 11'((long_q || readjusting) ? GUARD_DELAY_LONG : GUARD_DELAY_SHORT);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -154,7 +136,8 @@ module fanref_ctrl #(
           end
         end
 
-        // Counts silent clocks; any clock with silent low starts the count again.
+        // Counts silent clocks from the lock or the last re-adjustment. Any clock with
+        // silent low starts the count again.
         LOCKED: begin
           if (!silent) begin
             silence_count <= '0;
@@ -188,6 +171,7 @@ module fanref_ctrl #(
         end
 
         READJUST_SEARCH: begin
+          // The mute ended first, so the code held before comes back.
           if (!silent) begin
             code       <= saved_code;
             search     <= 1'b0;
@@ -200,7 +184,8 @@ module fanref_ctrl #(
             quiet_count <= '0;
             guard       <= 1'b0;
           end else if (window_full && !stepped && code != 0) begin
-            // still above the supply's peak 8 codes down: down 8 more
+            // A window without a step leaves the DAC above the supply's peak, so
+            // the code drops by 8 more.
             code        <= dropped_code;
             quiet_count <= '0;
             guard       <= 1'b0;
@@ -216,7 +201,8 @@ module fanref_ctrl #(
           end
         end
 
-        // adjusting stays high until Vref has settled at the code kept
+        // The driver keeps its mute while adjusting is high, so adjusting stays up for
+        // 8 more clocks, until Vref has settled at the code kept.
         READJUST_HOLD: begin
           if (hold_count == 0) begin
             adjusting     <= 1'b0;
