@@ -8,6 +8,8 @@ module controller_bench;
   localparam int SHORT_WINDOW = 32;
   localparam int LONG_WINDOW = 2048;
   localparam int HOLD_CLOCKS = 40;
+  localparam int ADJUST_HOLD = 8;
+  localparam int SILENCE_CLOCKS = 1 << 18;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -53,36 +55,135 @@ module controller_bench;
   bit    toggling = 0;
   logic [7:0] previous_code;
   real   vdd_at_first_step;
+  bit    expected_guard;
+
+  // record of the latest re-adjustment, in the same clocks
+  int    adjust_rise, adjust_fall, search_fall, silent_fall, first_drop;
+  int    adjust_drops, adjust_steps, adjust_last_step, adjust_last_drop, adjust_guard_clocks;
+  int    saved_code, dropped_code, adjust_falls, adjust_errors, unsettled;
+  logic  previous_adjusting, previous_search;
+
+  function automatic real lsb();
+    return model.vp * model.gain / 256.0;
+  endfunction
+
+  function automatic int later(input int first, input int second);
+    return first > second ? first : second;
+  endfunction
+
+  task automatic adjust_error(input string reason);
+    adjust_errors++;
+    $display("  re-adjustment: %s at clock %0d", reason, cycle);
+  endtask
 
   always @(posedge clk) begin
     if (tracking) begin
       #1;
       cycle++;
-      if (code != previous_code) begin
-        if (code < previous_code || done_cycle >= 0) code_falls++;
-        if (first_step < 0) begin
-          first_step = cycle;
-          vdd_at_first_step = vdd;
+
+      // Locked between re-adjustments, the bulk of every silence, with the checks in one line.
+      if (done_cycle >= 0 && adjusting === 1'b0 && previous_adjusting === 1'b0) begin
+        if (done !== 1'b1 || search !== 1'b0 || guard !== 1'b0 || code != previous_code ||
+            model.ctrl.settling !== 1'b0)
+          frozen_errors++;
+      end else begin
+        // start-up steps, and no code change after done outside a re-adjustment
+        if (code != previous_code) begin
+          if (done_cycle < 0) begin
+            if (code < previous_code) code_falls++;
+            if (first_step < 0) begin
+              first_step = cycle;
+              vdd_at_first_step = vdd;
+            end
+            last_step = cycle;
+            last_step_time = model.now();
+            steps++;
+          end else if (adjusting !== 1'b1) code_falls++;
         end
-        last_step = cycle;
-        last_step_time = model.now();
-        steps++;
+
+        // re-adjustment sequence
+        if (adjusting === 1'b1 && previous_adjusting !== 1'b1) begin
+          adjust_rise = cycle;
+          adjust_fall = -1;
+          search_fall = -1;
+          silent_fall = -1;
+          first_drop = -1;
+          adjust_drops = 0;
+          adjust_steps = 0;
+          adjust_last_step = -1;
+          adjust_last_drop = -1;
+          adjust_guard_clocks = 0;
+          saved_code = previous_code;
+          dropped_code = -1;
+          if (done !== 1'b1 || search !== 1'b1 || previous_search !== 1'b0 || code != previous_code)
+            adjust_error("a start without search rising, or with a code change");
+        end else if (adjusting === 1'b1) begin
+          if (silent !== 1'b1 && silent_fall < 0) silent_fall = cycle;
+          if (search === 1'b1 && silent !== 1'b1) adjust_error("search high on a clock with silent low");
+          if (search !== 1'b1 && previous_search === 1'b1) begin
+            search_fall = cycle;
+            if (silent_fall == cycle) begin
+              if (code != saved_code) adjust_error("the old code is not restored");
+            end else begin
+              if (code != previous_code) adjust_error("the code changes at the end");
+              if (cycle - later(adjust_last_step, adjust_last_drop) != LONG_WINDOW) adjust_error("a window of the wrong length");
+              if (adjust_last_step < adjust_last_drop && code != 0) adjust_error("a window with no step ends above code 0");
+            end
+          end else if (search !== 1'b1) begin
+            if (code != previous_code) adjust_error("the code changes in the hold");
+          end else if (code == previous_code + 1) begin
+            if (below !== 1'b1 || adjust_drops == 0) adjust_error("a step without below or before the drop");
+            adjust_steps++;
+            adjust_last_step = cycle;
+          end else if (code < previous_code) begin
+            if (code != (previous_code > 8 ? previous_code - 8 : 0)) adjust_error("a drop other than 8 codes or to 0");
+            if (adjust_drops == 0 ? cycle - adjust_rise != SETTLE_CLOCKS
+                                  : cycle - adjust_last_drop != LONG_WINDOW || adjust_last_step > adjust_last_drop)
+              adjust_error("a drop on the wrong clock");
+            if (adjust_drops == 0) first_drop = cycle;
+            adjust_drops++;
+            adjust_last_drop = cycle;
+            dropped_code = code;
+          end else if (code != previous_code) adjust_error("a code change other than a step or a drop");
+          if (guard === 1'b1) adjust_guard_clocks++;
+        end else if (previous_adjusting === 1'b1) begin
+          adjust_fall = cycle;
+          adjust_falls++;
+          // Vref must have settled at the code kept before the driver leaves its mute
+          if (model.vref_at(model.now()) - model.dac_level(code, 1'b0) > 0.05 * lsb() ||
+              model.dac_level(code, 1'b0) - model.vref_at(model.now()) > 0.05 * lsb()) begin
+            unsettled++;
+            $display("  re-adjustment: Vref %.4f mV from its final value when adjusting falls", 
+                     1e3 * (model.vref_at(model.now()) - model.dac_level(code, 1'b0)));
+          end
+        end
+
+        // Guard high on the quiet clocks after a step, from the (delay + 1)th quiet clock
+        // after the latest step on. The delay is the long one in every re-adjustment.
+        expected_guard = done_cycle < 0 && !done && code == previous_code && first_step >= 0 &&
+                         cycle - last_step > guard_delay;
+        if (adjusting === 1'b1 && search === 1'b1 && code == previous_code && adjust_last_step >= 0 &&
+            cycle - adjust_last_step > model.ctrl.GUARD_DELAY_LONG)
+          expected_guard = 1'b1;
+        if (guard !== expected_guard) guard_errors++;
+        if (guard === 1'b1 && adjusting !== 1'b1) guard_clocks++;
+
+        // filter bypass through the wait only
+        if (model.ctrl.settling !== (cycle < SETTLE_CLOCKS)) settling_errors++;
+
+        // After done, search is high only within a re-adjustment.
+        if (done === 1'b1 && done_cycle < 0) done_cycle = cycle;
+        if (done_cycle >= 0 && ((code != previous_code && adjusting !== 1'b1) || done !== 1'b1)) frozen_errors++;
+        if (done !== 1'b1) begin
+          if (search !== 1'b1 || adjusting !== 1'b0) search_errors++;
+        end else if (adjusting === 1'b1) begin
+          if (search !== 1'b1 && search !== 1'b0) search_errors++;
+        end else if (adjusting !== 1'b0 || search !== 1'b0) search_errors++;
       end
 
-      // guard high exactly on the quiet clocks of the search after the first step,
-      // from the (guard_delay + 1)th quiet clock after the latest step on
-      if (guard !== (done_cycle < 0 && !done && code == previous_code && first_step >= 0 &&
-                     cycle - last_step > guard_delay))
-        guard_errors++;
-      if (guard === 1'b1) guard_clocks++;
-
-      // filter bypass through the wait only
-      if (model.ctrl.settling !== (cycle < SETTLE_CLOCKS)) settling_errors++;
-
-      if (done === 1'b1 && done_cycle < 0) done_cycle = cycle;
-      if (done_cycle >= 0 && (code != previous_code || done !== 1'b1)) frozen_errors++;
-      if (search !== !done) search_errors++;
       previous_code = code;
+      previous_adjusting = adjusting;
+      previous_search = search;
     end
   end
 
@@ -128,6 +229,12 @@ module controller_bench;
     return int'($ceil(seconds / (PERIOD * 1e-9)));
   endfunction
 
+  // Icarus loses a string chosen by ?:, so the range is picked with if
+  task automatic load_range(input bit wide_pin);
+    if (wide_pin) model.load_params(wide_params);
+    else model.load_params(narrow_params);
+  endtask
+
   // Reset, load the range's parameters and set the pins. The model takes its DAC gain
   // from the parameter file and not from wide_q, so the file must match the wide pin.
   // The caller then sets the supply, whose times count from here, and releases.
@@ -135,13 +242,12 @@ module controller_bench;
     tracking = 0;
     rst_n = 1'b0;
     repeat (3) @(negedge clk);
-    // Icarus loses a string chosen by ?:, so the range is picked with if
-    if (wide_pin) model.load_params(wide_params);
-    else model.load_params(narrow_params);
+    load_range(wide_pin);
     model.set_noise(1'b0, 1);
     model.set_dips(0.0, 1.0, 0.0, 0.0, 0.0);
     wide = wide_pin;
     long_win = long_pin;
+    silent = 1'b0;
     guard_delay = long_pin ? model.ctrl.GUARD_DELAY_LONG : model.ctrl.GUARD_DELAY_SHORT;
     model.restart();
   endtask
@@ -160,6 +266,14 @@ module controller_bench;
     settling_errors = 0;
     previous_code = code;
     vdd_at_first_step = 0.0;
+    adjust_rise = -1;
+    adjust_fall = -1;
+    search_fall = -1;
+    adjust_falls = 0;
+    adjust_errors = 0;
+    unsettled = 0;
+    previous_adjusting = adjusting;
+    previous_search = search;
     tracking = 1;
     rst_n = 1'b1;
   endtask
@@ -291,9 +405,9 @@ module controller_bench;
   // outputs at their reset values
   task automatic check_reset_outputs(input string name);
     check(name, code === 8'd0 && search === 1'b1 && model.ctrl.settling === 1'b1 && guard === 1'b0 &&
-                model.wide_q === 1'b0 && done === 1'b0 && clip === 1'b0,
-          $sformatf("code %0d search %b settling %b guard %b wide_q %b done %b clip %b", code, search,
-                    model.ctrl.settling, guard, model.wide_q, done, clip));
+                model.wide_q === 1'b0 && done === 1'b0 && clip === 1'b0 && adjusting === 1'b0,
+          $sformatf("code %0d search %b settling %b guard %b wide_q %b done %b clip %b adjusting %b", code, search,
+                    model.ctrl.settling, guard, model.wide_q, done, clip, adjusting));
   endtask
 
   // Pins toggle on every clock once sampled.
@@ -302,6 +416,129 @@ module controller_bench;
       wide = ~wide;
       long_win = ~long_win;
     end
+
+  // Re-adjustment cases keep the product's SILENCE_CLOCKS, so every case waits 2^18
+  // clocks of silence (about 2 s of CPU time in Icarus).
+
+  // supply whose VDD/2 plus the trip point lies half an LSB under a code's search level
+  function automatic real supply_for(input int value);
+    return (model.dac_level(value, 1'b1) - 0.5 * lsb() - model.trip) / model.ratio;
+  endfunction
+
+  // supply change that moves VDD/2 by a number of LSB
+  function automatic real lsb_supply(input real count);
+    return count * lsb() / model.ratio;
+  endfunction
+
+  // Lock with silent high from the release, so the silence counts from the lock.
+  task automatic lock_silent(input string name, input bit wide_pin, input real supply);
+    reset_for(wide_pin, 1'b0);
+    model.set_supply(supply);
+    silent = 1'b1;
+    release_reset();
+    while (done !== 1'b1 && cycle < 4000) @(negedge clk);
+    check_value({name, ".lock"}, code, lock_code(supply));
+  endtask
+
+  // Run until the next fall of adjusting, or give up after a silence and four windows.
+  task automatic run_adjustment();
+    int falls, limit;
+    falls = adjust_falls;
+    limit = cycle + SILENCE_CLOCKS + 4 * LONG_WINDOW;
+    while (adjust_falls == falls && cycle < limit) @(negedge clk);
+  endtask
+
+  // Hold silent low from the clock after the current one on.
+  task automatic silent_low_next();
+    silent = 1'b0;
+    @(negedge clk);
+  endtask
+
+  task automatic check_sequence(input string name);
+    check_value({name, ".sequence"}, adjust_errors, 0);
+    check_value({name, ".frozen"}, frozen_errors + code_falls + search_errors, 0);
+    check_value({name, ".guard"}, guard_errors, 0);
+    check_value({name, ".settled"}, unsettled, 0);
+  endtask
+
+  // A re-adjustment that ran to its end. The silence began after clock start.
+  task automatic check_adjustment(input string name, input int start, input int expected_code, input int windows,
+                                  input bit expected_clip);
+    check({name, ".ends"}, adjust_rise > start && adjust_fall > adjust_rise,
+          $sformatf("adjusting rose at clock %0d and fell at clock %0d, silence from clock %0d", adjust_rise,
+                    adjust_fall, start));
+    check_value({name, ".start"}, adjust_rise - start, SILENCE_CLOCKS);
+    check_value({name, ".code"}, code, expected_code);
+    check_value({name, ".clip"}, clip, expected_clip);
+    check_value({name, ".drop"}, first_drop - adjust_rise, SETTLE_CLOCKS);
+    check_value({name, ".windows"}, adjust_drops, windows);
+    check_value({name, ".steps"}, adjust_steps, expected_code - dropped_code);
+    check_value({name, ".window"}, search_fall - later(adjust_last_step, adjust_last_drop), LONG_WINDOW);
+    check_value({name, ".hold"}, adjust_fall - search_fall, ADJUST_HOLD);
+    check_value({name, ".guard_clocks"}, adjust_guard_clocks,
+                adjust_steps > 0 ? LONG_WINDOW - 1 - model.ctrl.GUARD_DELAY_LONG : 0);
+    check_sequence(name);
+  endtask
+
+  // Lock on one supply, move it once done is high, and re-adjust.
+  task automatic readjust(input string name, input bit wide_pin, input real supply, input real moved, input int windows,
+                          input bit expected_clip = 1'b0);
+    lock_silent(name, wide_pin, supply);
+    model.set_supply(moved);
+    run_adjustment();
+    check_adjustment(name, done_cycle, lock_code(moved), windows, expected_clip);
+  endtask
+
+  // VDD/2 moved by a number of LSB since the lock, narrow or wide, at 1.80 V
+  task automatic drift(input string name, input bit wide_pin, input int count, input int windows);
+    int locked;
+    lock_silent(name, wide_pin, 1.80);
+    locked = code;
+    model.set_supply(1.80 + lsb_supply(count));
+    run_adjustment();
+    check_adjustment(name, done_cycle, lock_code(1.80 + lsb_supply(count)), windows, 1'b0);
+    check_value({name, ".moved"}, code - locked, count);
+  endtask
+
+  // Silent falls at one state of a re-adjustment after a 3 LSB fall since the lock (narrow,
+  // 1.80 V): 0 in the wait, 1 on the drop clock, 2 in the climb, 3 in the window, 4 in the hold.
+  task automatic abort(input string name, input int state);
+    int locked;
+    lock_silent(name, 1'b0, 1.80);
+    locked = code;
+    model.set_supply(1.80 - lsb_supply(3));
+    while (adjusting !== 1'b1 && cycle < done_cycle + SILENCE_CLOCKS + 10) @(negedge clk);
+    case (state)
+      0: while (cycle < adjust_rise + 4) @(negedge clk);
+      1: while (cycle < adjust_rise + SETTLE_CLOCKS - 1) @(negedge clk);
+      2: while (adjust_steps < 2 && cycle < adjust_rise + 100) @(negedge clk);
+      3: while ((adjust_steps < 5 || cycle < adjust_last_step + 100) && cycle < adjust_rise + 200) @(negedge clk);
+      default: while ((search_fall < 0 || cycle < search_fall + 2) && cycle < adjust_rise + 3000) @(negedge clk);
+    endcase
+    silent_low_next();
+    run_adjustment();
+    check_value({name, ".start"}, adjust_rise - done_cycle, SILENCE_CLOCKS);
+    check_value({name, ".hold"}, adjust_fall - search_fall, ADJUST_HOLD);
+    if (state < 4) begin
+      check_value({name, ".code"}, code, locked);
+      check_value({name, ".search_fall"}, search_fall - silent_fall, 0);
+    end else begin
+      check_value({name, ".code"}, code, lock_code(1.80 - lsb_supply(3)));
+      check_value({name, ".in_hold"}, silent_fall - search_fall, 3);
+      check_value({name, ".window"}, search_fall - adjust_last_step, LONG_WINDOW);
+    end
+    case (state)
+      0: check_value({name, ".silent_fall"}, silent_fall - adjust_rise, 5);
+      1: begin
+        check_value({name, ".silent_fall"}, silent_fall - adjust_rise, SETTLE_CLOCKS);
+        check_value({name, ".windows"}, adjust_drops, 0);
+      end
+      2: check_value({name, ".steps"}, adjust_steps, 2);
+      3: check_value({name, ".silent_fall"}, silent_fall - adjust_last_step, 101);
+      default: ;
+    endcase
+    check_sequence(name);
+  endtask
 
   initial begin
     int expected;
@@ -425,6 +662,80 @@ module controller_bench;
     run_to_done(4000);
     check_search("reset_in_window", expected, SHORT_WINDOW, 1'b0, 1'b0);
     check_value("reset_in_window.first_step", first_step, SETTLE_CLOCKS + 1);
+
+    // Silence: the start comes on the 2^18th silent clock after the lock, one clock
+    // with silent low where the next start would come starts the count again, and so
+    // does the end of a re-adjustment.
+    lock_silent("silence_after_lock", 1'b0, 1.80);
+    expected = code;
+    run_adjustment();
+    check_adjustment("silence_after_lock", done_cycle, expected, 1, 1'b0);
+    begin
+      int start;
+      start = adjust_fall;
+      while (cycle < start + SILENCE_CLOCKS - 1) @(negedge clk);
+      silent_low_next();
+      silent = 1'b1;
+      run_adjustment();
+      check_adjustment("silence_restarted", start + SILENCE_CLOCKS, expected, 1, 1'b0);
+      start = adjust_fall;
+      run_adjustment();
+      check_adjustment("silence_after_adjustment", start, expected, 1, 1'b0);
+    end
+
+    // Drift since the lock. A supply that fell by 3 and 7 LSB of VDD/2 needs one window
+    // and by 9 LSB two, because the saved code sits 0 to 1 LSB above vdiv and the drop
+    // of 8 codes then covers 7 LSB. A supply that rose needs one window at any drift.
+    drift("fall_3_narrow", 1'b0, -3, 1);
+    drift("fall_7_narrow", 1'b0, -7, 1);
+    drift("fall_9_narrow", 1'b0, -9, 2);
+    drift("fall_3_wide", 1'b1, -3, 1);
+    drift("fall_7_wide", 1'b1, -7, 1);
+    drift("fall_9_wide", 1'b1, -9, 2);
+    drift("rise_9_narrow", 1'b0, 9, 1);
+    drift("rise_5_wide", 1'b1, 5, 1);
+
+    // silent falling at each state
+    abort("abort_wait", 0);
+    abort("abort_drop", 1);
+    abort("abort_climb", 2);
+    abort("abort_hold", 4);
+    abort("abort_window", 3);
+
+    // after an abort the next silence re-adjusts in full
+    begin
+      int start;
+      start = cycle;
+      silent = 1'b1;
+      run_adjustment();
+      check_adjustment("abort_then_adjust", start, lock_code(1.80 - lsb_supply(3)), 1, 1'b0);
+    end
+
+    // saturation: the drops stop at code 0, the climb at 255 with clip (supplies from the
+    // narrow range's levels)
+    load_range(1'b0);
+    readjust("floor_two_drops", 1'b0, supply_for(12), 1.50, 2);
+    readjust("floor_and_climb", 1'b0, supply_for(5), supply_for(5), 1);
+    readjust("clip_rises", 1'b0, supply_for(250), 2.20, 1, 1'b1);
+    readjust("clip_clears", 1'b0, 2.20, supply_for(250), 1);
+
+    // reset in the climb of a re-adjustment, then an ordinary search with silent high
+    lock_silent("reset_adjusting", 1'b0, 1.80);
+    model.set_supply(1.80 - lsb_supply(3));
+    while ((adjust_steps < 2 || adjusting !== 1'b1) && cycle < done_cycle + SILENCE_CLOCKS + 100) @(negedge clk);
+    check("reset_adjusting.in_climb", adjusting === 1'b1 && adjust_steps == 2,
+          $sformatf("adjusting %b after %0d steps", adjusting, adjust_steps));
+    @(posedge clk);
+    #900 rst_n = 1'b0;
+    #1 check_reset_outputs("reset_adjusting.outputs");
+    reset_for(1'b1, 1'b0);
+    model.set_supply(1.80);
+    silent = 1'b1;
+    expected = lock_code(1.80);
+    release_reset();
+    run_to_done(4000);
+    check_search("reset_adjusting", expected, SHORT_WINDOW, 1'b0, 1'b1);
+    check_value("reset_adjusting.first_step", first_step, SETTLE_CLOCKS + 1);
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
