@@ -67,6 +67,11 @@ module controller_bench;
     return model.vp * model.gain / 256.0;
   endfunction
 
+  // Vref less its final level at the present code with search low
+  function automatic real vref_offset();
+    return model.vref_at(model.now()) - model.dac_level(code, 1'b0);
+  endfunction
+
   function automatic int later(input int first, input int second);
     return first > second ? first : second;
   endfunction
@@ -126,8 +131,10 @@ module controller_bench;
               if (code != saved_code) adjust_error("the old code is not restored");
             end else begin
               if (code != previous_code) adjust_error("the code changes at the end");
-              if (cycle - later(adjust_last_step, adjust_last_drop) != LONG_WINDOW) adjust_error("a window of the wrong length");
-              if (adjust_last_step < adjust_last_drop && code != 0) adjust_error("a window with no step ends above code 0");
+              if (cycle - later(adjust_last_step, adjust_last_drop) != LONG_WINDOW)
+                adjust_error("a window of the wrong length");
+              if (adjust_last_step < adjust_last_drop && code != 0)
+                adjust_error("a window with no step ends above code 0");
             end
           end else if (search !== 1'b1) begin
             if (code != previous_code) adjust_error("the code changes in the hold");
@@ -136,7 +143,8 @@ module controller_bench;
             adjust_steps++;
             adjust_last_step = cycle;
           end else if (code < previous_code) begin
-            if (code != (previous_code > 8 ? previous_code - 8 : 0)) adjust_error("a drop other than 8 codes or to 0");
+            if (code != (previous_code > 8 ? previous_code - 8 : 0))
+              adjust_error("a drop other than 8 codes or to 0");
             if (adjust_drops == 0 ? cycle - adjust_rise != SETTLE_CLOCKS
                                   : cycle - adjust_last_drop != LONG_WINDOW || adjust_last_step > adjust_last_drop)
               adjust_error("a drop on the wrong clock");
@@ -150,11 +158,9 @@ module controller_bench;
           adjust_fall = cycle;
           adjust_falls++;
           // Vref must have settled at the code kept before the driver leaves its mute
-          if (model.vref_at(model.now()) - model.dac_level(code, 1'b0) > 0.05 * lsb() ||
-              model.dac_level(code, 1'b0) - model.vref_at(model.now()) > 0.05 * lsb()) begin
+          if (vref_offset() > 0.05 * lsb() || vref_offset() < -0.05 * lsb()) begin
             unsettled++;
-            $display("  re-adjustment: Vref %.4f mV from its final value when adjusting falls", 
-                     1e3 * (model.vref_at(model.now()) - model.dac_level(code, 1'b0)));
+            $display("  re-adjustment: Vref %.4f mV off its final level when adjusting falls", 1e3 * vref_offset());
           end
         end
 
@@ -417,8 +423,8 @@ module controller_bench;
       long_win = ~long_win;
     end
 
-  // Re-adjustment cases keep the product's SILENCE_CLOCKS, so every case waits 2^18
-  // clocks of silence (about 2 s of CPU time in Icarus).
+  // The re-adjustment cases keep the product's SILENCE_CLOCKS, so every case waits 2^18
+  // clocks of silence, 2 to 3 s of CPU time in Icarus.
 
   // supply whose VDD/2 plus the trip point lies half an LSB under a code's search level
   function automatic real supply_for(input int value);

@@ -53,7 +53,8 @@ module reset_test;
       if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) count++;
     unknown += count;
     checkpoints++;
-    $display("checked %s: %0d unknown of 15 output bits (code %b search %b settling %b guard %b wide_q %b done %b clip %b adjusting %b)",
+    $display({"checked %s: %0d unknown of 15 output bits ",
+              "(code %b search %b settling %b guard %b wide_q %b done %b clip %b adjusting %b)"},
              name, count, code, search, settling, guard, wide_q, done, clip, adjusting);
   endtask
 
@@ -134,7 +135,8 @@ module reset_test;
     if (adjusting !== 1'b1) $fatal(1, "reset_test: no re-adjustment after the silence");
     toggling = 1;
     repeat (20) @(posedge clk);
-    if (adjusting !== 1'b1 || search !== 1'b1 || code == 0) $fatal(1, "reset_test: the re-adjustment is not in its climb");
+    if (adjusting !== 1'b1 || search !== 1'b1 || code == 0)
+      $fatal(1, "reset_test: the re-adjustment is not in its climb");
     reset_and_check("readjusting");
     if (adjusting !== 1'b0 || done !== 1'b0) $fatal(1, "reset_test: the reset left the re-adjustment running");
     release_and_check("readjusting.first_clock");
