@@ -723,3 +723,56 @@ amplifier and the DAC core, 8b2d794) passes all 36 cell runs and every MOSFET si
 process and temperature points with the model check on. The 0.68 µm pnp and the w=0.35 res_high_po
 are kit devices without bins. The crossings table was not rerun for the changed cells, so
 `doc/crossings.md` still describes the circuits of 362fe79.
+
+## Re-adjustment in the controller
+
+**The flow no longer placed the controller after its clock tree.** The re-adjustment adds an
+18-bit silence counter, the saved code and the hold counter, and the synthesised controller grew
+to 3,896 µm² of cells, 83 % of the old 69 µm core. The hold buffers that the repair inserts after
+the clock tree then found no legal site (DPL-0036 on three instances, `make flow` on af993d3).
+The die is now 100 µm square. On 2d62aa3 the flow ends at 4,572 µm² (59 %) with seven hold buffers,
+and every flow row is met:
+
+| Figure | Value |
+|---|---|
+| `route_violations` | 0 |
+| `antenna_violations` | 0 |
+| `setup_slack_slow_ns` | 2673.3 |
+| `hold_slack_slow_ns` | 0.789 |
+| `setup_slack_fast_ns` | 2676.9 |
+| `hold_slack_fast_ns` | 0.178 |
+
+The worst hold slack is still `done` feeding itself at the fast corner. The run took 2.4 CPU-minutes
+(1.9 minutes of wall time on two cores), against 1.2 before. `silent` and `adjusting` take the same
+input and output delays as the other pins, because the SDC constrains all of them together.
+
+**The first run of the extended controller bench missed on every locked clock.** In Icarus 13
+`$isunknown` returns 1 for a concatenation even when every bit is known, so the check of `search`
+and `adjusting` after the lock failed on each clock of the silence. The bits are now compared one
+at a time. The same run moved the supply for the drift cases by an LSB taken from the range of the
+case before, because the argument was evaluated before the reset loaded the new range, so three
+drift cases missed their code. The cases now move the supply once the lock is reached.
+
+### What the controller bench covers
+
+The bench now runs 568 checks (260 before) with the same 4 listed misses, and both logic benches
+take 68 CPU-seconds in `make controller` (62096df). Every re-adjustment case keeps the product's
+SILENCE_CLOCKS of 2^18, so each one waits 0.94 s of simulated silence. The cases are the start on
+exactly the 2^18th silent clock after the lock, a single clock with `silent` low that starts the
+count again, and the next start counted from the fall of `adjusting`. Drift cases lower VDD/2 by 3,
+7 and 9 LSB in both ranges and raise it by 9 (narrow) and 5 (wide). A supply that fell needs one
+window for 3 and 7 LSB and two for 9, since the saved code sits 0 to 1 LSB above `vdiv`. A supply
+that rose needs one window at any drift, and the code ends above the old one. `silent` falls in the
+16-clock wait, on the drop clock, in the climb, in the window with the guard up and in the hold. The
+old code comes back in the first four, `search` falls on that clock and `adjusting` exactly 8 clocks
+later, while a fall in the hold changes nothing. A full re-adjustment follows the window abort. At
+the ends of the range a code of 12 drops to 4 and then to 0 and ends there after two windows, a code
+of 5 drops to 0 and climbs back, a supply that rose above the range ends at 255 with `clip`, and a
+clipped lock re-adjusts to 250 and clears it. A reset in the climb of a re-adjustment is followed by
+an ordinary search with `silent` high and `adjusting` low. Every re-adjustment is checked for its
+final code against the lock code, the drop on the 16th clock, drops of 8 (or to 0) exactly 2048
+clocks apart, windows of 2048 clocks, the long guard delay, `done` high throughout and Vref within
+0.05 LSB of its final level whenever `adjusting` falls. Planted changes to the RTL (a hold of 7 or 1
+clocks, no restore, a drop of 4, a silence one clock short, the short guard delay) and the
+short-window fault each gave between 5 and 32 misses. The reset test checks 15 output bits and adds a
+reset in the climb of a re-adjustment, also after 2^18 silent clocks.
