@@ -730,8 +730,9 @@ are kit devices without bins. The crossings table was not rerun for the changed 
 18-bit silence counter, the saved code and the hold counter, and the synthesised controller grew
 to 3,896 µm² of cells, 83 % of the old 69 µm core. The hold buffers that the repair inserts after
 the clock tree then found no legal site (DPL-0036 on three instances, `make flow` on af993d3).
-The die is now 100 µm square. On 2d62aa3 the flow ends at 4,572 µm² (59 %) with seven hold buffers,
-and every flow row is met:
+The die is now 100 µm square. On 2d62aa3 the `flow` bench ends at 4,572 µm² (59 %) with seven hold
+buffers, and every flow row is met at its slow and fast Liberty corners, with the parasitics of the
+routed layout:
 
 | Figure | Value |
 |---|---|
@@ -755,7 +756,8 @@ drift cases missed their code. The cases now move the supply once the lock is re
 
 ### What the controller bench covers
 
-The bench now runs 568 checks (260 before) with the same 4 listed misses, and both logic benches
+The bench runs on the real-number model with nominal parameters and now makes 568 checks (260
+before) with the same 4 listed misses, and both logic benches
 take 68 CPU-seconds in `make controller` (62096df). Every re-adjustment case keeps the product's
 SILENCE_CLOCKS of 2^18, so each one waits 0.94 s of simulated silence. The cases are the start on
 exactly the 2^18th silent clock after the lock, a single clock with `silent` low that starts the
