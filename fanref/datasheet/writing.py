@@ -274,7 +274,8 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         "keeps rising at least 37 mV/ms (narrow) or 52 mV/ms (wide) until it settles |",
         "| `wide` | in | 1 selects 0.60 to 1.10 V (vp 0.600 V), 0 selects 0.76 to 1.04 V (vp 0.760 V) |",
         "| `long_win` | in | 1 selects the 2048-clock quiet window, 0 the 32-clock one |",
-        "| `silent` | in | high while the driver is muted; 2^18 silent clocks in a row start a re-adjustment |",
+        "| `silent` | in | high while the driver is muted; 2^18 silent clocks in a row start a re-adjustment. "
+        "It is sampled on every rising edge of `clk` without a synchroniser, so it must come from `clk`'s domain |",
         "| `vref` | out | the reference, into the driver's 100 pF |",
         "| `done`, `clip`, `code[7:0]` | out | search finished, search ended at code 255, the frozen code (for test) |",
         "| `adjusting` | out | high while a re-adjustment runs and for 8 clocks after it; the driver must stay "

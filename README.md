@@ -49,7 +49,7 @@ the failures, explorations and earlier figures met while building it.
 | `rst_n` | in | low resets the search. Release it on a settled supply (1.62 to 1.98 V), or on one that keeps rising at least 37 mV/ms (narrow) or 52 mV/ms (wide) until it settles |
 | `wide` | in | 1 selects 0.60 to 1.10 V, 0 selects 0.76 to 1.04 V |
 | `long_win` | in | 1 selects the 2048-clock quiet window, 0 the 32-clock one |
-| `silent` | in | asserted by the audio chip while the driver is muted |
+| `silent` | in | asserted by the audio chip while the driver is muted. It is sampled on every rising edge of `clk` without a synchroniser, so it must be driven from `clk`'s domain |
 | `vref` | out | the reference, into the driver's 100 pF |
 | `adjusting` | out | high while a re-adjustment runs and for 8 clocks after it. The driver must stay muted while it is high |
 | `done` | out | the start-up search has finished |
