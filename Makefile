@@ -11,7 +11,7 @@ CROSSINGS_CONFIG := signoff/crossings/fanref_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ff_hot_rc_high ss_cold_rc_low
 CROSSING_BENCHES := bg_startup bg_loop buf_loop iv_loop comparator_trip
 
-.PHONY: all ctrl controller dips-model dips-explore layout layout-plot extracted tables lock typical corners crossings devices mc dac dips homotopy flow datasheet test signoff clean
+.PHONY: all ctrl controller readjust dips-model dips-explore layout layout-plot extracted tables lock typical corners crossings devices mc dac dips homotopy flow datasheet test signoff clean
 
 all: ctrl layout extracted
 
@@ -112,6 +112,14 @@ DIPS := build/signoff/dips
 dips: all
 	$(SIGNOFF) sim $(CONFIG) lock_dips --corner tt --at vdd=1.98 --at wide=0 --at dip_ms=0,0.6,2.0 --out $(DIPS) -j $(JOBS)
 	$(PYTHON) -m fanref.lock_dips --summary $(DIPS)/spec/lock_dips
+
+# One whole re-adjustment on transistors at tt, narrow: lock at 1.66 V, the supply's peak falls by
+# 2 LSB of VDD/2, the driver mutes and the bench controller re-adjusts after 32 silent clocks (one
+# window, about 9 ms of transient and 20 to 40 CPU-minutes)
+READJUST := build/signoff/readjust
+
+readjust: all
+	$(SIGNOFF) sim $(CONFIG) readjust --corner tt --at vdd=1.66 --at wide=0 --out $(READJUST) -j 1
 
 # reference path released in DC from vp and the tap at 1.21 V, at every corner
 homotopy: all

@@ -78,6 +78,8 @@ NETLIST = {
     "silent_below": CORE,
     "dip_edges": CORE,
     "lock_noisy": "model",
+    "readjust_error": "model",
+    "abort_error": CORE,
 }
 ANALOG_NETLIST = "extracted layout"
 

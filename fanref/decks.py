@@ -13,6 +13,10 @@ ENTRY = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 # vdd, wide and the corner's own parameters come from signoff's header
 FROM_HEADER = {"vdd", "wide"}
 
+# controller libraries: the product's, and the bench copy with SILENCE_CLOCKS at 32
+PRODUCT_LIBRARY = "build/ctrl/fanref_ctrl_cosim.so"
+BENCH_LIBRARY = "build/ctrl_bench/fanref_ctrl_cosim.so"
+
 
 class DeckError(Exception):
     pass
@@ -23,17 +27,35 @@ def _param_line(entries, params):
     return ".param " + " ".join(f"{name}={value}" for name, value in kept) if kept else ""
 
 
-def prepare(source, folder, header, netlist, root, params=None):
+def top_text(root, library=None):
+    """The top cell with $ROOT filled in, and optionally another controller library in its model line."""
+    root = Path(root)
+    text = (root / TOP).read_text()
+    if library is not None:
+        product = f'simulation="$ROOT/{PRODUCT_LIBRARY}"'
+        count = text.count(product)
+        if count != 1:
+            raise DeckError(f"{TOP} names {product} {count} times, not once")
+        if not (root / library).is_file():
+            raise DeckError(f"no controller library {root / library} (make ctrl)")
+        text = text.replace(product, f'simulation="$ROOT/{library}"')
+    return text.replace("$ROOT", str(root))
+
+
+def prepare(source, folder, header, netlist, root, params=None, library=None):
     """A deck's text with the corner's header and cells in place of its includes of cells/.
 
     vdd and wide are dropped from the deck's .param lines, and every entry of params replaces that
-    parameter's default.
+    parameter's default. library, a path under root, replaces the product's controller library in
+    the top cell's copy.
     """
     source, folder, params = Path(source), Path(folder), dict(params or {})
     text = source.read_text()
     includes = INCLUDE.findall(text)
     if not includes:
         raise DeckError(f"{source} includes no cells from ../cells/")
+    if library is not None and TOP.stem not in includes:
+        raise DeckError(f"{source} has no top cell to take the controller library {library}")
     names = [name for line in PARAMS.findall(text) for name, _ in ENTRY.findall(line)]
     unknown = set(params) - set(names)
     if unknown:
@@ -41,7 +63,7 @@ def prepare(source, folder, header, netlist, root, params=None):
     cells = [f".include {header}", f".include {netlist}"]
     if TOP.stem in includes:
         top = folder / "fanref_top.spice"
-        top.write_text((Path(root) / TOP).read_text().replace("$ROOT", str(root)))
+        top.write_text(top_text(root, library))
         cells.append(f".include {top}")
     text = INCLUDE.sub("", text)
     text = PARAMS.sub(lambda line: _param_line(ENTRY.findall(line[1]), params), text)
@@ -77,7 +99,7 @@ def ngspice(folder, name, text, error=DeckError):
     return output
 
 
-def run(source, folder, header, netlist, root, params=None, name=None):
+def run(source, folder, header, netlist, root, params=None, name=None, library=None):
     """Run a deck in folder with ngspice, which reads signoff's start-up file, and return its log."""
     name = name or Path(source).stem
-    return ngspice(folder, name, prepare(source, folder, header, netlist, root, params))
+    return ngspice(folder, name, prepare(source, folder, header, netlist, root, params, library))

@@ -1,0 +1,69 @@
+Fanref re-adjustment after the supply fell, whole circuit, bench controller with SILENCE_CLOCKS at 32
+.include ../cells/fanref.spice
+.param vdd=1.66 wide=0 fall=4.453m
+.param period=3.5714u
+
+* supply ramp through the package, lowered by fall once the lock is done
+vsupply supply moved pwl 0 0 20u {vdd}
+efall moved 0 fall_on 0 {-fall}
+vfall fall_step 0 0
+rfall fall_step fall_on 1k
+cfall fall_on 0 10n
+rsupply supply vdd 0.5
+
+* 280 kHz clock from the system, 2 ns edges
+vclock clock_source 0 pulse 0 {vdd} 30u 2n 2n {period/2-2n} {period}
+rclock clock_source clk 200
+
+* reset released once the supply has settled
+vreset reset_source 0 pwl 0 0 100u 0 100.01u {vdd}
+rreset reset_source rst_n 1k
+
+* range pin, short window
+vwide wide_source 0 {wide*vdd}
+rwide wide_source wide 1k
+vlong long_source 0 0
+rlong long_source long_win 1k
+
+* driver muted with the supply's fall
+vmute mute 0 0
+esilent silent_source 0 mute 0 {vdd}
+rsilent silent_source silent 1k
+
+xfanref vdd 0 clk rst_n wide long_win silent vref done clip adjusting code7 code6 code5 code4 code3 code2 code1 code0 fanref
+
+* Class-D driver input
+cload vref 0 100p
+
+.control
+save v(vdd) v(vref) v(rst_n) v(done) v(silent) v(adjusting) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+* lock, or 1.3 ms for a search that never finishes
+stop when v(done) > 0.8
+stop when time > 1.3m
+tran 200n 12m
+let last = length(time) - 1
+if v(done)[last] > 0.8
+  * the supply falls and the driver mutes 20 us after done
+  let fall_at = time[last] + 20u
+  delete all
+  stop when time > $&fall_at
+  resume
+  alter vfall dc = 1
+  alter vmute dc = 1
+  * The run ends 40 us after adjusting falls, or at 12 ms.
+  delete all
+  stop when v(adjusting) > 0.9
+  resume
+  delete all
+  stop when v(adjusting) < 0.9
+  resume
+  let last = length(time) - 1
+  let end_at = time[last] + 40u
+  delete all
+  stop when time > $&end_at
+  resume
+end
+write readjust.raw
+.endc
+.end
