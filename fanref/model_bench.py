@@ -54,6 +54,7 @@ def dac_path(folder, header, netlist, vdd, wide):
         "high": high,
         "low_code": int(low_code),
         "low": float(low),
+        "lows": {int(low_code): float(low)},
         "vp": vp,
         "gain": float(lsb * 256 / vp),
     }
@@ -88,9 +89,12 @@ def edge_tables(folder, header, netlist, ratio, tau_div, vdd, wide, code):
     }
 
 
-def parameters(folder, header, netlist, vdd, wide, edges):
-    """Every block figure of the model at this corner, as name to value or table."""
-    path = dac_path(folder, header, netlist, vdd, wide)
+def parameters(folder, header, netlist, vdd, wide, edges, path=None):
+    """Every block figure of the model at this corner, as name to value or table.
+
+    path, from dac_path, may carry more DAC levels than the lock code's.
+    """
+    path = path or dac_path(folder, header, netlist, vdd, wide)
     comparator = path["comparator"]
     code = path["low_code"]
     ratio = comparator["vdiv"] / vdd
@@ -102,7 +106,7 @@ def parameters(folder, header, netlist, vdd, wide, edges):
         "vp": path["vp"],
         "gain": path["gain"],
         "level_high": dict(zip(path["codes"].tolist(), path["high"].tolist())),
-        "level_low": {code: path["low"]},
+        "level_low": dict(path["lows"]),
         "tau_dac": tau_dac,
         # the strobe comes half a clock after the code changes
         "delay_dac": settling.dac_delay(folder, tau_dac, mismatch.PERIOD / 2),
@@ -217,6 +221,166 @@ def model_agreement(folder, header, netlist, vdd, wide, corner):
     }
 
 
+# The re-adjustment's moves: the supply's peak from the lock supply, and the temperature from the
+# first to the second of TEMPERATURES at the lock supply
+SUPPLY_MOVES = {"up40": 0.04, "down40": -0.04, "down120": -0.12}
+TEMPERATURES = (-20.0, 85.0)
+HEADER_VDD = re.compile(r"^\.param vdd=(\S+)$", re.M)
+HEADER_TEMP = re.compile(r"^\.temp (\S+)$", re.M)
+RUN_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+def header_copy(header, folder, name, vdd=None, temp=None):
+    """A copy of signoff's header with another supply or temperature, each line replaced exactly once."""
+    text = Path(header).read_text()
+    for pattern, value, line in ((HEADER_VDD, vdd, ".param vdd={}"), (HEADER_TEMP, temp, ".temp {}")):
+        if value is None:
+            continue
+        count = len(pattern.findall(text))
+        if count != 1:
+            raise ModelError(f"{header} has {count} lines of the form {line.format('X')}, not one")
+        text = pattern.sub(line.format(f"{value:g}"), text)
+    path = Path(folder) / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def header_temperature(header):
+    found = HEADER_TEMP.findall(Path(header).read_text())
+    if len(found) != 1:
+        raise ModelError(f"{header} has {len(found)} .temp lines, not one")
+    return float(found[0])
+
+
+def levels_at(folder, name, header, netlist, vdd, wide, target, temp):
+    """DAC levels with search high around the code that a search to target ends at, and search low there.
+
+    The run is checked for its supply and temperature, and for a bracket of the lock code.
+    """
+    output = mismatch.run(folder, name, mismatch.dac_deck(header, netlist, vdd, wide, target))
+    levels = mismatch.LEVEL.findall(output)
+    lows = mismatch.LOW.findall(output)
+    mismatch.check_reference(output, mismatch.RANGES[wide][0], len(levels) + 1)
+    supply = decks.echoed(output, ["supply"], ModelError)["supply"]
+    if abs(supply - vdd) > 1e-6:
+        raise ModelError(f"the DAC run {name} ran at {supply} V, not {vdd} V")
+    temperatures = {float(value) for value in RUN_TEMP.findall(output)}
+    if temperatures != {float(temp)}:
+        raise ModelError(f"the DAC run {name} ran at {sorted(temperatures)} C, not {temp:g} C")
+    if not levels or len(lows) != 1:
+        raise ModelError(f"the DAC run {name} printed {len(levels)} levels and {len(lows)} with search low")
+    try:
+        codes = np.array([int(round(float(code))) for code, _ in levels])
+        high = np.array([float(level) for _, level in levels])
+        low_code, low = int(round(float(lows[0][0]))), float(lows[0][1])
+        vp = float(mismatch.REFERENCE.findall(output)[0][0])
+    except ValueError:
+        raise ModelError(f"a DAC level of {name} was not measured") from None
+    code = mismatch.lock_code(codes, high, target)
+    if code != low_code:
+        raise ModelError(f"{name} took search low at code {low_code}, but its lock code is {code}")
+    return {"codes": codes, "high": high, "lows": {low_code: low}, "vp": vp, "lock_code": code}
+
+
+def merged_levels(tables):
+    """Codes, levels with search high and search low of several DAC runs; a code measured twice keeps its first level."""
+    high, lows = {}, {}
+    for table in tables:
+        for code, level in zip(table["codes"].tolist(), table["high"].tolist()):
+            high.setdefault(int(code), float(level))
+        for code, level in table["lows"].items():
+            lows.setdefault(int(code), float(level))
+    codes = np.array(sorted(high))
+    return codes, np.array([high[code] for code in codes]), lows
+
+
+def span_gain(codes, high, vp):
+    """k = Rf/R from the two codes furthest apart."""
+    if len(codes) < 2:
+        raise ModelError("the gain needs levels of at least two codes")
+    return float((high[-1] - high[0]) / (codes[-1] - codes[0]) * 256 / vp)
+
+
+def readjust_tables(folder, header, netlist, vdd, wide):
+    """The DAC path at the lock supply, with levels around the lock code of every moved supply.
+
+    The levels of all supplies go into one table, each from a run at its own supply, because the
+    levels that decide where a re-adjustment ends are those around its own lock code.
+    """
+    path = dac_path(folder, header, netlist, vdd, wide)
+    comparator = path["comparator"]
+    ratio = comparator["vdiv"] / vdd
+    temp = header_temperature(header)
+    tables = [{"codes": path["codes"], "high": path["high"], "lows": path["lows"], "lock_code": path["low_code"]}]
+    codes = {"lock": path["low_code"]}
+    for name, move in SUPPLY_MOVES.items():
+        supply = vdd + move
+        moved = header_copy(header, folder, f"header_{name}", vdd=supply)
+        table = levels_at(folder, f"dac_{name}", moved, netlist, supply, wide, ratio * supply + comparator["trip"], temp)
+        tables.append(table)
+        codes[name] = table["lock_code"]
+    merged_codes, merged_high, merged_lows = merged_levels(tables)
+    merged = path | {"codes": merged_codes, "high": merged_high, "lows": merged_lows,
+                     "gain": span_gain(merged_codes, merged_high, path["vp"])}
+    return merged, codes, temp
+
+
+def temperature_values(folder, header, netlist, vdd, wide, values, path, temp):
+    """Parameter sets at each of TEMPERATURES: DAC levels and vp from runs at that temperature, the rest as at the corner.
+
+    The run at the corner's own temperature is reused. k is a ratio of the ladder's own resistors,
+    so the corner's gain stands at both temperatures.
+    """
+    comparator = path["comparator"]
+    target = comparator["vdiv"] + comparator["trip"]
+    sets, codes = [], []
+    for other in TEMPERATURES:
+        if other == temp:
+            sets.append(values)
+            codes.append(path["low_code"])
+            continue
+        name = f"t{other:g}".replace("-", "m")
+        moved = header_copy(header, folder, f"header_{name}", temp=other)
+        table = levels_at(folder, f"dac_{name}", moved, netlist, vdd, wide, target, other)
+        sets.append(values | {"vp": table["vp"], "level_high": dict(zip(table["codes"].tolist(), table["high"].tolist())),
+                              "level_low": dict(table["lows"])})
+        codes.append(table["lock_code"])
+    return sets, codes
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def model_readjust(folder, header, netlist, vdd, wide, corner):
+    folder = Path(folder)
+    path, codes, temp = readjust_tables(folder, header, netlist, vdd, wide)
+    # The dips reach the model through the supply and the divider's lag alone. The edge tables'
+    # run took 38 of the 94 CPU-seconds of a run at tt, which the bench's budget cannot carry.
+    values, noise_figures = parameters(folder, header, netlist, vdd, wide, edges=False, path=path)
+    (folder / "model.params").write_text(parameter_text(values))
+    (cold, hot), temperature_codes = temperature_values(folder, header, netlist, vdd, wide, values, path, temp)
+    for name, chosen, other in (("cold", cold, TEMPERATURES[0]), ("hot", hot, TEMPERATURES[1])):
+        comment = f"block runs at this corner, DAC levels and vp at {other:g} C (fanref.model_bench)"
+        (folder / f"model_{name}.params").write_text(parameter_text(chosen, (comment,)))
+
+    names = ["readjust_error_mv", "abort_worst_lsb"]
+    names += [f"{case}_{unit}" for case in [*SUPPLY_MOVES, "temperature"] for unit in ("error_mv", "ms")]
+    names += [f"abort_{state}_lsb" for state in ("wait", "drop", "climb", "window")]
+    figures = _needed(run_model(folder, "model_readjust", ["+params=model.params", "+cold=model_cold.params",
+                                                           "+hot=model_hot.params", f"+vdd={vdd}", f"+wide={wide}",
+                                                           "+trace=trace.txt"]), names)
+    return {
+        **{name: figures[name] for name in names},
+        **{f"{name}_code": code for name, code in codes.items()},
+        "cold_code": temperature_codes[0],
+        "hot_code": temperature_codes[1],
+        **noise_figures,
+        "cpu_s": cpu_seconds(),
+    }
+
+
 def dnl_parameters(levels, vp):
     """Parameter file values from the level of every code with search high.
 
@@ -257,7 +421,8 @@ def model_dnl(folder, header, netlist, vdd, wide, corner):
     }
 
 
-BENCHES = {"model_dips": model_dips, "model_agreement": model_agreement, "model_dnl": model_dnl, "model_lock": model_lock}
+BENCHES = {"model_dips": model_dips, "model_agreement": model_agreement, "model_dnl": model_dnl, "model_lock": model_lock,
+           "model_readjust": model_readjust}
 
 
 def main(argv=None):

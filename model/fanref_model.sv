@@ -332,6 +332,17 @@ module fanref_model #(
     if (edge_points > 0 && (edge_step <= 0 || edge_size <= 0)) $fatal(1, "model: edge tables without their step or size");
   endtask
 
+  // New block figures in mid-run, for a temperature move: Vref settles from where it is to the
+  // new level of the code held.
+  task automatic swap_params(input string path);
+    real from;
+    from = settled_vref(now());
+    load_params(path);
+    settle_from = from;
+    settle_to = dac_level(code, search);
+    settle_start = now();
+  endtask
+
   initial begin
     supply_points = 1;
     supply_time[0] = 0.0;
