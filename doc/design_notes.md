@@ -723,3 +723,90 @@ amplifier and the DAC core, 8b2d794) passes all 36 cell runs and every MOSFET si
 process and temperature points with the model check on. The 0.68 µm pnp and the w=0.35 res_high_po
 are kit devices without bins. The crossings table was not rerun for the changed cells, so
 `doc/crossings.md` still describes the circuits of 362fe79.
+
+## Re-adjustment
+
+The re-adjustment is checked in three places: the model after large supply and temperature moves at
+every corner (`model_readjust`), a re-adjustment cut short on transistors (`abort`), and one whole
+re-adjustment on transistors outside CI (`make readjust`). All three run the controller with
+`SILENCE_CLOCKS` at 32, so a re-adjustment starts 114 µs after the driver mutes instead of 0.94 s.
+The transistor benches are command benches that write their copy of the top cell with the bench
+library (build/ctrl_bench) in the d_cosim model line. The copy stops with an error unless the
+product's library path appears in the top cell exactly once, and unless the bench library is built.
+Every figure below is from block runs or whole-circuit runs on the schematic with the DAC core
+extracted.
+
+### Model
+
+Each run locks at 1.86 V with the short window and the decision noise on. The supply's peak then
+moves by +40, −40 or −120 mV over 100 µs, or the temperature moves from −20 to 85 °C at once.
+Dips of 200 mV at 217 Hz start with the move, at four phases (one seed each), the driver mutes when
+the move is over, and the row judges the settled Vref at the fall of `adjusting` against the new
+peak VDD/2. A −120 mV move ends about 54 codes (narrow) under the first lock, and the model takes a
+code it has no level for from the nearest measured one and the mean LSB. The bench therefore
+measures the DAC levels around the lock code of every moved supply, each in a run at that supply.
+For the temperature move the model swaps in a second parameter file, whose DAC levels and vp come
+from a run at 85 °C (the lock uses those of a run at −20 °C). The comparator, divider, lags and
+noise stay at the corner's own temperature, and k keeps the corner's value, since it is a ratio of
+the ladder's own resistors.
+
+Results of commit ae3bd4c (`model_readjust`, model, worst of the four seeds, in mV against the new
+peak VDD/2), against the row's ±4 mV:
+
+| Corner | Range | +40 mV | −40 mV | −120 mV | −20 to 85 °C | CPU |
+|---|---|---|---|---|---|---|
+| tt | narrow | 0.83 | 0.81 | 0.75 | −0.02 | 57 s |
+| tt | wide | 0.80 | −0.19 | 0.74 | 0.37 | 56 s |
+| ss_cold | narrow | −0.26 | −0.20 | −0.16 | 0.32 | 59 s |
+| ss_cold | wide | 0.53 | −0.25 | 0.75 | −0.37 | 51 s |
+| ff_hot | narrow | 0.21 | −0.07 | 0.81 | 0.06 | 53 s |
+| ff_hot | wide | −0.39 | 0.36 | 1.08 | 0.03 | 51 s |
+
+A re-adjustment took 7.7 to 7.8 ms after a rise or the temperature move, 22.1 ms (narrow) and
+14.7 ms (wide) after the −40 mV fall, and 51.7 ms and 29.6 ms after the −120 mV fall, one window
+for every 8 codes down. The six runs took 5.5 CPU-minutes. The temperature move shifted the lock
+code by 0 to 4 codes (4 at ff_hot, narrow). The trace file of the temperature case (trace.txt in
+the run folder: time, vdd, code, search, adjusting, Vref at each strobe) shows the code held
+through the first dip after the drop and the climb after it.
+
+When `silent` falls in the wait, right after the drop, in the climb or in the window, the model's
+Vref at the fall of `adjusting` lies 0.0000 LSB from its old value at every corner. The model
+settles Vref with a single time constant of about a microsecond, and 8 clocks are many of them, so
+this says only that the controller restores the code. The transistor bench below is the real check.
+
+**The dip edges left the model bench for its CPU budget.** With the edge tables of `model_dips`,
+one run at tt (narrow) took 94 CPU-seconds, 38 of them in the edge run, and six such runs would
+need 9 to 10 CPU-minutes. The bench now runs without them, so the dips reach the model through the
+supply and the divider's lag alone and the Vref and `vdiv` disturbances after each edge are left
+out. The `dip_edges` row bounds those at the strobes at 0.1 mV (0 mV in the last CI run), well
+inside the 4 mV row. In that first run the −40 mV case read −0.30 mV with the edges and 0.81 mV
+without, with the same seeds, which is the spread of the noise draws rather than an effect of the
+edges.
+
+### Abort on transistors
+
+The `abort` bench locks at 1.62 V (narrow, short window), mutes the driver 20 µs after `done` and
+lets it leave the mute half a clock before the 21st clock after `adjusting` rises, four codes into
+the climb. Vref is judged over the clock before `adjusting` falls against its mean over the 8 clocks
+before the re-adjustment. At tt (commit 5b2f2ae) the code went from 45 down to 37, stood at 41 when
+`silent` fell and returned to 45. Vref was 4.19 LSB low at that moment, within 0.05 LSB 4 µs after
+the restore, and −0.001 LSB (−1.1 µV) from its old value when `adjusting` fell 30 µs later. The run
+is 0.69 ms of transient and took 70 CPU-seconds.
+
+### Whole re-adjustment on transistors
+
+`make readjust` locks at 1.66 V (tt, narrow, short window), lowers the supply's peak by 4.45 mV
+(2 LSB of VDD/2) 20 µs after `done`, mutes the driver at the same time, and ends 40 µs after
+`adjusting` falls. The run of commit ee29fac gave:
+
+| Figure | Value |
+|---|---|
+| lock time after reset release | 0.394 ms |
+| lock error before the fall | −0.36 mV |
+| code before, lowest, after | 63, 55, 61 |
+| Vref before the re-adjustment against the new peak VDD/2 | +1.86 mV |
+| Vref after the re-adjustment against the new peak VDD/2 | −0.37 mV |
+| start of the re-adjustment to the fall of `adjusting` | 7.42 ms |
+| transient, CPU time | 8.09 ms, 15.1 CPU-minutes |
+
+The code fell by the expected two, and the time matches 16 + 8 + 6 + 2048 + 8 clocks.
