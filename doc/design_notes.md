@@ -779,9 +779,9 @@ one run at tt (narrow) took 94 CPU-seconds, 38 of them in the edge run, and six 
 need 9 to 10 CPU-minutes. The bench now runs without them, so the dips reach the model through the
 supply and the divider's lag alone and the Vref and `vdiv` disturbances after each edge are left
 out. The `dip_edges` row bounds those at the strobes at 0.1 mV (0 mV in the last CI run), well
-inside the 4 mV row. In that first run the −40 mV case read −0.30 mV with the edges and 0.81 mV
-without, with the same seeds, which is the spread of the noise draws rather than an effect of the
-edges.
+inside the 4 mV row. With the same seeds the edges did move one code, though: at tt (narrow) the
+−40 and −120 mV cases read −0.30 and −0.36 mV with them and 0.81 and 0.75 mV without, while the
++40 mV and temperature cases and the worst case (0.83 mV) came out the same.
 
 ### Abort on transistors
 
