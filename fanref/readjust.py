@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, lock, measure, rawfile
-from .mismatch import RANGES
 
 PERIOD = 3.5714e-6
 DECKS = {"abort": Path("benches/abort.sp"), "readjust": Path("benches/readjust.sp")}
