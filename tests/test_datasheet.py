@@ -399,3 +399,48 @@ def test_build_fails_on_an_incomplete_run(tmp_path):
 def test_main_reports_a_missing_folder(tmp_path, capsys):
     assert datasheet_main([str(tmp_path / "absent"), "--commit", "0000000", "--doc", str(tmp_path)]) == 1
     assert "datasheet:" in capsys.readouterr().err
+
+
+# re-adjustment
+
+def readjust_spec(tmp_path, trace):
+    folder = tmp_path / "spec" / "model_readjust" / "tt_vdd_1.86_wide_0"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / trace, folder / "trace.txt")
+    return tmp_path / "spec"
+
+
+def test_readjust_plot(tmp_path):
+    found = plots.plot_readjust(readjust_spec(tmp_path, "readjust_trace.txt"), tmp_path / "readjust.png")
+    # adjusting rises on the second strobe and the trace ends on the last strobe before it falls
+    assert found["duration_ms"] == pytest.approx(8.7035714 - 1.0035714)
+    assert (found["code_before"], found["code_after"]) == (156, 154)
+    assert found["error_mv"] == pytest.approx(0.0)
+    assert (tmp_path / "readjust.png").stat().st_size < plots.PNG_LIMIT
+
+
+def test_readjust_plot_needs_adjusting(tmp_path):
+    with pytest.raises(reading.DatasheetError):
+        plots.plot_readjust(readjust_spec(tmp_path, "readjust_trace_no_rise.txt"), tmp_path / "readjust.png")
+
+
+@pytest.mark.parametrize("lock_code, final_code, expected", [(153, 171, 1), (153, 146, 1), (153, 145, 2), (153, 135, 3),
+                                                              (153, 99, 7), (5, 0, 1)])
+def test_windows_of_a_readjustment(lock_code, final_code, expected):
+    assert writing.windows(lock_code, final_code) == expected
+
+
+def test_readjust_text_quotes_the_plan():
+    run = {"lock_code": 153, "cold_code": 155, "hot_code": 154, "up40_code": 171, "down40_code": 135,
+           "down120_code": 99, "up40_error_mv": 0.8, "up40_ms": 7.8, "down40_error_mv": -0.2, "down40_ms": 22.1,
+           "down120_error_mv": 0.75, "down120_ms": 51.7, "temperature_error_mv": 0.3, "temperature_ms": 7.7}
+    runs = {(corner, wide): dict(run) for corner in reading.CORNERS for wide in (0, 1)}
+    runs[("ff_hot", 1)]["down120_error_mv"] = 1.08
+    abort = {"code_before": 45, "lowest_code": 37, "unmute_code": 41, "unmute_step_lsb": -4.19,
+             "unmute_to_end_us": 30.4, "abort_error_lsb": -0.001}
+    text = "\n".join(writing.readjust_text({"runs": runs, "currents": {0: (87.5, 97.2), 1: (78.1, 88.2)},
+                                            "abort": abort}))
+    assert "| supply peak down 40 mV | −0.200 mV (tt, narrow) | 3 | 22.1 ms | 22.1 ms |" in text
+    assert "| supply peak down 120 mV | 1.08 mV (ff_hot, wide) | 7 | 51.7 ms | 51.3 ms |" in text
+    # 7.7 ms of every 944 ms: 87.5 + 0.0082 * 9.7 uA
+    assert "averages 87.6 µA" in text

@@ -6,10 +6,12 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .. import lock, measure, rawfile  # noqa: E402
-from .reading import CORNERS, DIP_POINT, RANGE_NAMES, DatasheetError, read_trace, run_folders, temperature_sweep  # noqa: E402
+from .reading import (CORNERS, DIP_POINT, RANGE_NAMES, READJUST_POINT, DatasheetError, read_readjust_trace,  # noqa: E402
+                      read_trace, run_folders, temperature_sweep)
 
 RIPPLE_HZ = 217.0
 
@@ -23,8 +25,8 @@ FIGURE_DPI = 100
 PNG_LIMIT = 100_000
 
 
-def new_figure(rows=1):
-    figure, axes = plt.subplots(rows, 1, sharex=True, figsize=FIGURE_SIZE, dpi=FIGURE_DPI)
+def new_figure(rows=1, height=FIGURE_SIZE[1]):
+    figure, axes = plt.subplots(rows, 1, sharex=True, figsize=(FIGURE_SIZE[0], height), dpi=FIGURE_DPI)
     return figure, axes
 
 
@@ -166,3 +168,39 @@ def plot_dnl(runs, path):
     axis.set_ylabel("DNL (LSB)")
     save(figure, path)
     return max(float(np.max(np.abs(table[:, 1]))) for table in runs.values())
+
+
+def plot_readjust(spec, path, corner="tt", wide=0):
+    """The model's re-adjustment after the temperature move, from the start of the trace to the end of adjusting."""
+    trace = read_readjust_trace(Path(spec) / "model_readjust" / f"{corner}_{READJUST_POINT}_wide_{wide}" / "trace.txt")
+    # the bench stops the trace on the strobe before adjusting falls
+    adjusting = np.flatnonzero(trace["adjusting"] > 0.5)
+    if not len(adjusting) or not adjusting[0]:
+        raise DatasheetError("the traced re-adjustment has no strobe before adjusting rose")
+    if np.any(trace["adjusting"][adjusting[0]:] < 0.5):
+        raise DatasheetError("adjusting fell inside the traced re-adjustment")
+    start, end = trace["time"][adjusting[0]], trace["time"][-1]
+    time = (trace["time"] - start) * 1e3
+    peak = float(np.max(trace["vdd"]))
+
+    figure, (supply, reference, codes) = new_figure(3, height=4.5)
+    supply.plot(time, trace["vdd"], linewidth=0.6)
+    supply.set_ylabel("vdd (V)")
+    reference.plot(time, trace["vref"], label="Vref")
+    reference.axhline(peak / 2, color="black", linewidth=0.6, linestyle="--", label="peak VDD/2")
+    reference.set_ylabel("V")
+    reference.legend(fontsize=6)
+    codes.step(time, trace["code"], where="post", label="code")
+    codes.set_ylabel("code")
+    codes.yaxis.set_major_locator(MaxNLocator(integer=True))
+    codes.set_xlabel("time from the start of the re-adjustment (ms)")
+    flags = codes.twinx()
+    flags.step(time, trace["search"] * 0.9, where="post", color="tab:orange", linewidth=0.8, label="search")
+    flags.step(time, trace["adjusting"], where="post", color="tab:green", linewidth=0.8, label="adjusting")
+    flags.set_ylim(-0.1, 1.6)
+    flags.set_yticks([])
+    flags.legend(fontsize=6, loc="upper right")
+    save(figure, path)
+    before = int(trace["code"][adjusting[0] - 1])
+    return {"duration_ms": (end - start) * 1e3, "code_before": before, "code_after": int(trace["code"][-1]),
+            "error_mv": (float(trace["vref"][-1]) - peak / 2) * 1e3}

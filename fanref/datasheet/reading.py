@@ -271,8 +271,14 @@ def temperature_sweep(path):
     return temperature, vref
 
 
-def read_trace(path):
-    """One dipped search of the model: time (s), vdd, vdiv, vref (V), code, done, one line a strobe."""
+def read_readjust_trace(path):
+    """One re-adjustment of the model: time (s), vdd (V), code, search, adjusting, vref (V), one line a strobe."""
+    table = _table(path, 6)
+    names = ("time", "vdd", "code", "search", "adjusting", "vref")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def _table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such trace")
@@ -280,10 +286,56 @@ def read_trace(path):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise DatasheetError(f"{path}: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 6:
-        raise DatasheetError(f"{path}: expected six columns and at least two lines, found shape {table.shape}")
+    if table.shape[0] < 2 or table.shape[1] != columns:
+        raise DatasheetError(f"{path}: expected {columns} columns and at least two lines, found shape {table.shape}")
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise DatasheetError(f"{path}: times must rise and every value must be a number")
+    return table
+
+
+READJUST_CASES = ("up40", "down40", "down120", "temperature")
+READJUST_POINT = "vdd_1.86"
+
+
+def readjustments(spec):
+    """Each model_readjust run's printed figures, keyed by (corner, wide)."""
+    runs = {}
+    for corner in CORNERS:
+        for wide in (0, 1):
+            folder = Path(spec) / "model_readjust" / f"{corner}_{READJUST_POINT}_wide_{wide}"
+            found = printed(folder / "command.log")
+            wanted = ["lock_code"] + [f"{case}_{name}" for case in READJUST_CASES for name in ("error_mv", "ms")]
+            wanted += [f"{case}_code" for case in READJUST_CASES if case != "temperature"] + ["cold_code", "hot_code"]
+            missing = [name for name in wanted if name not in found]
+            if missing:
+                raise DatasheetError(f"{folder}: the model_readjust run printed no " + ", ".join(missing))
+            runs[(corner, wide)] = found
+    return runs
+
+
+def supply_currents(spec):
+    """Supply current after lock and with search high at the lock code, from the lock runs at tt."""
+    currents = {}
+    for wide in (0, 1):
+        log = Path(spec) / "lock" / f"tt_wide_{wide}" / "post.log"
+        found = printed(log)
+        if "idd_ua" not in found or "idd_search_ua" not in found:
+            raise DatasheetError(f"{log}: the lock run printed no idd_ua or idd_search_ua")
+        currents[wide] = (found["idd_ua"], found["idd_search_ua"])
+    return currents
+
+
+def abort_run(spec):
+    """The abort bench's figures at tt."""
+    folders = sorted((Path(spec) / "abort").glob("tt*/command.log"))
+    if len(folders) != 1:
+        raise DatasheetError(f"expected one abort run at tt under {spec}, found {len(folders)}")
+    return printed(folders[0])
+
+
+def read_trace(path):
+    """One dipped search of the model: time (s), vdd, vdiv, vref (V), code, done, one line a strobe."""
+    table = _table(path, 6)
     names = ("time", "vdd", "vdiv", "vref", "code", "done")
     return {name: table[:, column] for column, name in enumerate(names)}
 

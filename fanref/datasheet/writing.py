@@ -6,9 +6,10 @@ from pathlib import Path
 
 from .. import measure
 from . import plots
-from .reading import (ANALOG_CONFIG, ANALOG_NETLIST, CORE, CORNERS, MODELS_CONFIG, NETLIST, RANGE_NAMES, ROOT,
-                      DatasheetError, Judged, noise, read_dnl, read_pending, read_rows, read_values, settling,
-                      temperature_spans, verdict, vref_noise)
+from .reading import (ANALOG_CONFIG, ANALOG_NETLIST, CORE, CORNERS, MODELS_CONFIG, NETLIST, RANGE_NAMES,
+                      READJUST_CASES, ROOT, DatasheetError, Judged, abort_run, noise, read_dnl, read_pending,
+                      read_rows, read_values, readjustments, settling, supply_currents, temperature_spans, verdict,
+                      vref_noise)
 
 DOC = ROOT / "doc"
 
@@ -161,6 +162,82 @@ def noise_table(figures):
     return "\n".join(lines)
 
 
+CASE_WORDS = {
+    "up40": "supply peak up 40 mV",
+    "down40": "supply peak down 40 mV",
+    "down120": "supply peak down 120 mV",
+    "temperature": "−20 to 85 °C, supply held",
+}
+CLOCK_MS = 3.571e-3
+# a re-adjustment of one window: the wait, eight climb steps, the window and the hold
+FIRST_WINDOW_MS = (16 + 8 + 2048 + 8) * CLOCK_MS
+WINDOW_MS = 2048 * CLOCK_MS
+SILENCE_MS = 2**18 * CLOCK_MS
+
+
+def windows(lock_code, final_code):
+    """Windows of a re-adjustment from lock_code to final_code: one more for every further 8 codes down."""
+    return max(1, (lock_code - final_code) // 8 + 1)
+
+
+def readjust_text(readjusted):
+    runs, currents, abort = readjusted["runs"], readjusted["currents"], readjusted["abort"]
+    lines = [
+        "### Re-adjustment",
+        "",
+        "The `model_readjust` bench locks the model at 1.86 V with the short window, moves the supply's peak or "
+        "the temperature, and lets the part re-adjust with the 217 Hz dips and the decision noise on, four "
+        "seeds a case, at every corner and in both ranges (model, `SILENCE_CLOCKS` at 32). The table gives the "
+        "worst Vref against the new peak VDD/2 and the time from the start of the re-adjustment to the fall of "
+        "`adjusting`, against the plan's 7.4 ms for one window and 7.3 ms for each further 8 codes down.",
+        "",
+        "| Move | Vref − new peak VDD/2, worst | Windows | Time | Plan |",
+        "|---|---|---|---|---|",
+    ]
+    for case in READJUST_CASES:
+        errors = {key: found[f"{case}_error_mv"] for key, found in runs.items()}
+        worst = max(errors, key=lambda key: abs(errors[key]))
+        final = "hot_code" if case == "temperature" else f"{case}_code"
+        start = "cold_code" if case == "temperature" else "lock_code"
+        counts = sorted({windows(int(found[start]), int(found[final])) for found in runs.values()})
+        times = [found[f"{case}_ms"] for found in runs.values()]
+        plans = [FIRST_WINDOW_MS + (count - 1) * WINDOW_MS for count in counts]
+        lines.append(
+            f"| {CASE_WORDS[case]} | {number(errors[worst])} mV ({worst[0]}, {RANGE_NAMES[worst[1]]}) | "
+            f"{'–'.join(str(count) for count in dict.fromkeys([counts[0], counts[-1]]))} | "
+            f"{' to '.join(dict.fromkeys([number(min(times)), number(max(times))]))} ms | "
+            f"{' to '.join(number(plan) for plan in dict.fromkeys([plans[0], plans[-1]]))} ms |")
+    lines += [
+        "",
+        "The bench draws the dips through the supply and the divider's lag, but leaves out the frozen path's "
+        "transistor responses to the dip edges that `model_dips` adds, to keep within CI's time. In the "
+        "temperature case the DAC levels and `vp` come from block runs at −20 and 85 °C, while the comparator, "
+        "the divider, the lags and the noise stay at the corner's own temperature.",
+        "",
+    ]
+    slow = max(found["temperature_ms"] for (corner, _), found in runs.items() if corner == "tt")
+    duty = slow / (SILENCE_MS + slow)
+    for wide in (0, 1):
+        locked, searching = currents[wide]
+        average = locked + duty * (searching - locked)
+        lines.append(
+            f"In the {RANGE_NAMES[wide]} range at tt the part draws {number(locked)} µA once locked and "
+            f"{number(searching)} µA with the comparator and divider on (`lock` bench, {CORE}). Re-adjusting every "
+            f"{number(SILENCE_MS / 1e3)} s of silence, with the comparator and divider on for {number(slow)} ms "
+            f"({number(duty * 100)} % of the time, the temperature case on the model), it averages "
+            f"{number(average)} µA.")
+        lines.append("")
+    lines += [
+        f"When `silent` falls in the climb of a re-adjustment on transistors (`abort` bench, tt, 1.62 V, narrow, "
+        f"{CORE}), the code has dropped from {int(abort['code_before'])} to {int(abort['lowest_code'])} and stands "
+        f"at {int(abort['unmute_code'])}, and Vref lies {number(abort['unmute_step_lsb'])} LSB from its old value. "
+        f"The old code comes back on that clock, and when `adjusting` falls {number(abort['unmute_to_end_us'])} µs "
+        f"later Vref is {number(abort['abort_error_lsb'])} LSB from where it was before the re-adjustment.",
+        "",
+    ]
+    return lines
+
+
 def row_table(judged, commit):
     lines = [
         "| Row | Condition | Limit | tt | ss_cold | ff_hot | Netlist | Run | Status |",
@@ -203,13 +280,21 @@ def build(folder, analog, commit, draft=None, doc=DOC, dips=None):
     noisy = noise(spec)
     hum = vref_noise(spec)
     verdicts = {"models": verdict(folder), "analog": verdict(analog) if analog is not None else None}
+    readjusted = {
+        "runs": readjustments(spec),
+        "currents": supply_currents(spec),
+        "abort": abort_run(spec),
+        "traced": plots.plot_readjust(spec, doc / "datasheet_readjust.png"),
+    }
 
-    text = document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl, settled, noisy, hum, verdicts)
+    text = document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl, settled, noisy, hum, verdicts,
+                    readjusted)
     (doc / "datasheet.md").write_text(text)
     return text
 
 
-def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl, settled, noisy, hum, verdicts):
+def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl, settled, noisy, hum, verdicts,
+             readjusted):
     source = f"the CI run of commit {commit}"
     header = (f"This datasheet is generated by `python3 -m fanref.datasheet` (`make datasheet`) from {source}, "
               "and every figure in it comes from that run unless it says otherwise. Edit the script, not this file.")
@@ -348,6 +433,7 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         f"100 pF rejects {number(rejection['plain'])} dB. That divider's pole lies at 15.9 kHz, so at 217 Hz "
         "it rejects only its own division by two, where the specification quotes about 11 dB.",
         "",
+        *readjust_text(readjusted),
         "## Plots",
         "",
         "![Lock transient at tt](datasheet_lock.png)",
@@ -365,6 +451,15 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         "",
         f"Change of the frozen Vref from its value at 25 °C over −20 to 85 °C, code held at the lock code of "
         f"each corner ({CORE}, `psrr` bench).",
+        "",
+        "![Re-adjustment on the model](datasheet_readjust.png)",
+        "",
+        f"One re-adjustment of the model after the temperature moved from −20 to 85 °C with the code held "
+        f"(model, `model_readjust` bench, tt, 1.86 V, narrow, 217 Hz dips and decision noise on). The code goes "
+        f"from {readjusted['traced']['code_before']} to {readjusted['traced']['code_after']}, and `adjusting` falls "
+        f"{number(readjusted['traced']['duration_ms'])} ms after it rose, with Vref "
+        f"{number(readjusted['traced']['error_mv'])} mV from the peak VDD/2. The trace ends on the last strobe "
+        "before `adjusting` falls.",
         "",
         "![Dipped lock on the model](datasheet_dips.png)",
         "",
