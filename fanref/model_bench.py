@@ -356,9 +356,9 @@ def cpu_seconds():
 def model_readjust(folder, header, netlist, vdd, wide, corner):
     folder = Path(folder)
     path, codes, temp = readjust_tables(folder, header, netlist, vdd, wide)
-    # The dips reach the model through the supply and the divider's lag alone. The edge tables'
-    # run took 38 of the 94 CPU-seconds of a run at tt, which the bench's budget cannot carry.
-    values, noise_figures = parameters(folder, header, netlist, vdd, wide, edges=False, path=path)
+    # The edge tables come from the lock point and serve every move: the frozen path's response to
+    # a dip edge hardly changes over the codes and supplies that the moves reach.
+    values, noise_figures = parameters(folder, header, netlist, vdd, wide, edges=True, path=path)
     (folder / "model.params").write_text(parameter_text(values))
     (cold, hot), temperature_codes = temperature_values(folder, header, netlist, vdd, wide, values, path, temp)
     for name, chosen, other in (("cold", cold, TEMPERATURES[0]), ("hot", hot, TEMPERATURES[1])):

@@ -209,10 +209,9 @@ def readjust_text(readjusted):
             f"{' to '.join(number(plan) for plan in dict.fromkeys([plans[0], plans[-1]]))} ms |")
     lines += [
         "",
-        "The bench draws the dips through the supply and the divider's lag, but leaves out the frozen path's "
-        "transistor responses to the dip edges that `model_dips` adds, to keep within CI's time. In the "
-        "temperature case the DAC levels and `vp` come from block runs at −20 and 85 °C, while the comparator, "
-        "the divider, the lags and the noise stay at the corner's own temperature.",
+        "The frozen path's responses to the dip edges are measured once, at the lock point, and serve every "
+        "move. In the temperature case the DAC levels and `vp` come from block runs at −20 and 85 °C, while the "
+        "comparator, the divider, the lags and the noise stay at the corner's own temperature.",
         "",
     ]
     slow = max(found["temperature_ms"] for (corner, _), found in runs.items() if corner == "tt")

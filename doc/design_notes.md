@@ -942,6 +942,7 @@ clocks apart, windows of 2048 clocks, the long guard delay, `done` high througho
 clocks, no restore, a drop of 4, a silence one clock short, the short guard delay) and the
 short-window fault each gave between 5 and 32 misses. The reset test checks 15 output bits and adds a
 reset in the climb of a re-adjustment, also after 2^18 silent clocks.
+
 ## Re-adjustment
 
 The re-adjustment is checked in three places: the model after large supply and temperature moves at
@@ -992,14 +993,17 @@ Vref at the fall of `adjusting` lies 0.0000 LSB from its old value at every corn
 settles Vref with a single time constant of about a microsecond, and 8 clocks are many of them, so
 this says only that the controller restores the code. The transistor bench below is the real check.
 
-**The dip edges left the model bench for its CPU budget.** With the edge tables of `model_dips`,
-one run at tt (narrow) took 94 CPU-seconds, 38 of them in the edge run, and six such runs would
-need 9 to 10 CPU-minutes. The bench now runs without them, so the dips reach the model through the
-supply and the divider's lag alone and the Vref and `vdiv` disturbances after each edge are left
-out. The `dip_edges` row bounds those at the strobes at 0.1 mV (0 mV in the last CI run), well
-inside the 4 mV row. With the same seeds the edges did move one code, though: at tt (narrow) the
-−40 and −120 mV cases read −0.30 and −0.36 mV with them and 0.81 and 0.75 mV without, while the
-+40 mV and temperature cases and the worst case (0.83 mV) came out the same.
+**The dip edges left the model bench for its CPU budget, and came back.** With the edge tables of
+`model_dips`, one run at tt (narrow) took 94 CPU-seconds, 38 of them in the edge run, and six such
+runs would need 9 to 10 CPU-minutes, so the first cut ran without them and the dips reached the model
+through the supply and the divider's lag alone. With the same seeds the edges moved one code: at tt
+(narrow) the −40 and −120 mV cases read −0.30 and −0.36 mV with them and 0.81 and 0.75 mV without,
+while the +40 mV and temperature cases and the worst case (0.83 mV) came out the same. The CI run of
+86c8490, with the comparator's staircase now stopping at its first "not below", took 180.8
+CPU-minutes in all, which leaves room for them, so the bench takes the edge tables again. They are
+measured once, at the lock point (1.86 V and the first lock code), and serve every move. At tt narrow
+and ff_hot wide the runs then read 0.83 and 1.08 mV at worst, as before, in 82 and 78 CPU-seconds
+against about 50 without the tables.
 
 ### Abort on transistors
 
