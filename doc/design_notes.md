@@ -726,6 +726,71 @@ are kit devices without bins. The crossings table was not rerun for the changed 
 
 ## Re-adjustment during silence
 
+The re-adjustment is checked in three places: the model after large supply and temperature moves at
+every corner (`model_readjust`), a re-adjustment cut short on transistors (`abort`), and one whole
+re-adjustment on transistors outside CI (`make readjust`). All three run the controller with
+`SILENCE_CLOCKS` at 32, so a re-adjustment starts 114 µs after the driver mutes instead of 0.94 s.
+The transistor benches are command benches that write their copy of the top cell with the bench
+library (build/ctrl_bench) in the d_cosim model line. The copy stops with an error unless the
+product's library path appears in the top cell exactly once, and unless the bench library is built.
+Every figure below is from block runs or whole-circuit runs on the schematic with the DAC core
+extracted.
+
+### Controller
+
+**The flow no longer placed the controller after its clock tree.** The re-adjustment adds an
+18-bit silence counter, the saved code and the hold counter, and the synthesised controller grew
+to 3,896 µm² of cells, 83 % of the old 69 µm core. The hold buffers that the repair inserts after
+the clock tree then found no legal site (DPL-0036 on three instances, `make flow` on af993d3).
+The die is now 100 µm square. On 2d62aa3 the `flow` bench ends at 4,572 µm² (59 %) with seven hold
+buffers, and every flow row is met at its slow and fast Liberty corners, with the parasitics of the
+routed layout:
+
+| Figure | Value |
+|---|---|
+| `route_violations` | 0 |
+| `antenna_violations` | 0 |
+| `setup_slack_slow_ns` | 2673.3 |
+| `hold_slack_slow_ns` | 0.789 |
+| `setup_slack_fast_ns` | 2676.9 |
+| `hold_slack_fast_ns` | 0.178 |
+
+The worst hold slack is still `done` feeding itself at the fast corner. The run took 2.4 CPU-minutes
+(1.9 minutes of wall time on two cores), against 1.2 before. `silent` and `adjusting` take the same
+input and output delays as the other pins, because the SDC constrains all of them together.
+
+**The first run of the extended controller bench missed on every locked clock.** In Icarus 13
+`$isunknown` returns 1 for a concatenation even when every bit is known, so the check of `search`
+and `adjusting` after the lock failed on each clock of the silence. The bits are now compared one
+at a time. The same run moved the supply for the drift cases by an LSB taken from the range of the
+case before, because the argument was evaluated before the reset loaded the new range, so three
+drift cases missed their code. The cases now move the supply once the lock is reached.
+
+### What the controller bench covers
+
+The bench runs on the real-number model with nominal parameters and now makes 568 checks (260
+before) with the same 4 listed misses, and both logic benches
+take 68 CPU-seconds in `make controller` (62096df). Every re-adjustment case keeps the product's
+SILENCE_CLOCKS of 2^18, so each one waits 0.94 s of simulated silence. The cases are the start on
+exactly the 2^18th silent clock after the lock, a single clock with `silent` low that starts the
+count again, and the next start counted from the fall of `adjusting`. Drift cases lower VDD/2 by 3,
+7 and 9 LSB in both ranges and raise it by 9 (narrow) and 5 (wide). A supply that fell needs one
+window for 3 and 7 LSB and two for 9, since the saved code sits 0 to 1 LSB above `vdiv`. A supply
+that rose needs one window at any drift, and the code ends above the old one. `silent` falls in the
+16-clock wait, on the drop clock, in the climb, in the window with the guard up and in the hold. The
+old code comes back in the first four, `search` falls on that clock and `adjusting` exactly 8 clocks
+later, while a fall in the hold changes nothing. A full re-adjustment follows the window abort. At
+the ends of the range a code of 12 drops to 4 and then to 0 and ends there after two windows, a code
+of 5 drops to 0 and climbs back, a supply that rose above the range ends at 255 with `clip`, and a
+clipped lock re-adjusts to 250 and clears it. A reset in the climb of a re-adjustment is followed by
+an ordinary search with `silent` high and `adjusting` low. Every re-adjustment is checked for its
+final code against the lock code, the drop on the 16th clock, drops of 8 (or to 0) exactly 2048
+clocks apart, windows of 2048 clocks, the long guard delay, `done` high throughout and Vref within
+0.05 LSB of its final level whenever `adjusting` falls. Planted changes to the RTL (a hold of 7 or 1
+clocks, no restore, a drop of 4, a silence one clock short, the short guard delay) and the
+short-window fault each gave between 5 and 32 misses. The reset test checks 15 output bits and adds a
+reset in the climb of a re-adjustment, also after 2^18 silent clocks.
+
 ### Controller library for the benches
 
 The benches need the controller with `SILENCE_CLOCKS` at 32, while the product keeps 2^18.
@@ -735,6 +800,84 @@ own option (its log starts with "invalid option -- 'G'") and dropped it. A `--` 
 ends ngspice's options, and the generated C++ then compares the silence count with 0x1f instead of
 0x3ffff. `make ctrl` builds both libraries, `build/ctrl` for the product and `build/ctrl_bench` for
 the re-adjustment's transistor benches.
+
+### Model
+
+Each run locks at 1.86 V with the short window and the decision noise on. The supply's peak then
+moves by +40, −40 or −120 mV over 100 µs, or the temperature moves from −20 to 85 °C at once.
+Dips of 200 mV at 217 Hz start with the move, at four phases (one seed each), the driver mutes when
+the move is over, and the row judges the settled Vref at the fall of `adjusting` against the new
+peak VDD/2. A −120 mV move ends about 54 codes (narrow) under the first lock, and the model takes a
+code it has no level for from the nearest measured one and the mean LSB. The bench therefore
+measures the DAC levels around the lock code of every moved supply, each in a run at that supply.
+For the temperature move the model swaps in a second parameter file, whose DAC levels and vp come
+from a run at 85 °C (the lock uses those of a run at −20 °C). The comparator, divider, lags and
+noise stay at the corner's own temperature, and k keeps the corner's value, since it is a ratio of
+the ladder's own resistors.
+
+Results of commit ae3bd4c (`model_readjust`, model, worst of the four seeds, in mV against the new
+peak VDD/2), against the row's ±4 mV:
+
+| Corner | Range | +40 mV | −40 mV | −120 mV | −20 to 85 °C | CPU |
+|---|---|---|---|---|---|---|
+| tt | narrow | 0.83 | 0.81 | 0.75 | −0.02 | 57 s |
+| tt | wide | 0.80 | −0.19 | 0.74 | 0.37 | 56 s |
+| ss_cold | narrow | −0.26 | −0.20 | −0.16 | 0.32 | 59 s |
+| ss_cold | wide | 0.53 | −0.25 | 0.75 | −0.37 | 51 s |
+| ff_hot | narrow | 0.21 | −0.07 | 0.81 | 0.06 | 53 s |
+| ff_hot | wide | −0.39 | 0.36 | 1.08 | 0.03 | 51 s |
+
+A re-adjustment took 7.7 to 7.8 ms after a rise or the temperature move, 22.1 ms (narrow) and
+14.7 ms (wide) after the −40 mV fall, and 51.7 ms and 29.6 ms after the −120 mV fall, one window
+for every 8 codes down. The six runs took 5.5 CPU-minutes. The temperature move shifted the lock
+code by 0 to 4 codes (4 at ff_hot, narrow). The trace file of the temperature case (trace.txt in
+the run folder: time, vdd, code, search, adjusting, Vref at each strobe) shows the code held
+through the first dip after the drop and the climb after it.
+
+When `silent` falls in the wait, right after the drop, in the climb or in the window, the model's
+Vref at the fall of `adjusting` lies 0.0000 LSB from its old value at every corner. The model
+settles Vref with a single time constant of about a microsecond, and 8 clocks are many of them, so
+this says only that the controller restores the code. The transistor bench below is the real check.
+
+**The dip edges left the model bench for its CPU budget, and came back.** With the edge tables of
+`model_dips`, one run at tt (narrow) took 94 CPU-seconds, 38 of them in the edge run, and six such
+runs would need 9 to 10 CPU-minutes, so the first cut ran without them and the dips reached the model
+through the supply and the divider's lag alone. With the same seeds the edges moved one code: at tt
+(narrow) the −40 and −120 mV cases read −0.30 and −0.36 mV with them and 0.81 and 0.75 mV without,
+while the +40 mV and temperature cases and the worst case (0.83 mV) came out the same. The CI run of
+86c8490, with the comparator's staircase now stopping at its first "not below", took 180.8
+CPU-minutes in all, which leaves room for them, so the bench takes the edge tables again. They are
+measured once, at the lock point (1.86 V and the first lock code), and serve every move. At tt narrow
+and ff_hot wide the runs then read 0.83 and 1.08 mV at worst, as before, in 82 and 78 CPU-seconds
+against about 50 without the tables.
+
+### Abort on transistors
+
+The `abort` bench locks at 1.62 V (narrow, short window), mutes the driver 20 µs after `done` and
+lets it leave the mute half a clock before the 21st clock after `adjusting` rises, four codes into
+the climb. Vref is judged over the clock before `adjusting` falls against its mean over the 8 clocks
+before the re-adjustment. At tt (commit 5b2f2ae) the code went from 45 down to 37, stood at 41 when
+`silent` fell and returned to 45. Vref was 4.19 LSB low at that moment, within 0.05 LSB 4 µs after
+the restore, and −0.001 LSB (−1.1 µV) from its old value when `adjusting` fell 30 µs later. The run
+is 0.69 ms of transient and took 70 CPU-seconds.
+
+### Whole re-adjustment on transistors
+
+`make readjust` locks at 1.66 V (tt, narrow, short window), lowers the supply's peak by 4.45 mV
+(2 LSB of VDD/2) 20 µs after `done`, mutes the driver at the same time, and ends 40 µs after
+`adjusting` falls. The run of commit ee29fac gave:
+
+| Figure | Value |
+|---|---|
+| lock time after reset release | 0.394 ms |
+| lock error before the fall | −0.36 mV |
+| code before, lowest, after | 63, 55, 61 |
+| Vref before the re-adjustment against the new peak VDD/2 | +1.86 mV |
+| Vref after the re-adjustment against the new peak VDD/2 | −0.37 mV |
+| start of the re-adjustment to the fall of `adjusting` | 7.42 ms |
+| transient, CPU time | 8.09 ms, 15.1 CPU-minutes |
+
+The code fell by the expected two, and the time matches 16 + 8 + 6 + 2048 + 8 clocks.
 
 ## Mismatch decks in benches/
 
@@ -758,6 +901,7 @@ We also tried to speed up the DAC deck, whose four or five cold operating points
 each, by sweeping the code as one source in a DC sweep so that each point starts from the last.
 Every point of the sweep still fell back to gmin stepping (ff_hot sample 2), so there was nothing to
 gain and the deck keeps its operating points.
+
 ## Earlier figures, runs and bench details
 
 These figures stood in the README up to release 0.5's controller. Each keeps the run that made it.
@@ -888,147 +1032,3 @@ parameter (`wide` and `forced` in 0 or 1, `code` a whole number in 0 to 255, or 
 (`--at wide=2 --at code=0`) fails in 4 s with "wide = 2 is outside its domain" in its run log, and
 its eight regular points read 60.98° to 73.42° (schematic bandgap and buffer, core extracted,
 d135797), worst at code 0, wide, where the CI run of 40ad39b read 61.0°.
-## Re-adjustment in the controller
-
-**The flow no longer placed the controller after its clock tree.** The re-adjustment adds an
-18-bit silence counter, the saved code and the hold counter, and the synthesised controller grew
-to 3,896 µm² of cells, 83 % of the old 69 µm core. The hold buffers that the repair inserts after
-the clock tree then found no legal site (DPL-0036 on three instances, `make flow` on af993d3).
-The die is now 100 µm square. On 2d62aa3 the `flow` bench ends at 4,572 µm² (59 %) with seven hold
-buffers, and every flow row is met at its slow and fast Liberty corners, with the parasitics of the
-routed layout:
-
-| Figure | Value |
-|---|---|
-| `route_violations` | 0 |
-| `antenna_violations` | 0 |
-| `setup_slack_slow_ns` | 2673.3 |
-| `hold_slack_slow_ns` | 0.789 |
-| `setup_slack_fast_ns` | 2676.9 |
-| `hold_slack_fast_ns` | 0.178 |
-
-The worst hold slack is still `done` feeding itself at the fast corner. The run took 2.4 CPU-minutes
-(1.9 minutes of wall time on two cores), against 1.2 before. `silent` and `adjusting` take the same
-input and output delays as the other pins, because the SDC constrains all of them together.
-
-**The first run of the extended controller bench missed on every locked clock.** In Icarus 13
-`$isunknown` returns 1 for a concatenation even when every bit is known, so the check of `search`
-and `adjusting` after the lock failed on each clock of the silence. The bits are now compared one
-at a time. The same run moved the supply for the drift cases by an LSB taken from the range of the
-case before, because the argument was evaluated before the reset loaded the new range, so three
-drift cases missed their code. The cases now move the supply once the lock is reached.
-
-### What the controller bench covers
-
-The bench runs on the real-number model with nominal parameters and now makes 568 checks (260
-before) with the same 4 listed misses, and both logic benches
-take 68 CPU-seconds in `make controller` (62096df). Every re-adjustment case keeps the product's
-SILENCE_CLOCKS of 2^18, so each one waits 0.94 s of simulated silence. The cases are the start on
-exactly the 2^18th silent clock after the lock, a single clock with `silent` low that starts the
-count again, and the next start counted from the fall of `adjusting`. Drift cases lower VDD/2 by 3,
-7 and 9 LSB in both ranges and raise it by 9 (narrow) and 5 (wide). A supply that fell needs one
-window for 3 and 7 LSB and two for 9, since the saved code sits 0 to 1 LSB above `vdiv`. A supply
-that rose needs one window at any drift, and the code ends above the old one. `silent` falls in the
-16-clock wait, on the drop clock, in the climb, in the window with the guard up and in the hold. The
-old code comes back in the first four, `search` falls on that clock and `adjusting` exactly 8 clocks
-later, while a fall in the hold changes nothing. A full re-adjustment follows the window abort. At
-the ends of the range a code of 12 drops to 4 and then to 0 and ends there after two windows, a code
-of 5 drops to 0 and climbs back, a supply that rose above the range ends at 255 with `clip`, and a
-clipped lock re-adjusts to 250 and clears it. A reset in the climb of a re-adjustment is followed by
-an ordinary search with `silent` high and `adjusting` low. Every re-adjustment is checked for its
-final code against the lock code, the drop on the 16th clock, drops of 8 (or to 0) exactly 2048
-clocks apart, windows of 2048 clocks, the long guard delay, `done` high throughout and Vref within
-0.05 LSB of its final level whenever `adjusting` falls. Planted changes to the RTL (a hold of 7 or 1
-clocks, no restore, a drop of 4, a silence one clock short, the short guard delay) and the
-short-window fault each gave between 5 and 32 misses. The reset test checks 15 output bits and adds a
-reset in the climb of a re-adjustment, also after 2^18 silent clocks.
-
-## Re-adjustment
-
-The re-adjustment is checked in three places: the model after large supply and temperature moves at
-every corner (`model_readjust`), a re-adjustment cut short on transistors (`abort`), and one whole
-re-adjustment on transistors outside CI (`make readjust`). All three run the controller with
-`SILENCE_CLOCKS` at 32, so a re-adjustment starts 114 µs after the driver mutes instead of 0.94 s.
-The transistor benches are command benches that write their copy of the top cell with the bench
-library (build/ctrl_bench) in the d_cosim model line. The copy stops with an error unless the
-product's library path appears in the top cell exactly once, and unless the bench library is built.
-Every figure below is from block runs or whole-circuit runs on the schematic with the DAC core
-extracted.
-
-### Model
-
-Each run locks at 1.86 V with the short window and the decision noise on. The supply's peak then
-moves by +40, −40 or −120 mV over 100 µs, or the temperature moves from −20 to 85 °C at once.
-Dips of 200 mV at 217 Hz start with the move, at four phases (one seed each), the driver mutes when
-the move is over, and the row judges the settled Vref at the fall of `adjusting` against the new
-peak VDD/2. A −120 mV move ends about 54 codes (narrow) under the first lock, and the model takes a
-code it has no level for from the nearest measured one and the mean LSB. The bench therefore
-measures the DAC levels around the lock code of every moved supply, each in a run at that supply.
-For the temperature move the model swaps in a second parameter file, whose DAC levels and vp come
-from a run at 85 °C (the lock uses those of a run at −20 °C). The comparator, divider, lags and
-noise stay at the corner's own temperature, and k keeps the corner's value, since it is a ratio of
-the ladder's own resistors.
-
-Results of commit ae3bd4c (`model_readjust`, model, worst of the four seeds, in mV against the new
-peak VDD/2), against the row's ±4 mV:
-
-| Corner | Range | +40 mV | −40 mV | −120 mV | −20 to 85 °C | CPU |
-|---|---|---|---|---|---|---|
-| tt | narrow | 0.83 | 0.81 | 0.75 | −0.02 | 57 s |
-| tt | wide | 0.80 | −0.19 | 0.74 | 0.37 | 56 s |
-| ss_cold | narrow | −0.26 | −0.20 | −0.16 | 0.32 | 59 s |
-| ss_cold | wide | 0.53 | −0.25 | 0.75 | −0.37 | 51 s |
-| ff_hot | narrow | 0.21 | −0.07 | 0.81 | 0.06 | 53 s |
-| ff_hot | wide | −0.39 | 0.36 | 1.08 | 0.03 | 51 s |
-
-A re-adjustment took 7.7 to 7.8 ms after a rise or the temperature move, 22.1 ms (narrow) and
-14.7 ms (wide) after the −40 mV fall, and 51.7 ms and 29.6 ms after the −120 mV fall, one window
-for every 8 codes down. The six runs took 5.5 CPU-minutes. The temperature move shifted the lock
-code by 0 to 4 codes (4 at ff_hot, narrow). The trace file of the temperature case (trace.txt in
-the run folder: time, vdd, code, search, adjusting, Vref at each strobe) shows the code held
-through the first dip after the drop and the climb after it.
-
-When `silent` falls in the wait, right after the drop, in the climb or in the window, the model's
-Vref at the fall of `adjusting` lies 0.0000 LSB from its old value at every corner. The model
-settles Vref with a single time constant of about a microsecond, and 8 clocks are many of them, so
-this says only that the controller restores the code. The transistor bench below is the real check.
-
-**The dip edges left the model bench for its CPU budget, and came back.** With the edge tables of
-`model_dips`, one run at tt (narrow) took 94 CPU-seconds, 38 of them in the edge run, and six such
-runs would need 9 to 10 CPU-minutes, so the first cut ran without them and the dips reached the model
-through the supply and the divider's lag alone. With the same seeds the edges moved one code: at tt
-(narrow) the −40 and −120 mV cases read −0.30 and −0.36 mV with them and 0.81 and 0.75 mV without,
-while the +40 mV and temperature cases and the worst case (0.83 mV) came out the same. The CI run of
-86c8490, with the comparator's staircase now stopping at its first "not below", took 180.8
-CPU-minutes in all, which leaves room for them, so the bench takes the edge tables again. They are
-measured once, at the lock point (1.86 V and the first lock code), and serve every move. At tt narrow
-and ff_hot wide the runs then read 0.83 and 1.08 mV at worst, as before, in 82 and 78 CPU-seconds
-against about 50 without the tables.
-
-### Abort on transistors
-
-The `abort` bench locks at 1.62 V (narrow, short window), mutes the driver 20 µs after `done` and
-lets it leave the mute half a clock before the 21st clock after `adjusting` rises, four codes into
-the climb. Vref is judged over the clock before `adjusting` falls against its mean over the 8 clocks
-before the re-adjustment. At tt (commit 5b2f2ae) the code went from 45 down to 37, stood at 41 when
-`silent` fell and returned to 45. Vref was 4.19 LSB low at that moment, within 0.05 LSB 4 µs after
-the restore, and −0.001 LSB (−1.1 µV) from its old value when `adjusting` fell 30 µs later. The run
-is 0.69 ms of transient and took 70 CPU-seconds.
-
-### Whole re-adjustment on transistors
-
-`make readjust` locks at 1.66 V (tt, narrow, short window), lowers the supply's peak by 4.45 mV
-(2 LSB of VDD/2) 20 µs after `done`, mutes the driver at the same time, and ends 40 µs after
-`adjusting` falls. The run of commit ee29fac gave:
-
-| Figure | Value |
-|---|---|
-| lock time after reset release | 0.394 ms |
-| lock error before the fall | −0.36 mV |
-| code before, lowest, after | 63, 55, 61 |
-| Vref before the re-adjustment against the new peak VDD/2 | +1.86 mV |
-| Vref after the re-adjustment against the new peak VDD/2 | −0.37 mV |
-| start of the re-adjustment to the fall of `adjusting` | 7.42 ms |
-| transient, CPU time | 8.09 ms, 15.1 CPU-minutes |
-
-The code fell by the expected two, and the time matches 16 + 8 + 6 + 2048 + 8 clocks.
