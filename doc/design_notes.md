@@ -884,18 +884,32 @@ The code fell by the expected two, and the time matches 16 + 8 + 6 + 2048 + 8 cl
 The comparator and DAC decks of a mismatch sample moved from Python strings into
 `benches/mismatch_comparator.sp` and `benches/mismatch_dac.sp`, with the search path and the
 reference path as shared fragments, so both decks of a sample still start with the same instances
-in the same order and draw the same mismatch. The comparator's staircase transient now stops at its
-first "not below", since the controller would stop stepping there and the later steps decide
-nothing. On five samples of the CI run of c21d56d (tt narrow and wide, ss_cold, ff_hot, and
-the ff_hot sample whose staircase had to be shifted) both decks printed exactly the figures of that
-run, and the comparator run took 3.8 to 4.8 s against about 7.8 s.
+in the same order and draw the same mismatch. The DAC deck prints the same figures as before. The
+comparator's staircase transients now stop at their first "not below", since the controller would
+stop stepping there and the later steps decide nothing. That roughly halves the comparator run
+(about 4 s against 7.8 s), and the `mismatch` bench went from 44.4 to 35.6 CPU-minutes in the CI run
+of 86c8490.
 
-Two traps of ngspice's control language came up. A `stop when time > T` set before a transient is
-read against the previous analysis (here the DC sweep, whose "time" is the swept voltage) and
-dropped with "would set breakpoint in the past", so the run went to its end and the loop then
-resumed a finished analysis. Each staircase now starts with `stop after 1`, and the time stops
-follow. A vector made with `let` in the DC sweep's plot is gone once the transient makes its own
-plot, so the sweep's limits for the guard-high balance live in variables (`set`).
+The early stop does not leave every figure as it was. The first form stopped the transient at each
+strobe and resumed it (`stop when time > T`, then `resume`). It printed exactly the figures of the
+CI run of c21d56d on five samples (tt narrow and wide, ss_cold, ff_hot, and the ff_hot sample whose
+staircase had to be shifted), but in the CI run of 86c8490 `guard_mv` moved at every corner, for
+example from 0.521 to 0.512 mV at the ss_cold 3σ low. Rerunning the old deck on that run's 50
+ss_cold samples showed four samples whose guard reads one staircase step (50 µV) lower: their trip
+point lies within the numerical noise of a step, and a resumed transient takes other time steps.
+The deck now stops each staircase once, on the first decision that reads not below (`stop when time
+> T when v(below) < VDD/2`), with no resume. The guard-low staircase is then exactly the whole run
+up to the stop, but the guard-high staircase starts from where the first one stopped, and on the
+same 50 ss_cold samples five guards moved by one step (4 up, 1 down), so the 3σ span reads 0.512 to
+0.691 mV against 0.521 to 0.676 mV with the old deck. Both are inside the row's 0.45 to 1.0 mV. We
+take this one-step noise as the resolution of the staircase, not as a change of the comparator.
+
+Two traps of ngspice's control language came up on the way. A `stop when time > T` set before a
+transient is read against the previous analysis (here the DC sweep, whose "time" is the swept
+voltage) and is dropped with "would set breakpoint in the past", while the same time joined by `when
+v(below) < ...` in one stop is kept as a condition. A vector made with `let` in the DC sweep's plot is
+gone once the transient makes its own plot, so the sweep's limits for the guard-high balance live in
+variables (`set`).
 
 We also tried to speed up the DAC deck, whose four or five cold operating points take about 1.3 s
 each, by sweeping the code as one source in a DC sweep so that each point starts from the last.
