@@ -19,53 +19,53 @@ Each figure is the worst over the row's points (codes, ranges or ramps), and the
 
 | Crossing | Block | Row | Worst | At | Limit | Status | Command |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | bandgap | bg_startup | 20.2 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
-| ss_cold_hv | bandgap | bg_tap | -0.3056 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
-| ss_cold_hv | bandgap | bg_pm | 73.67 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_hv -j 2` |
-| ss_cold_hv | vp buffer | buf_pm | 98.75 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_hv -j 2` |
-| ss_cold_hv | DAC core and I/V amplifier | iv_pm | 68.8 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_hv -j 2` |
-| ss_cold_hv | comparator and divider | guard_mv | 0.5265 (trip_mv -0.0609, guard_trip_mv -0.5875) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_hv -j 2` |
-| ff_hot_lv | bandgap | bg_startup | 11.95 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_lv -j 2` |
-| ff_hot_lv | bandgap | bg_tap | 0.1508 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_lv -j 2` |
-| ff_hot_lv | bandgap | bg_pm | 77.54 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ff_hot_lv -j 2` |
-| ff_hot_lv | vp buffer | buf_pm | 88.65 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ff_hot_lv -j 2` |
-| ff_hot_lv | DAC core and I/V amplifier | iv_pm | 65.72 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ff_hot_lv -j 2` |
-| ff_hot_lv | comparator and divider | guard_mv | 0.573 (trip_mv -0.086, guard_trip_mv -0.659) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ff_hot_lv -j 2` |
-| sf_cold | bandgap | bg_startup | 20.17 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_cold -j 2` |
-| sf_cold | bandgap | bg_tap | -0.6117 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_cold -j 2` |
-| sf_cold | bandgap | bg_pm | 75.32 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_cold -j 2` |
-| sf_cold | vp buffer | buf_pm | 96.74 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_cold -j 2` |
-| sf_cold | DAC core and I/V amplifier | iv_pm | 67.22 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner sf_cold -j 2` |
-| sf_cold | comparator and divider | guard_mv | 0.502 (trip_mv -0.00645, guard_trip_mv -0.5084) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_cold -j 2` |
-| sf_hot | bandgap | bg_startup | 13.94 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
-| sf_hot | bandgap | bg_tap | -0.03817 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
-| sf_hot | bandgap | bg_pm | 76.82 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_hot -j 2` |
-| sf_hot | vp buffer | buf_pm | 94.64 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_hot -j 2` |
-| sf_hot | DAC core and I/V amplifier | iv_pm | 66.94 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner sf_hot -j 2` |
-| sf_hot | comparator and divider | guard_mv | 0.4598 (trip_mv -0.0744, guard_trip_mv -0.5343) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_hot -j 2` |
-| fs_cold | bandgap | bg_startup | 16.24 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_cold -j 2` |
-| fs_cold | bandgap | bg_tap | -0.3092 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_cold -j 2` |
-| fs_cold | bandgap | bg_pm | 74.78 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_cold -j 2` |
-| fs_cold | vp buffer | buf_pm | 92.37 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_cold -j 2` |
-| fs_cold | DAC core and I/V amplifier | iv_pm | 68.01 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner fs_cold -j 2` |
-| fs_cold | comparator and divider | guard_mv | 0.4601 (trip_mv -0.04515, guard_trip_mv -0.5052) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_cold -j 2` |
-| fs_hot | bandgap | bg_startup | 11.59 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
-| fs_hot | bandgap | bg_tap | 0.6721 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
-| fs_hot | bandgap | bg_pm | 84.74 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_hot -j 2` |
-| fs_hot | vp buffer | buf_pm | 91.71 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_hot -j 2` |
-| fs_hot | DAC core and I/V amplifier | iv_pm | 67.74 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner fs_hot -j 2` |
-| fs_hot | comparator and divider | guard_mv | 0.5884 (trip_mv -0.0697, guard_trip_mv -0.6581) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_hot -j 2` |
-| ff_hot_rc_high | bandgap | bg_startup | 17.9 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_rc_high -j 2` |
-| ff_hot_rc_high | bandgap | bg_tap | 0.2102 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_rc_high -j 2` |
-| ff_hot_rc_high | bandgap | bg_pm | 77.24 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ff_hot_rc_high -j 2` |
-| ff_hot_rc_high | vp buffer | buf_pm | 95 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ff_hot_rc_high -j 2` |
-| ff_hot_rc_high | DAC core and I/V amplifier | iv_pm | 69.44 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ff_hot_rc_high -j 2` |
-| ff_hot_rc_high | comparator and divider | guard_mv | 0.6004 (trip_mv -0.0855, guard_trip_mv -0.6859) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ff_hot_rc_high -j 2` |
-| ss_cold_rc_low | bandgap | bg_startup | 20.12 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | bandgap | bg_tap | -0.3419 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | bandgap | bg_pm | 75.84 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | vp buffer | buf_pm | 92.34 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | DAC core and I/V amplifier | iv_pm | 64.89 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_rc_low -j 2` |
-| ss_cold_rc_low | comparator and divider | guard_mv | 0.4845 (trip_mv -0.0465, guard_trip_mv -0.5311) | - | 0.3 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_rc_low -j 2` |
+| ss_cold_hv | bandgap | bg_startup | 18.74 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
+| ss_cold_hv | bandgap | bg_tap | -0.2615 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_hv -j 2` |
+| ss_cold_hv | bandgap | bg_pm | 68.18 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_hv -j 2` |
+| ss_cold_hv | vp buffer | buf_pm | 99.23 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_hv -j 2` |
+| ss_cold_hv | DAC core and I/V amplifier | iv_pm | 63.91 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_hv -j 2` |
+| ss_cold_hv | comparator and divider | guard_mv | 0.6002 (trip_mv -0.0609, guard_trip_mv -0.6611) | - | 0.45 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_hv -j 2` |
+| ff_hot_lv | bandgap | bg_startup | 19.07 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_lv -j 2` |
+| ff_hot_lv | bandgap | bg_tap | 0.2107 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_lv -j 2` |
+| ff_hot_lv | bandgap | bg_pm | 69.84 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ff_hot_lv -j 2` |
+| ff_hot_lv | vp buffer | buf_pm | 89.16 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ff_hot_lv -j 2` |
+| ff_hot_lv | DAC core and I/V amplifier | iv_pm | 60.29 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ff_hot_lv -j 2` |
+| ff_hot_lv | comparator and divider | guard_mv | 0.6804 (trip_mv -0.086, guard_trip_mv -0.7663) | - | 0.45 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ff_hot_lv -j 2` |
+| sf_cold | bandgap | bg_startup | 28.84 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_cold -j 2` |
+| sf_cold | bandgap | bg_tap | -0.5077 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_cold -j 2` |
+| sf_cold | bandgap | bg_pm | 70.99 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_cold -j 2` |
+| sf_cold | vp buffer | buf_pm | 97.25 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_cold -j 2` |
+| sf_cold | DAC core and I/V amplifier | iv_pm | 61.58 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner sf_cold -j 2` |
+| sf_cold | comparator and divider | guard_mv | 0.5999 (trip_mv -0.00645, guard_trip_mv -0.6064) | - | 0.45 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_cold -j 2` |
+| sf_hot | bandgap | bg_startup | 25.1 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
+| sf_hot | bandgap | bg_tap | -0.3811 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner sf_hot -j 2` |
+| sf_hot | bandgap | bg_pm | 70.04 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner sf_hot -j 2` |
+| sf_hot | vp buffer | buf_pm | 95.26 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner sf_hot -j 2` |
+| sf_hot | DAC core and I/V amplifier | iv_pm | 61.57 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner sf_hot -j 2` |
+| sf_hot | comparator and divider | guard_mv | 0.6896 (trip_mv -0.0143, guard_trip_mv -0.7039) | - | 0.45 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner sf_hot -j 2` |
+| fs_cold | bandgap | bg_startup | 22.77 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_cold -j 2` |
+| fs_cold | bandgap | bg_tap | -0.198 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_cold -j 2` |
+| fs_cold | bandgap | bg_pm | 69.03 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_cold -j 2` |
+| fs_cold | vp buffer | buf_pm | 92.77 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_cold -j 2` |
+| fs_cold | DAC core and I/V amplifier | iv_pm | 63.15 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner fs_cold -j 2` |
+| fs_cold | comparator and divider | guard_mv | 0.5821 (trip_mv -0.00525, guard_trip_mv -0.5874) | - | 0.45 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_cold -j 2` |
+| fs_hot | bandgap | bg_startup | 19.71 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
+| fs_hot | bandgap | bg_tap | 1.889 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner fs_hot -j 2` |
+| fs_hot | bandgap | bg_pm | 72.1 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner fs_hot -j 2` |
+| fs_hot | vp buffer | buf_pm | 92.12 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner fs_hot -j 2` |
+| fs_hot | DAC core and I/V amplifier | iv_pm | 63.2 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner fs_hot -j 2` |
+| fs_hot | comparator and divider | guard_mv | 0.7003 (trip_mv -0.0497, guard_trip_mv -0.75) | - | 0.45 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner fs_hot -j 2` |
+| ff_hot_rc_high | bandgap | bg_startup | 11.07 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_rc_high -j 2` |
+| ff_hot_rc_high | bandgap | bg_tap | -0.0809 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ff_hot_rc_high -j 2` |
+| ff_hot_rc_high | bandgap | bg_pm | 70.48 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ff_hot_rc_high -j 2` |
+| ff_hot_rc_high | vp buffer | buf_pm | 95.49 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ff_hot_rc_high -j 2` |
+| ff_hot_rc_high | DAC core and I/V amplifier | iv_pm | 65.07 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ff_hot_rc_high -j 2` |
+| ff_hot_rc_high | comparator and divider | guard_mv | 0.7004 (trip_mv -0.0855, guard_trip_mv -0.7859) | - | 0.45 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ff_hot_rc_high -j 2` |
+| ss_cold_rc_low | bandgap | bg_startup | 27.26 | ramp_us=10 | at most 50 us | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | bandgap | bg_tap | -0.1944 | ramp_us=10 | -5 to 5 % | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_startup --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | bandgap | bg_pm | 70.43 | - | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml bg_loop --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | vp buffer | buf_pm | 92.82 | code=255 wide=0 | at least 45 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml buf_loop --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | DAC core and I/V amplifier | iv_pm | 58.74 | code=0 wide=1 | at least 55 deg | met | `signoff sim signoff/crossings/fanref_crossings.toml iv_loop --corner ss_cold_rc_low -j 2` |
+| ss_cold_rc_low | comparator and divider | guard_mv | 0.5599 (trip_mv -0.0465, guard_trip_mv -0.6065) | - | 0.45 to 1 mV | met | `signoff sim signoff/crossings/fanref_crossings.toml comparator_trip --corner ss_cold_rc_low -j 2` |
 
-The runs took 17.3 CPU-minutes in all.
+The runs took 17.1 CPU-minutes in all.

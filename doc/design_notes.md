@@ -1046,3 +1046,14 @@ parameter (`wide` and `forced` in 0 or 1, `code` a whole number in 0 to 255, or 
 (`--at wide=2 --at code=0`) fails in 4 s with "wide = 2 is outside its domain" in its run log, and
 its eight regular points read 60.98° to 73.42° (schematic bandgap and buffer, core extracted,
 d135797), worst at code 0, wide, where the CI run of 40ad39b read 61.0°.
+
+## Runs outside CI on the quiet reference path
+
+The crossings table (`doc/crossings.md`) had described the circuits of 362fe79 since release 0.4
+changed the bandgap, the tap filter and the I/V amplifier. `make crossings JOBS=2` on 4807007
+(cells as in this release) met all 48 rows at the eight crossings in 17.1 CPU-minutes, schematic.
+The tightest figures are `bg_startup` 28.8 µs (sf_cold, against 50 µs), `bg_tap` 1.89 % (fs_hot,
+against 5 %), `bg_pm` 68.2° (ss_cold_hv), `buf_pm` 89.2° (ff_hot_lv), `iv_pm` 58.7° (ss_cold_rc_low,
+against 55°) and the guard 0.560 mV (ss_cold_rc_low, against 0.45 mV). Against the table of 362fe79
+the bandgap starts later (20.2 µs then) and its tap moves more (−0.61 % then), which the 0.68 µm
+emitters and the filter explain, and `iv_pm` lost 6° at ss_cold_rc_low with the I/V loads at l=16.
