@@ -1055,5 +1055,6 @@ changed the bandgap, the tap filter and the I/V amplifier. `make crossings JOBS=
 The tightest figures are `bg_startup` 28.8 µs (sf_cold, against 50 µs), `bg_tap` 1.89 % (fs_hot,
 against 5 %), `bg_pm` 68.2° (ss_cold_hv), `buf_pm` 89.2° (ff_hot_lv), `iv_pm` 58.7° (ss_cold_rc_low,
 against 55°) and the guard 0.560 mV (ss_cold_rc_low, against 0.45 mV). Against the table of 362fe79
-the bandgap starts later (20.2 µs then) and its tap moves more (−0.61 % then), which the 0.68 µm
-emitters and the filter explain, and `iv_pm` lost 6° at ss_cold_rc_low with the I/V loads at l=16.
+the bandgap starts later (20.2 µs then), its tap moves further (−0.61 % then) and `iv_pm` is 6°
+lower at ss_cold_rc_low (64.9° then). Release 0.4 changed the emitters, the filter and the I/V loads
+together, and these runs do not tell their shares apart.
