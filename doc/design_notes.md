@@ -1058,3 +1058,21 @@ against 55°) and the guard 0.560 mV (ss_cold_rc_low, against 0.45 mV). Against 
 the bandgap starts later (20.2 µs then), its tap moves further (−0.61 % then) and `iv_pm` is 6°
 lower at ss_cold_rc_low (64.9° then). Release 0.4 changed the emitters, the filter and the I/V loads
 together, and these runs do not tell their shares apart.
+
+`make dac` on 4807007 (DAC core extracted, no mismatch, 53.6 CPU-minutes) gives, with `search`
+low and the endpoint line: tt DNL 0.039 LSB and INL −0.071 LSB (narrow), 0.048 and −0.081 LSB
+(wide); ss_cold −0.022 and −0.051 LSB (narrow), −0.037 and −0.059 LSB (wide); ff_hot 0.067 and
+−0.68 LSB (narrow), 0.085 and −0.54 LSB (wide). The half leg reads 0.467 to 0.483 LSB. The ff_hot
+INL was −0.57 and −0.39 LSB on the circuits of 362fe79, so the bow at the hot corner has grown a
+little, and it is still well inside the lock budget.
+
+`make dips JOBS=3` on 4807007 (tt, 1.98 V, narrow, long window, DAC core extracted, 94.9
+CPU-minutes) locks at code 207 undipped, done 8.109 ms after release, at code 207 (+0 LSB) and
+8.680 ms with the first dip at 0.60 ms, in the climb, and at code 207 and 8.109 ms with the first dip
+at 2.00 ms, after it. On 362fe79 the code was 206 with the same times to within 6 µs.
+
+On a clean clone of a9923de with an empty HOME, `make typical` printed a line as each of the six lock
+runs finished (the first after 1.9 minutes, the last after 6.4), drew `build/lock_transient.png`,
+and left `git status` clean. It took 6.7 minutes and 12.4 CPU-minutes. With `PDK_ROOT` on an empty
+folder it stopped at once with "PDK_ROOT=/tmp/emptykit has no sky130A/libs.tech/combined: set
+PDK_ROOT to the folder that holds sky130A" and built nothing.
