@@ -1064,7 +1064,8 @@ low and the endpoint line: tt DNL 0.039 LSB and INL −0.071 LSB (narrow), 0.048
 (wide); ss_cold −0.022 and −0.051 LSB (narrow), −0.037 and −0.059 LSB (wide); ff_hot 0.067 and
 −0.68 LSB (narrow), 0.085 and −0.54 LSB (wide). The half leg reads 0.467 to 0.483 LSB. The ff_hot
 INL was −0.57 and −0.39 LSB on the circuits of 362fe79, so the bow at the hot corner has grown a
-little, and it is still well inside the lock budget.
+little. INL does not enter the lock error, because the search compares each code's own level with
+VDD/2.
 
 `make dips JOBS=3` on 4807007 (tt, 1.98 V, narrow, long window, DAC core extracted, 94.9
 CPU-minutes) locks at code 207 undipped, done 8.109 ms after release, at code 207 (+0 LSB) and
