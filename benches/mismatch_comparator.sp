@@ -24,8 +24,6 @@ set supply = $&value
 echo "fig supply = $supply"
 let value = $supply/2
 set half = $&value
-let value = (settle_clocks + 1)*period
-set armed_from = $&value
 let value = $vdiv_dc - 8m
 set low = $&value
 let value = $vdiv_dc + 8m
@@ -39,27 +37,23 @@ echo "fig balance = $&balance"
 let centre = balance + shift
 alter vbalance dc = $&centre
 
-* One decision a clock, read 20 ns before the next step. The run stops on the first decision
-* that reads not below, where the controller would stop stepping, so the later steps decide nothing.
-* The SR latch holds below between decisions, and the stop is armed from the clock edge after the
-* first decision, so the decision it stopped on is below's value at the stop. The guard-high
-* staircase then starts from where this one stopped, not from the end of a whole run, and a sample
-* whose trip point lies within numerical noise of a step can move by that step (50 uV).
-delete all
-stop when time > $armed_from when v(below) < $half
-tran 10n 1.267705e-04 0 1e-07
-let value = time[length(time) - 1]
-set last = $&value
+* One decision a clock, read 20 ns before the next step. The run stops at the first "not
+* below", where the controller would stop stepping, because the later steps decide nothing.
+* "stop after 1" starts each run, because a stop on time before it would be read against
+* the previous analysis and dropped.
 set index = 0
 set stepping = 1
+delete all
+stop after 1
+tran 10n 1.267705e-04 0 1e-07
 repeat 32
   if $stepping eq 1
     let strobe = (settle_clocks + $index + 1)*period - 20e-9
-    if strobe < $last
-      meas tran decision find v(below) at=$&strobe
-    else
-      let decision = v(below)[length(time) - 1]
-    end
+    set strobe = $&strobe
+    delete all
+    stop when time > $strobe
+    resume
+    meas tran decision find v(below) at=$strobe
     echo "fig below$index = $&decision"
     if decision < $half
       set stepping = 0
@@ -79,21 +73,19 @@ echo "fig guard_balance = $&guard_balance"
 let centre = guard_balance + guard_shift
 alter vbalance dc = $&centre
 
-delete all
-stop when time > $armed_from when v(below) < $half
-tran 10n 1.267705e-04 0 1e-07
-let value = time[length(time) - 1]
-set last = $&value
 set index = 0
 set stepping = 1
+delete all
+stop after 1
+tran 10n 1.267705e-04 0 1e-07
 repeat 32
   if $stepping eq 1
     let strobe = (settle_clocks + $index + 1)*period - 20e-9
-    if strobe < $last
-      meas tran decision find v(below) at=$&strobe
-    else
-      let decision = v(below)[length(time) - 1]
-    end
+    set strobe = $&strobe
+    delete all
+    stop when time > $strobe
+    resume
+    meas tran decision find v(below) at=$strobe
     echo "fig guard_below$index = $&decision"
     if decision < $half
       set stepping = 0

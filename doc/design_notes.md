@@ -890,26 +890,33 @@ stop stepping there and the later steps decide nothing. That roughly halves the 
 (about 4 s against 7.8 s), and the `mismatch` bench went from 44.4 to 35.6 CPU-minutes in the CI run
 of 86c8490.
 
-The early stop does not leave every figure as it was. The first form stopped the transient at each
-strobe and resumed it (`stop when time > T`, then `resume`). It printed exactly the figures of the
-CI run of c21d56d on five samples (tt narrow and wide, ss_cold, ff_hot, and the ff_hot sample whose
-staircase had to be shifted), but in the CI run of 86c8490 `guard_mv` moved at every corner, for
-example from 0.521 to 0.512 mV at the ss_cold 3σ low. Rerunning the old deck on that run's 50
-ss_cold samples showed four samples whose guard reads one staircase step (50 µV) lower: their trip
-point lies within the numerical noise of a step, and a resumed transient takes other time steps.
-The deck now stops each staircase once, on the first decision that reads not below (`stop when time
-> T when v(below) < VDD/2`), with no resume. The guard-low staircase is then exactly the whole run
-up to the stop, but the guard-high staircase starts from where the first one stopped, and on the
-same 50 ss_cold samples five guards moved by one step (4 up, 1 down), so the 3σ span reads 0.512 to
-0.691 mV against 0.521 to 0.676 mV with the old deck. Both are inside the row's 0.45 to 1.0 mV. We
-take this one-step noise as the resolution of the staircase, not as a change of the comparator.
+The early stop does not leave every figure as it was. The deck stops the transient at each strobe
+and resumes it (`stop when time > T`, then `resume`) until a decision reads not below. It printed
+exactly the figures of the CI run of c21d56d on five samples (tt narrow and wide, ss_cold, ff_hot,
+and the ff_hot sample whose staircase had to be shifted), but in the CI run of 86c8490 `guard_mv`
+moved at every corner, for example from 0.521 to 0.512 mV at the ss_cold 3σ low. Rerunning the old
+deck on that run's 50 ss_cold samples showed four samples whose guard reads one staircase step
+(50 µV) lower: their trip point lies within the numerical noise of a step, and a resumed transient
+takes other time steps. Every row stayed met, and we take this one-step noise as the resolution of
+the staircase, not as a change of the comparator.
+
+**A single stop per staircase failed `guard_mv` at ff_hot.** To keep the guard-low staircase
+exactly as in a whole run, we tried one stop on the first decision that reads not below (`stop when
+time > T when v(below) < VDD/2`), with no resume. On the 50 ss_cold samples of 86c8490 five guards
+then moved by one step, and in the CI run of 999901f `guard_mv` at ff_hot (wide) read 0.417 mV at
+the 3σ low, under its 0.45 mV bound. Sample 31 had read 0.682 mV and now read 0.282 mV: that stop
+comes in the middle of the latch's regeneration, the DC sweep and the guard-high transient then start
+from that state, and the guard-high staircase's first decision read not below at the bottom. Both
+staircases were then moved down by 1.5 mV, and the guard-high trip point came out 0.4 mV off. The
+deck went back to the stop at each strobe, where the latch has settled, which the CI run of 86c8490
+had passed at every corner.
 
 Two traps of ngspice's control language came up on the way. A `stop when time > T` set before a
 transient is read against the previous analysis (here the DC sweep, whose "time" is the swept
-voltage) and is dropped with "would set breakpoint in the past", while the same time joined by `when
-v(below) < ...` in one stop is kept as a condition. A vector made with `let` in the DC sweep's plot is
-gone once the transient makes its own plot, so the sweep's limits for the guard-high balance live in
-variables (`set`).
+voltage) and is dropped with "would set breakpoint in the past", so each staircase starts with `stop
+after 1` and the time stops follow. A vector made with `let` in the DC sweep's plot is gone once the
+transient makes its own plot, so the sweep's limits for the guard-high balance live in variables
+(`set`).
 
 We also tried to speed up the DAC deck, whose four or five cold operating points take about 1.3 s
 each, by sweeping the code as one source in a DC sweep so that each point starts from the last.
