@@ -456,9 +456,11 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         f"One re-adjustment of the model after the temperature moved from −20 to 85 °C with the code held "
         f"(model, `model_readjust` bench, tt, 1.86 V, narrow, 217 Hz dips and decision noise on). The code goes "
         f"from {readjusted['traced']['code_before']} to {readjusted['traced']['code_after']}, and `adjusting` falls "
-        f"{number(readjusted['traced']['duration_ms'])} ms after it rose, with Vref "
-        f"{number(readjusted['traced']['error_mv'])} mV from the peak VDD/2. The trace ends on the last strobe "
-        "before `adjusting` falls.",
+        f"{number(readjusted['traced']['duration_ms'])} ms after it rose. The trace ends on the last strobe "
+        "before `adjusting` falls. Its Vref holds the frozen path's response to the last dip edge and ends "
+        f"{number(readjusted['traced']['error_mv'])} mV from the peak VDD/2, while the bench judges the settled "
+        f"level without it, which reads {number(readjusted['runs'][('tt', 0)]['temperature_error_mv'])} mV at worst "
+        "over the case's four seeds.",
         "",
         "![Dipped lock on the model](datasheet_dips.png)",
         "",

@@ -106,7 +106,7 @@ tool runs and says so. The GDS and the extracted netlist are rebuilt only when t
 ## Results
 
 The table gives the worst figure of each group of rows in the `signoff run` that CI (`.ci/run`) made
-on a clean clone of commit 40ad39b, where the DAC core was simulated from its merged extraction
+on a clean clone of commit 0a4f726, where the DAC core was simulated from its merged extraction
 (`make extracted`) and every other block from its schematic. `doc/datasheet.md` gives every row at
 every corner. The corners are tt (27 °C, 1.8 V), ss_cold (ss, −20 °C, 1.62 V) and ff_hot (ff, 85 °C,
 1.98 V).
@@ -116,15 +116,30 @@ every corner. The corners are tt (27 °C, 1.8 V), ss_cold (ss, −20 °C, 1.62 V
 | lock error (`lock_tt`, `lock_error`, `lock_early`) | ±4 mV | +0.93 mV | `lock`, ff_hot, 1.98 V, wide | transistors, core extracted |
 | lock time (`lock_time`) | at most 1.1 ms | 0.916 ms | `lock`, ss_cold, 1.98 V, narrow | transistors, core extracted |
 | supply current (`idd_locked`) | at most 140 µA | 81.9 µA | `lock`, tt, narrow | transistors, core extracted |
-| mismatch (`lock_sigma`, `vp_sigma`, `guard_mv`) | ±8 mV, ±4 %, 0.45 to 1.0 mV at 3σ | 4.45 mV, 1.93 %, 0.52 mV | `mismatch` tt wide, `vp_sigma` ff_hot wide, `mismatch` ss_cold, 50 samples each | core extracted |
+| mismatch (`lock_sigma`, `vp_sigma`, `guard_mv`) | ±8 mV, ±4 %, 0.45 to 1.0 mV at 3σ | 4.45 mV, 1.93 %, 0.51 mV | `mismatch` tt wide, `vp_sigma` ff_hot wide, `mismatch` ss_cold, 50 samples each | core extracted |
 | rejection (`psrr`, stretch `psrr_stretch`) | at least 50 dB (60 dB) | 62.6 dB | `psrr`, ss_cold, wide | core extracted |
 | stability (`iv_pm`, `buf_pm`, `bg_pm`) | at least 55°, 45°, 45° | 58.9°, 88.7°, 69.3° | `iv_loop` ff_hot code 0 wide, `buf_loop` ff_hot code 255 narrow, `bg_loop` ss_cold | core extracted, `bg_loop` schematic |
 | start-up (`bg_startup`, `bg_tap`, `refpath_start`, `silent_below`) | at most 50 µs, ±5 %, ±5 %, no step | 22.0 µs, −0.27 %, +0.27 %, 0 of 50 | `bg_startup` ss_cold 10 µs ramp, `refpath_startup` ff_hot, `silent_start` tt | `bg_*` schematic, the rest core extracted |
 | dips and noise (`dips_code`, `dips_time`, `lock_noisy`, `dip_edges`) | 1 LSB, at most 10 ms, ±4 mV, at most 0.1 mV | 1 LSB, 8.81 ms, +1.40 mV, 0 mV | `model_dips` ss_cold 1.98 V narrow, `model_lock` ss_cold 1.98 V wide, `dip_edges` every point | model, `dip_edges` core extracted |
-| model (`model_agreement`, stretch `dnl_narrow`) | ±2 mV, at most 0.5 LSB | −0.0025 mV, 0.480 LSB | `model_agreement` tt, `model_dnl` tt narrow (sample 1, code 128) | model, core extracted |
-| controller (`ctrl_*`, `reset_unknown`, `flow_*`, slack) | no failure, unknown or violation, at least 0 ns | 0 in 260 checks, 0, 0, 0.178 ns hold | `controller_bench`, `reset_test`, `flow` fast corner | RTL, routed controller |
+| model (`model_agreement`, stretch `dnl_narrow`) | ±2 mV, at most 0.5 LSB | −0.0026 mV, 0.480 LSB | `model_agreement` tt, `model_dnl` tt narrow (sample 1, code 128) | model, core extracted |
+| re-adjustment (`readjust_error`, `abort_error`) | ±4 mV, ±0.05 LSB | +1.08 mV, −0.0010 LSB | `model_readjust` ff_hot wide after a 120 mV fall, `abort` tt 1.62 V narrow | model, `abort` core extracted |
+| controller (`ctrl_*`, `reset_unknown`, `flow_*`, slack) | no failure, unknown or violation, at least 0 ns | 0 in 568 checks, 0, 0, 0.178 ns hold | `controller_bench`, `reset_test`, `flow` fast corner | RTL, routed controller |
 
-The controller bench prints two listed misses, which the design notes explain.
+The controller bench prints two listed misses (four checks), which the design notes explain.
+
+A re-adjustment takes 7.7 to 7.8 ms on the model after the supply's peak rose by 40 mV or the
+temperature moved from −20 to 85 °C, one window as planned (7.4 ms), and one more window of 7.3 ms
+for every further 8 codes down after a fall (22.0 ms narrow after −40 mV, 51.5 ms after −120 mV).
+The datasheet gives every case, the plot of one re-adjustment and the supply current averaged over
+the silence (82.0 µA narrow at tt, against 81.9 µA once locked).
+
+One whole re-adjustment on transistors (`make readjust`, commit ee29fac, tt, narrow, schematic with
+the DAC core extracted, `SILENCE_CLOCKS` at 32) locked at 1.66 V at code 63 in 0.394 ms, with −0.36
+mV of lock error. The supply's peak then fell by 4.45 mV (2 LSB of VDD/2) and the driver muted. The
+code dropped to 55, climbed back to 61 in one window, and `adjusting` fell 7.42 ms after it rose,
+with Vref −0.37 mV from the new peak VDD/2 (+1.86 mV before the re-adjustment). The run is 8.09 ms
+of transient and took 15.1 CPU-minutes, with no failure. Since then its deck has gained only the
+range pin's check.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -133,7 +148,7 @@ drawn by `python3 -m fanref.lock_plot`.
 
 ![DAC core layout](doc/fanref_dac_core.png)
 
-The drawn DAC core measures 214,740 µm² (`fanref_dac_core.area_um2` in the CI run of 40ad39b).
+The drawn DAC core measures 243,307 µm² (`fanref_dac_core.area_um2` in the CI run of 0a4f726).
 
 ## Sign-off
 
@@ -148,16 +163,19 @@ the whole sign-off exactly as CI does.
 Both configurations turn the kit's model check back on, so a device size outside the kit's model
 voids its run. Four planted faults rerun the row each must break: the controller's short window
 before the first step (`lock_early`), a divider unit's length (`lock_tt`), the bandgap pair's well on
-`vdd` (`dip_edges`) and a screening well under the ladder (`iv_pm`). In the CI run of 40ad39b both
-configurations ended in SIGNOFF PASS with every fault caught. `signoff/pending` now holds the
-re-adjustment rows, which are not yet built.
+`vdd` (`dip_edges`) and a screening well under the ladder (`iv_pm`). In the CI run of 0a4f726 both
+configurations ended in SIGNOFF PASS with every fault caught, and `signoff/pending` holds no open
+item.
 
 ## CI time
 
-The CI run of 40ad39b took 29.1 minutes on eight cores and 194.6 CPU-minutes (191.0 user and 3.6
+The CI run of 0a4f726 took 26.9 minutes on eight cores and 182.3 CPU-minutes (178.7 user and 3.6
 system, from `/usr/bin/time` around `.ci/run` on a clean clone with an empty HOME), against the 200
 CPU-minutes that CI's 120 minutes on a two-core machine allow. The host's load moves these figures
-by up to a third, so a new bench must win its time back elsewhere.
+by up to a third, so a new bench must win its time back elsewhere. This release added the model
+re-adjustment (8.2 minutes), the abort on transistors (1.1 minutes) and the larger controller bench
+and flow, and won the time back in the comparator deck, whose staircase now stops at its first "not
+below" (`mismatch` from 44.4 to 34.6 minutes).
 
 The table sums each bench's runs in that CI run from the run folders' file times, which are close
 to CPU time because each run is one ngspice or Icarus process. The rest of the total goes to the
@@ -165,20 +183,22 @@ build, the tests, the planted faults and the DAC core's configuration.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| `mismatch` | 200 samples | 44.4 min |
-| `lock` | 14 | 31.4 min |
-| `model_dips` | 12 | 19.4 min |
-| `psrr` | 6 | 13.5 min |
-| `dip_edges` | 12 | 12.7 min |
-| `vp_sigma` | 300 samples | 12.4 min |
-| `model_lock` | 12 | 6.2 min |
-| `silent_start` | 50 samples | 5.8 min |
-| `model_dnl` | 20 samples | 5.6 min |
-| `model_agreement` | 2 | 5.3 min |
-| `lock_early` | 1 | 2.6 min |
-| `refpath_startup` | 12 | 1.9 min |
-| `iv_loop` | 24 | 1.4 min |
-| `flow` | 1 | 1.3 min |
-| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.1 min |
-| `controller_bench`, `reset_test` | 2 | 0.1 min |
-| all rows of `signoff/fanref.toml` | | 165.3 min |
+| `mismatch` | 200 samples | 34.6 min |
+| `lock` | 14 | 30.4 min |
+| `model_dips` | 12 | 18.0 min |
+| `psrr` | 6 | 14.4 min |
+| `vp_sigma` | 300 samples | 11.7 min |
+| `dip_edges` | 12 | 9.1 min |
+| `model_readjust` | 6 | 8.2 min |
+| `model_dnl` | 20 samples | 5.3 min |
+| `silent_start` | 50 samples | 4.8 min |
+| `model_agreement` | 2 | 4.8 min |
+| `model_lock` | 12 | 4.7 min |
+| `lock_early` | 1 | 2.5 min |
+| `flow` | 1 | 2.0 min |
+| `refpath_startup` | 12 | 1.7 min |
+| `iv_loop` | 24 | 1.6 min |
+| `controller_bench`, `reset_test` | 2 | 1.2 min |
+| `abort` | 1 | 1.1 min |
+| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.2 min |
+| all rows of `signoff/fanref.toml` | | 157.5 min |

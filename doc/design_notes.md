@@ -1019,8 +1019,10 @@ on a settled supply with the noise on, 16 fixed seeds with each window. `model_a
 model with the noise draw off and on, runs the transistor lock bench in the same folder, and prints
 the difference of the locked Vref and the margins of the last two decisions.
 
-**The DAC core layout** measures 214,740 µm² (`fanref_dac_core.area_um2`, CI run of 40ad39b), of
-which the I/V amplifier takes 53,734 µm². The 38 ladder and feedback units and a dummy at each end
+**The DAC core layout** was quoted at 214,740 µm² (`fanref_dac_core.area_um2`, CI run of 40ad39b), of
+which the I/V amplifier takes 53,734 µm². Those figures did not describe that run's layout: the GDS
+drawn at 11a052c measures 243,307 µm² by its bounding box (gdstk), as does the current one, and the
+CI run of 0a4f726 reads 243,307 µm² for the core and 78,659 µm² for the I/V amplifier. The 38 ladder and feedback units and a dummy at each end
 sit in one row, each leg's two units and each feedback pair at equal distances from the centre. The
 leg switches are 1.25 µm unit fingers in binary weights beside their legs, sum and dump interleaved,
 and the I/V amplifier's input pair and mirror loads are drawn ABBA between dummies.
