@@ -25,9 +25,10 @@ EDGE_SIZE = 0.2
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # The guard's 3-sigma low (mV, wide range) at each corner, from the mismatch bench's 50 guard_mv
-# samples on the comparator of commit 3409481. Benches share no results, so model_dips takes
-# these recorded figures for its second sweep, and they must be renewed with the comparator.
-GUARD_LOW_MV = {"tt": 0.585, "ss_cold": 0.521, "ff_hot": 0.595}
+# samples in the CI run of 0a4f726 (comparator of commit 3409481, staircase stopped at its first
+# "not below"). Benches share no results, so model_dips takes these recorded figures for its second
+# sweep, and they must be renewed with the comparator or its deck.
+GUARD_LOW_MV = {"tt": 0.587, "ss_cold": 0.512, "ff_hot": 0.589}
 
 
 class ModelError(Exception):

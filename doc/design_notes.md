@@ -424,7 +424,9 @@ two. Benches share no results and the mismatch bench's 50 samples a corner are t
 inside `model_dips`, so the 3σ lows are parameters in `fanref.model_bench` taken from the mismatch
 bench on the comparator of commit 3409481 (wide range, 50 samples): 0.585 mV at tt, 0.521 mV at
 ss_cold and 0.595 mV at ff_hot, with the mean plus 3σ at 0.686, 0.676 and 0.782 mV. They must be
-taken again whenever the comparator changes.
+taken again whenever the comparator changes. Release 0.5's comparator deck, which stops each
+staircase at its first "not below", reads 0.587, 0.512 and 0.589 mV in the CI run of 0a4f726
+(0.686, 0.677 and 0.792 mV at the mean plus 3σ), and `fanref.model_bench` now holds those.
 
 **The dip rows on today's reference path.** With the noise as estimated, `model_dips` (commit
 b15a999, guard delay 64, worse of the own and the 3σ-low guard) reads 1 LSB for `dips_code` at all
