@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, dnl, lock, logic, measure, mismatch, noise, rawfile, settling
+from . import decks, dnl, environment, lock, logic, measure, mismatch, noise, rawfile, settling
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ["model/fanref_model.sv", "rtl/fanref_ctrl.sv"]
@@ -430,14 +430,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    wide = int(round(float(os.environ["SIGNOFF_WIDE"])))
     try:
-        results = BENCHES[args.bench](folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, wide,
-                                      os.environ.get("SIGNOFF_CORNER", ""))
-    except (ModelError, dnl.DnlError, decks.DeckError, mismatch.MismatchError, measure.MeasureError,
-            noise.NoiseError, settling.SettlingError, rawfile.RawFileError) as error:
+        folder = environment.folder()
+        vdd = environment.number("SIGNOFF_VDD")
+        wide = environment.range_pin()
+        header, netlist = environment.text("SIGNOFF_HEADER"), environment.text("SIGNOFF_NETLIST")
+        results = BENCHES[args.bench](folder, header, netlist, vdd, wide, os.environ.get("SIGNOFF_CORNER", ""))
+    except (environment.SettingError, ModelError, dnl.DnlError, decks.DeckError, mismatch.MismatchError,
+            measure.MeasureError, noise.NoiseError, settling.SettlingError, rawfile.RawFileError, OSError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     measure.print_figures(results)

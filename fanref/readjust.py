@@ -1,13 +1,12 @@
 """Re-adjustment on transistors: the abort bench and the full re-adjustment (make readjust)."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import decks, lock, measure, rawfile
+from . import decks, environment, lock, measure, rawfile
 
 PERIOD = 3.5714e-6
 DECKS = {"abort": Path("benches/abort.sp"), "readjust": Path("benches/readjust.sp")}
@@ -152,10 +151,11 @@ def main(argv=None):
                 parser.error("--raw needs --wide")
             results = FIGURES[args.bench](rawfile.read_plot(args.raw, "Transient"), args.wide)
         else:
-            wide = int(round(float(os.environ["SIGNOFF_WIDE"])))
-            results = bench(args.bench, os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                            os.environ["SIGNOFF_NETLIST"], Path.cwd(), wide)
-    except (measure.MeasureError, decks.DeckError, rawfile.RawFileError) as error:
+            folder = environment.folder()
+            wide = environment.range_pin()
+            results = bench(args.bench, folder, environment.text("SIGNOFF_HEADER"),
+                            environment.text("SIGNOFF_NETLIST"), Path.cwd(), wide)
+    except (environment.SettingError, measure.MeasureError, decks.DeckError, rawfile.RawFileError, OSError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     measure.print_figures(results)

@@ -90,6 +90,19 @@ def test_lock_with_a_range_outside_its_domain(wide, tmp_path, capsys):
     assert_one_line(code, capsys, f"wide = {wide} is outside its domain")
 
 
+@pytest.mark.parametrize("module, arguments", [("model_bench", ["model_lock"]), ("readjust", ["abort"])])
+def test_bench_scripts_without_a_run_folder(module, arguments, capsys):
+    assert_one_line(run(module, *arguments), capsys, "SIGNOFF_DIR is not set")
+
+
+@pytest.mark.parametrize("module, arguments", [("model_bench", ["model_lock"]), ("readjust", ["abort"])])
+def test_bench_scripts_stop_on_a_range_outside_its_domain(module, arguments, tmp_path, capsys):
+    settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_WIDE": "2",
+                "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    assert_one_line(run(module, *arguments, settings=settings), capsys, "outside its domain")
+    assert not list(tmp_path.iterdir())
+
+
 def test_mismatch_stops_before_its_runs(tmp_path, capsys):
     settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_WIDE": "2",
                 "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
