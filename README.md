@@ -79,13 +79,13 @@ the Python packages and run a first lock:
 `make typical` checks the kit, builds the controller library, draws and extracts the DAC core, and
 runs the `lock` bench at tt in both ranges at 1.62, 1.8 and 1.98 V. It prints a line for each run as
 it finishes (code, Vref, lock time and error), then signoff's verdict on the four lock rows, and
-draws the six runs into `build/lock_transient.png`. From an empty `build/` it took 6.7 minutes on two
-cores and 12.3 CPU-minutes (commit d135797). If `PDK_ROOT` does not hold the kit, it stops before any
+draws the six runs into `build/lock_transient.png`. On a clean clone of a9923de with an empty HOME it
+took 6.7 minutes on two cores and 12.4 CPU-minutes, and left `git status` clean. If `PDK_ROOT` does not hold the kit, it stops before any
 tool runs and says so. The GDS and the extracted netlist are rebuilt only when their sources change.
 
 | Target | What it runs |
 |---|---|
-| `make` | the controller library, the DAC core's GDS and its merged extraction |
+| `make` | the controller libraries (the product's, and one with `SILENCE_CLOCKS` at 32 for the re-adjustment's transistor benches), the DAC core's GDS and its merged extraction |
 | `make test` | the Python tests |
 | `make typical` | the lock bench at tt, both ranges and three supplies |
 | `make corners`, `make mc` | the corner and mismatch sweeps, one bench at a time |
@@ -106,7 +106,7 @@ tool runs and says so. The GDS and the extracted netlist are rebuilt only when t
 ## Results
 
 The table gives the worst figure of each group of rows in the `signoff run` that CI (`.ci/run`) made
-on a clean clone of commit 0a4f726, where the DAC core was simulated from its merged extraction
+on a clean clone of commit 507714d, where the DAC core was simulated from its merged extraction
 (`make extracted`) and every other block from its schematic. `doc/datasheet.md` gives every row at
 every corner. The corners are tt (27 °C, 1.8 V), ss_cold (ss, −20 °C, 1.62 V) and ff_hot (ff, 85 °C,
 1.98 V).
@@ -148,7 +148,7 @@ drawn by `python3 -m fanref.lock_plot`.
 
 ![DAC core layout](doc/fanref_dac_core.png)
 
-The drawn DAC core measures 243,307 µm² (`fanref_dac_core.area_um2` in the CI run of 0a4f726).
+The drawn DAC core measures 243,307 µm² (`fanref_dac_core.area_um2` in the CI run of 507714d).
 
 ## Sign-off
 
@@ -163,19 +163,19 @@ the whole sign-off exactly as CI does.
 Both configurations turn the kit's model check back on, so a device size outside the kit's model
 voids its run. Four planted faults rerun the row each must break: the controller's short window
 before the first step (`lock_early`), a divider unit's length (`lock_tt`), the bandgap pair's well on
-`vdd` (`dip_edges`) and a screening well under the ladder (`iv_pm`). In the CI run of 0a4f726 both
+`vdd` (`dip_edges`) and a screening well under the ladder (`iv_pm`). In the CI run of 507714d both
 configurations ended in SIGNOFF PASS with every fault caught, and `signoff/pending` holds no open
 item.
 
 ## CI time
 
-The CI run of 0a4f726 took 26.9 minutes on eight cores and 182.3 CPU-minutes (178.7 user and 3.6
+The CI run of 507714d took 27.2 minutes on eight cores and 184.0 CPU-minutes (180.3 user and 3.7
 system, from `/usr/bin/time` around `.ci/run` on a clean clone with an empty HOME), against the 200
 CPU-minutes that CI's 120 minutes on a two-core machine allow. The host's load moves these figures
 by up to a third, so a new bench must win its time back elsewhere. This release added the model
-re-adjustment (8.2 minutes), the abort on transistors (1.1 minutes) and the larger controller bench
+re-adjustment (9.6 minutes), the abort on transistors (1.3 minutes) and the larger controller bench
 and flow, and won the time back in the comparator deck, whose staircase now stops at its first "not
-below" (`mismatch` from 44.4 to 34.6 minutes).
+below" (`mismatch` from 44.4 to 34.5 minutes).
 
 The table sums each bench's runs in that CI run from the run folders' file times, which are close
 to CPU time because each run is one ngspice or Icarus process. The rest of the total goes to the
@@ -183,22 +183,24 @@ build, the tests, the planted faults and the DAC core's configuration.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| `mismatch` | 200 samples | 34.6 min |
-| `lock` | 14 | 30.4 min |
-| `model_dips` | 12 | 18.0 min |
-| `psrr` | 6 | 14.4 min |
-| `vp_sigma` | 300 samples | 11.7 min |
-| `dip_edges` | 12 | 9.1 min |
-| `model_readjust` | 6 | 8.2 min |
-| `model_dnl` | 20 samples | 5.3 min |
-| `silent_start` | 50 samples | 4.8 min |
-| `model_agreement` | 2 | 4.8 min |
-| `model_lock` | 12 | 4.7 min |
-| `lock_early` | 1 | 2.5 min |
-| `flow` | 1 | 2.0 min |
-| `refpath_startup` | 12 | 1.7 min |
-| `iv_loop` | 24 | 1.6 min |
-| `controller_bench`, `reset_test` | 2 | 1.2 min |
-| `abort` | 1 | 1.1 min |
-| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.2 min |
-| all rows of `signoff/fanref.toml` | | 157.5 min |
+| `mismatch` | 200 samples | 34.5 min |
+| `lock` | 14 | 26.9 min |
+| `model_dips` | 12 | 17.6 min |
+| `vp_sigma` | 300 samples | 13.9 min |
+| `psrr` | 6 | 13.2 min |
+| `dip_edges` | 12 | 10.3 min |
+| `model_readjust` | 6 | 9.6 min |
+| `silent_start` | 50 samples | 5.2 min |
+| `model_dnl` | 20 samples | 4.9 min |
+| `model_lock` | 12 | 4.8 min |
+| `model_agreement` | 2 | 4.7 min |
+| `lock_early` | 1 | 2.9 min |
+| `flow` | 1 | 2.2 min |
+| `refpath_startup` | 12 | 1.8 min |
+| `iv_loop` | 24 | 1.5 min |
+| `abort` | 1 | 1.3 min |
+| `controller_bench`, `reset_test` | 2 | 1.3 min |
+| `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.1 min |
+| all rows of `signoff/fanref.toml` | | 157.8 min |
+
+The CI run of 0a4f726, with the same figures in every row, took 182.3 CPU-minutes.
