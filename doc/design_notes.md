@@ -524,6 +524,21 @@ and the well fault, now aimed at `dip_edges`, costs less than it did on `dips_co
 run of the same benches with three other simulation jobs on the machine took 218 CPU-minutes for
 the models configuration alone, so the margin is small and depends on a quiet host.
 
+
+**Release 0.5 kept CI under 200 CPU-minutes by stopping the comparator's staircase early.** Four
+runs on clean clones with an empty HOME, `/usr/bin/time` around `.ci/run`:
+
+| Commit | Verdict | CPU-minutes | Wall |
+|---|---|---|---|
+| 86c8490 | SIGNOFF PASS on both configurations | 180.8 | 26.8 min |
+| 999901f | SIGNOFF FAIL (`guard_mv` at ff_hot, single-stop staircase) | 174.0 | 26.1 min |
+| 0a4f726 | SIGNOFF PASS on both configurations | 182.3 | 26.9 min |
+| 507714d | SIGNOFF PASS on both configurations, the same figures as 0a4f726 | 184.0 | 27.2 min |
+
+The model re-adjustment with its dip-edge tables and the transistor abort cost about 11 minutes,
+the larger controller bench and flow 2 more, and the comparator deck won back about 10 in
+`mismatch`.
+
 ## Quiet reference path
 
 The decision-noise budget gives Vref 70 µV of flicker noise (20 Hz to 2 kHz) and 170 µV of white
