@@ -54,10 +54,18 @@ class SettlingError(measure.MeasureError):
         self.step = step
 
 
+def codes_at(plot, times):
+    """The code pins at each of times, each bit read against half the supply there."""
+    time = np.real(plot["time"])
+    level = np.interp(times, time, np.real(plot["v(vdd)"])) / 2
+    value = np.zeros(np.shape(times), dtype=int)
+    for bit in range(8):
+        value |= (np.interp(times, time, np.real(plot[f"v(code{bit})"])) > level).astype(int) << bit
+    return value
+
+
 def code_at(plot, time):
-    level = np.interp(time, np.real(plot["time"]), np.real(plot["v(vdd)"])) / 2
-    bits = [np.interp(time, np.real(plot["time"]), np.real(plot[f"v(code{bit})"])) > level for bit in range(8)]
-    return sum(int(bit) << index for index, bit in enumerate(bits))
+    return int(codes_at(plot, np.array([time]))[0])
 
 
 def figures(path, supply_source="vsupply", wide=None):

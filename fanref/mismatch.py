@@ -219,14 +219,18 @@ def check_reference(output, nominal, runs):
 
 
 def dac_levels(output, comparator, nominal=None):
-    """Codes and Vref with search high, and Vref with search low at the lock code, after checking that the search path drew as before."""
+    """Codes and Vref with search high, and Vref with search low at the lock code, after checking that the search path drew as before.
+
+    comparator is None for a DAC run at another supply or temperature, which has no comparator run to match.
+    """
     levels = LEVEL.findall(output)
     if nominal is not None:
         check_reference(output, nominal, len(levels) + 1)
-    values = _values(output, ["vdiv", "check_first"])
-    for name in ("vdiv", "check_first"):
-        if abs(values[name] - comparator[name]) > 1e-5:
-            raise MismatchError(f"{name} differs between the two runs, so the draws of the search path differ")
+    if comparator is not None:
+        values = _values(output, ["vdiv", "check_first"])
+        for name in ("vdiv", "check_first"):
+            if abs(values[name] - comparator[name]) > 1e-5:
+                raise MismatchError(f"{name} differs between the two runs, so the draws of the search path differ")
     lows = LOW.findall(output)
     if not 1 <= len(levels) <= MAX_WALK + 1:
         raise MismatchError(f"{len(levels)} DAC levels were printed, not 1 to {MAX_WALK + 1}")

@@ -259,24 +259,14 @@ def levels_at(folder, name, header, netlist, vdd, wide, target, temp):
     The run is checked for its supply and temperature, and for a bracket of the lock code.
     """
     output = mismatch.run(folder, name, mismatch.dac_deck(folder, header, netlist, vdd, wide, target))
-    levels = mismatch.LEVEL.findall(output)
-    lows = mismatch.LOW.findall(output)
-    mismatch.check_reference(output, mismatch.RANGES[wide][0], len(levels) + 1)
     supply = decks.echoed(output, ["supply"], ModelError)["supply"]
     if abs(supply - vdd) > 1e-6:
         raise ModelError(f"the DAC run {name} ran at {supply} V, not {vdd} V")
     temperatures = {float(value) for value in RUN_TEMP.findall(output)}
     if temperatures != {float(temp)}:
         raise ModelError(f"the DAC run {name} ran at {sorted(temperatures)} C, not {temp:g} C")
-    if not levels or len(lows) != 1:
-        raise ModelError(f"the DAC run {name} printed {len(levels)} levels and {len(lows)} with search low")
-    try:
-        codes = np.array([int(round(float(code))) for code, _ in levels])
-        high = np.array([float(level) for _, level in levels])
-        low_code, low = int(round(float(lows[0][0]))), float(lows[0][1])
-        vp = float(mismatch.REFERENCE.findall(output)[0][0])
-    except ValueError:
-        raise ModelError(f"a DAC level of {name} was not measured") from None
+    codes, high, low_code, low = mismatch.dac_levels(output, None, mismatch.RANGES[wide][0])
+    vp = float(mismatch.REFERENCE.findall(output)[0][0])
     code = mismatch.lock_code(codes, high, target)
     if code != low_code:
         raise ModelError(f"{name} took search low at code {low_code}, but its lock code is {code}")

@@ -28,16 +28,6 @@ class ReadjustError(measure.MeasureError):
     pass
 
 
-def codes(plot, times):
-    """The code pins at each time, read against half the supply there."""
-    time = np.real(plot["time"])
-    half = np.interp(times, time, np.real(plot["v(vdd)"])) / 2
-    value = np.zeros(len(times), dtype=int)
-    for bit in range(8):
-        value |= (np.interp(times, time, np.real(plot[f"v(code{bit})"])) > half).astype(int) << bit
-    return value
-
-
 def events(plot):
     """Release, done, the rise and fall of adjusting, and the run's end, in seconds."""
     time = np.real(plot["time"])
@@ -63,8 +53,8 @@ def code_path(plot, start, end):
     """Code before the re-adjustment, lowest code while adjusting is high, and the code kept."""
     time = np.real(plot["time"])
     inside = time[(time > start) & (time < end)]
-    before, after = codes(plot, np.array([start - EDGE_GAP, time[-1]]))
-    return int(before), int(np.min(codes(plot, inside))) if len(inside) else int(before), int(after)
+    before, after = lock.codes_at(plot, np.array([start - EDGE_GAP, time[-1]]))
+    return int(before), int(np.min(lock.codes_at(plot, inside))) if len(inside) else int(before), int(after)
 
 
 def abort_figures(plot, wide):
@@ -76,7 +66,7 @@ def abort_figures(plot, wide):
 
     # the driver must have left its mute inside the climb
     unmute = measure.crossing(time, np.real(plot["v(silent)"]), np.real(plot["v(vdd)"])[-1] / 2, rising=False, after=start)
-    unmute_code = int(codes(plot, np.array([unmute]))[0])
+    unmute_code = lock.code_at(plot, unmute)
     if lowest != max(before - 8, 0):
         raise ReadjustError(f"the code fell from {before} to {lowest}, not by 8")
     if not lowest < unmute_code < before:
