@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -335,3 +336,17 @@ def test_walk_brackets_the_lock_from_the_prediction(tmp_path, gain, target, lock
     code, error = mismatch.lock_error(codes, high, low_code, low, target, 1.8)
     assert code == lock
     assert error == pytest.approx(walk_level(lock, gain) - 0.760 * gain * 3 / 8 / 512 - 0.9, abs=1e-6)
+
+
+def test_decks_hold_the_counts_that_the_parser_expects():
+    root = mismatch.ROOT / "benches"
+    fragment = (root / "search_path.inc").read_text()
+    steps = re.search(r"\bstair_steps=(\d+)", fragment)
+    step = re.search(r"\bstair_step=(\S+)", fragment)
+    assert steps and int(steps[1]) == mismatch.STAIR_STEPS
+    assert step and step[1] == "0.05m" and mismatch.STAIR_STEP == pytest.approx(0.05e-3)
+    assert fragment.count("{stair(") == 2 * mismatch.STAIR_STEPS - 1
+    comparator = (root / "mismatch_comparator.sp").read_text()
+    assert re.findall(r"^repeat (\d+)$", comparator, re.M) == [str(mismatch.STAIR_STEPS)] * 2
+    dac = (root / "mismatch_dac.sp").read_text()
+    assert re.findall(r"^repeat (\d+)$", dac, re.M) == [str(mismatch.MAX_WALK + 1)]
