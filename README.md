@@ -203,4 +203,10 @@ build, the tests, the planted faults and the DAC core's configuration.
 | `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.1 min |
 | all rows of `signoff/fanref.toml` | | 157.8 min |
 
-The CI run of 0a4f726, with the same figures in every row, took 182.3 CPU-minutes.
+The CI run of 0a4f726, with the same figures in every row, took 182.3 CPU-minutes. The last run, of
+a17d7c5 (the same decks, with only the bench scripts' parsing shared), again printed the same figures
+in every row and ended in SIGNOFF PASS on both configurations, but took 31.2 minutes and 203.9
+CPU-minutes (199.9 user and 4.0 system), over the 200 allowed, with every bench about a tenth slower
+than in the run of 507714d. The margin does not cover the host's variation. The next time to win
+back is in `psrr`, whose six lock transients repeat six points of the `lock` bench (about 13
+minutes).

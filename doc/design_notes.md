@@ -534,10 +534,13 @@ runs on clean clones with an empty HOME, `/usr/bin/time` around `.ci/run`:
 | 999901f | SIGNOFF FAIL (`guard_mv` at ff_hot, single-stop staircase) | 174.0 | 26.1 min |
 | 0a4f726 | SIGNOFF PASS on both configurations | 182.3 | 26.9 min |
 | 507714d | SIGNOFF PASS on both configurations, the same figures as 0a4f726 | 184.0 | 27.2 min |
+| a17d7c5 | SIGNOFF PASS on both configurations, the same figures as 507714d | 203.9 | 31.2 min |
 
 The model re-adjustment with its dip-edge tables and the transistor abort cost about 11 minutes,
 the larger controller bench and flow 2 more, and the comparator deck won back about 10 in
-`mismatch`.
+`mismatch`. The run of a17d7c5 differs from 507714d only in how the bench scripts parse their
+runs, yet every bench took about a tenth longer, and the total went over 200 CPU-minutes. The
+release leaves too little margin for the host's variation, so CI time stays open.
 
 ## Quiet reference path
 
