@@ -207,6 +207,7 @@ The CI run of 0a4f726, with the same figures in every row, took 182.3 CPU-minute
 a17d7c5 (the same decks, with only the bench scripts' parsing shared), again printed the same figures
 in every row and ended in SIGNOFF PASS on both configurations, but took 31.2 minutes and 203.9
 CPU-minutes (199.9 user and 4.0 system), over the 200 allowed, with every bench about a tenth slower
-than in the run of 507714d. The margin does not cover the host's variation. The next time to win
+than in the run of 507714d, and a second run of b1a96a0 took 31.5 minutes and 208.4 CPU-minutes.
+The margin does not cover the host's variation, so CI time is not met. The next time to win
 back is in `psrr`, whose six lock transients, most of its 13 to 15 minutes, repeat six points of
 the `lock` bench.

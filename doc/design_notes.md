@@ -535,6 +535,7 @@ runs on clean clones with an empty HOME, `/usr/bin/time` around `.ci/run`:
 | 0a4f726 | SIGNOFF PASS on both configurations | 182.3 | 26.9 min |
 | 507714d | SIGNOFF PASS on both configurations, the same figures as 0a4f726 | 184.0 | 27.2 min |
 | a17d7c5 | SIGNOFF PASS on both configurations, the same figures as 507714d | 203.9 | 31.2 min |
+| b1a96a0 | SIGNOFF PASS on both configurations | 208.4 | 31.5 min |
 
 The model re-adjustment with its dip-edge tables and the transistor abort cost about 11 minutes,
 the larger controller bench and flow 2 more, and the comparator deck won back about 10 in
