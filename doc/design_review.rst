@@ -229,10 +229,9 @@ benches, and none eased a limit.
    * - DR-30
      - medium
      - The 32-clock window ends a search on a supply that creeps up slower than one LSB in 114 µs.
-     - The reset contract in the README's pin table: release on a settled supply, or on one rising at
-       least 37 mV/ms (narrow) or 52 mV/ms (wide). The first figures, 19.5 and 34 mV/ms, left out
-       the guard, which is up from the first quiet clock, and the controller bench showed a search
-       at 21 mV/ms end at code 1.
+     - The least release slopes in the README's pin table, 37 mV/ms (narrow) and 52 mV/ms (wide).
+       The first figures, 19.5 and 34 mV/ms, left out the guard, which is up from the first quiet
+       clock, and the controller bench showed a search at 21 mV/ms end at code 1.
      - ``controller_bench`` (ramps of 15 to 52 mV/ms on the model), README, design notes
    * - DR-31
      - low
@@ -369,3 +368,25 @@ arithmetic and by stepping the controller clock by clock. No limit was eased.
      - The filter's resistor is shorted until the search starts, with its switch charge under 20 µV
        at ``vp``.
      - ``lock_time``, ``lock_error`` at 1.62 V, ``refpath_start``
+
+Reading of release 0.5
+----------------------
+
+The reset contract was read against whole-circuit transistor runs released below 1.62 V. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-48
+     - medium
+     - Released at 1.40 V on a 37 mV/ms ramp at ss_cold, the bandgap has dropped out, the
+       comparator rightly reads below and the search freezes far from VDD/2.
+     - Release at 1.62 V or above.
+     - README, datasheet

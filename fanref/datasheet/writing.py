@@ -354,8 +354,8 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         "|---|---|---|",
         "| `vdd`, `vss` | supply | 1.62 to 1.98 V |",
         "| `clk` | in | 280 kHz search clock |",
-        "| `rst_n` | in | low resets the search; release it on a settled supply (1.62 to 1.98 V), or on one that "
-        "keeps rising at least 37 mV/ms (narrow) or 52 mV/ms (wide) until it settles |",
+        "| `rst_n` | in | low resets the search; release it once the supply has reached 1.62 V, either settled or "
+        "still rising at least 37 mV/ms (narrow) or 52 mV/ms (wide) until it settles |",
         "| `wide` | in | 1 selects 0.60 to 1.10 V (vp 0.600 V), 0 selects 0.76 to 1.04 V (vp 0.760 V) |",
         "| `long_win` | in | 1 selects the 2048-clock quiet window, 0 the 32-clock one |",
         "| `silent` | in | high while the driver is muted; 2^18 silent clocks in a row start a re-adjustment. "
@@ -373,8 +373,10 @@ def document(judged, commit, draft, locked, rejection, spans, dipped, edges, dnl
         "The slopes in the `rst_n` row follow from the short window. Once the first step has come, 32 quiet "
         "clocks (114 µs) end the search. The guard stays low for the first 16 of them and is up for the rest, "
         "so each further step needs VDD/2 to rise one LSB plus the guard within the window. The slopes hold "
-        "for the guard's 1.0 mV bound. A release while VDD/2 is still below the code-0 level is safe, because "
-        "the short window only starts after the first step.",
+        "for the guard's 1.0 mV bound. A release below 1.62 V can fail. Below about 1.45 V the bandgap drops out "
+        "and the comparator can rightly read below, so the code climbs and freezes far from VDD/2 (this fails at "
+        "the slow corner, cold, released at 1.40 V on a 37 mV/ms ramp). Before the first step the window is "
+        "2048 clocks, so a supply that takes longer than that to bring VDD/2 to the code-0 level locks at code 0.",
         "",
         "## Operating conditions",
         "",

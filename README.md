@@ -46,7 +46,7 @@ the failures, explorations and earlier figures met while building it.
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V, −20 to 85 °C |
 | `clk` | in | 280 kHz clock |
-| `rst_n` | in | low resets the search. Release it on a settled supply (1.62 to 1.98 V), or on one that keeps rising at least 37 mV/ms (narrow) or 52 mV/ms (wide) until it settles |
+| `rst_n` | in | low resets the search. Release it once the supply has reached 1.62 V, either settled or still rising at least 37 mV/ms (narrow) or 52 mV/ms (wide) until it settles |
 | `wide` | in | 1 selects 0.60 to 1.10 V, 0 selects 0.76 to 1.04 V |
 | `long_win` | in | 1 selects the 2048-clock quiet window, 0 the 32-clock one |
 | `silent` | in | asserted by the audio chip while the driver is muted. It is sampled on every rising edge of `clk` without a synchroniser, so it must be driven from `clk`'s domain |
@@ -58,8 +58,11 @@ the failures, explorations and earlier figures met while building it.
 
 `wide` and `long_win` are sampled when `rst_n` is released and held until the next reset. The
 release slopes come from the short window, in which each further step needs VDD/2 to rise by one LSB
-plus the comparator's guard (at most 1.0 mV). A release while VDD/2 still lies below the code-0 level
-is safe, because the window only starts after the first step.
+plus the comparator's guard (at most 1.0 mV). A release below 1.62 V can fail. Below about 1.45 V
+the bandgap drops out and the comparator can rightly read below, so the code climbs and freezes far
+from VDD/2 (this fails at the slow corner, cold, released at 1.40 V on a 37 mV/ms ramp). Before the
+first step the window is 2048 clocks, so a supply that takes longer than that to bring VDD/2 to the
+code-0 level locks at code 0.
 
 The frozen code follows the supply's peak at the time of the search. Once `silent` has been high on
 2^18 clocks in a row (0.94 s) since the last lock or re-adjustment, the controller re-adjusts it. It
