@@ -206,11 +206,14 @@ build, the tests, the planted faults and the DAC core's configuration.
 | `buf_loop`, `bg_startup`, `bg_loop` | 21 | 1.1 min |
 | all rows of `signoff/fanref.toml` | | 157.8 min |
 
-The CI run of 0a4f726, with the same figures in every row, took 182.3 CPU-minutes. The last run, of
+The CI run of 0a4f726, with the same figures in every row, took 182.3 CPU-minutes. The run of
 a17d7c5 (the same decks, with only the bench scripts' parsing shared), again printed the same figures
 in every row and ended in SIGNOFF PASS on both configurations, but took 31.2 minutes and 203.9
 CPU-minutes (199.9 user and 4.0 system), over the 200 allowed, with every bench about a tenth slower
 than in the run of 507714d, and a second run of b1a96a0 took 31.5 minutes and 208.4 CPU-minutes.
-The margin does not cover the host's variation, so CI time is not met. The next time to win
-back is in `psrr`, whose six lock transients, most of its 13 to 15 minutes, repeat six points of
-the `lock` bench.
+A run of b4438e0, which changed only documents, ended in SIGNOFF PASS on both configurations but
+took 41.4 minutes on eight cores and 269.7 CPU-minutes (264.6 user and 5.1 system, from the shell's
+`time` around `.ci/run` on a clean clone with an empty HOME). Its figures were not compared row by
+row with the earlier runs. The margin does not cover the host's variation, so CI time is not met.
+The next time to win back is in `psrr`, whose six lock transients, most of its 13 to 15 minutes,
+repeat six points of the `lock` bench.
